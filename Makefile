@@ -1,0 +1,60 @@
+# =============================================================================
+# Makefile  netlists, main chain run and test suite
+# =============================================================================
+
+SHELL   := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+export TMPDIR   := /tmp
+
+CELLS   := pixel pixel_twin column_source column_sink_twin bias_tree ota \
+           cap_array amp_switches level_shifter tx_driver
+XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
+
+SIM_NETS := $(patsubst %,build/xschem/sim/%.spice,$(CELLS))
+LVS_NETS := $(patsubst %,build/xschem/lvs/%.spice,$(CELLS))
+
+.PHONY: all netlist rtl chain test clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: chain
+
+# netlists
+netlist: $(SIM_NETS) $(LVS_NETS)
+
+build/xschem/sim/%.spice: xschem/%.sch xschem/%.sym | build/xschem/sim
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem/sim -N $*.spice $< >/dev/null
+	@grep -q '^.subckt $* ' $@
+
+build/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym | build/xschem/lvs
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' -o build/xschem/lvs -N $*.spice $< >/dev/null
+	@grep -q '^.subckt $* ' $@
+
+build/xschem/sim build/xschem/lvs:
+	mkdir -p $@
+
+# sequencer for the d_cosim runs
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# main job: the whole chain at typical
+chain: netlist rtl
+	signoff sim signoff/saslin.toml chain --corner tt
+
+# test suite: everything from source, measurement tests, every configuration
+test: netlist rtl
+	tclsh tests/all.tcl
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+#!/usr/bin/env tclsh
+# =============================================================================
+# amp_step.tcl  gain-4 error and settling from the step record
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+set table [measure::read_table [file join $env(SIGNOFF_DIR) amp_step.txt]]
+set times  [measure::column $table time]
+set source [measure::column $table v(col_src)]
+set column [measure::column $table v(col)]
+set output [measure::column $table v(out)]
+
+# levels just before the step and at the end
+set step_time 1.5e-6
+set before_index [lsearch -bisect -real $times [expr {$step_time - 10e-9}]]
+set col_before [lindex $column $before_index]
+set out_before [lindex $output $before_index]
+set col_after  [lindex $column end]
+set out_after  [lindex $output end]
+
+set error [measure::gain_error_pct $col_before $col_after $out_before $out_after 4.0]
+
+# settling to 0.1 % of the output step, from the source's 50 % point
+set half [expr {([lindex $source 0] + [lindex $source end]) / 2.0}]
+set start [measure::cross_time $times $source $half fall]
+set band [expr {1e-3 * abs($out_after - $out_before)}]
+set settle [measure::settle_time $times $output $start $band]
+
+puts [format "col_step_v = %.6f" [expr {$col_before - $col_after}]]
+puts [format "out_step_v = %.6f" [expr {$out_after - $out_before}]]
+puts [format "error_pct = %.4f" $error]
+puts [format "settle_ns = %.1f" [expr {$settle * 1e9}]]

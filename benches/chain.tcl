@@ -1,0 +1,76 @@
+#!/usr/bin/env tclsh
+# =============================================================================
+# chain.tcl  FD-to-output gain error of each row, worst row
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+# rows: start, gain, charge window inside the transfer step
+set rows {
+    {4.25e-6  1 8.35e-6  9.15e-6}
+    {12.25e-6 2 16.35e-6 17.15e-6}
+    {20.25e-6 4 24.35e-6 25.15e-6}
+    {28.25e-6 1 32.35e-6 33.15e-6}
+}
+
+set table [measure::read_table [file join $env(SIGNOFF_DIR) chain.txt]]
+set times  [measure::column $table time]
+set output [measure::column $table v(out)]
+set fd     [measure::column $table v(xdut.xpix.fd)]
+set tx     [measure::column $table v(xdut.tx)]
+set shs    [measure::column $table v(shs_l)]
+
+proc value_at {times values time} {
+    set index [lsearch -bisect -real $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error "chain: $time lies outside the record"
+    }
+    set t1 [lindex $times $index]
+    set t2 [lindex $times [expr {$index + 1}]]
+    set v1 [lindex $values $index]
+    set v2 [lindex $values [expr {$index + 1}]]
+    return [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
+}
+
+set tx_half  [expr {[tcl::mathfunc::max {*}$tx] / 2.0}]
+set shs_half [expr {[tcl::mathfunc::max {*}$shs] / 2.0}]
+set errors {}
+set slopes {}
+set number 0
+foreach row $rows {
+    lassign $row start gain charge_on charge_off
+    incr number
+
+    # sequencer edges of this row
+    set tx_rise [measure::cross_time $times $tx $tx_half rise $start]
+    set tx_fall [measure::cross_time $times $tx $tx_half fall $tx_rise]
+    set shs_rise [measure::cross_time $times $shs $shs_half rise $tx_fall]
+    set shs_fall [measure::cross_time $times $shs $shs_half fall $shs_rise]
+    if {$charge_on < $tx_rise || $charge_off > $tx_fall} {
+        error "chain: row $number charge window lies outside the tx pulse"
+    }
+
+    # reference 50 ns before tx rises, signal in the middle of shs
+    set reference [expr {$tx_rise - 50e-9}]
+    set sample [expr {($shs_rise + $shs_fall) / 2.0}]
+    set fd_ref  [value_at $times $fd $reference]
+    set fd_sig  [value_at $times $fd $sample]
+    set out_ref [value_at $times $output $reference]
+    set out_sig [value_at $times $output $sample]
+    set fd_step [expr {$fd_ref - $fd_sig}]
+    if {$fd_step < 0.05} {
+        error "chain: row $number moves FD by only $fd_step V"
+    }
+    set error [expr {abs(($out_sig - $out_ref) / ($gain * $fd_step) - 1.0) * 100.0}]
+    set slope [expr {($out_ref - [value_at $times $output [expr {$reference - 50e-9}]]) / 50e-9}]
+    lappend errors $error
+    lappend slopes $slope
+    puts [format "row%d_gain = %d" $number $gain]
+    puts [format "row%d_fd_step_v = %.4f" $number $fd_step]
+    puts [format "row%d_out_step_v = %.4f" $number [expr {$out_sig - $out_ref}]]
+    puts [format "row%d_error_pct = %.3f" $number $error]
+    puts [format "row%d_ref_slope_mv_per_us = %.3f" $number [expr {$slope * 1e-3}]]
+}
+
+puts [format "ref_slope_mv_per_us = %.3f" [expr {[measure::worst_abs $slopes] * 1e-3}]]
+puts [format "gain_error_pct = %.3f" [measure::worst_abs $errors]]

@@ -1,0 +1,92 @@
+charge nonlinearity of the column at gain 1
+* =============================================================================
+* charge_nl.sp  output against injected charge over the 0.8 V FD swing
+* =============================================================================
+* One row per charge. The full-scale charge is found first at this corner,
+* as the one that moves FD by 0.8 V from its post-reset level; then eleven
+* rows run from zero to full scale. A failed meas leaves -999 behind, which
+* the post script refuses.
+
+.include $ROOT/spice/column_amp.spice
+.include $ROOT/spice/saslin_column.spice
+
+.param qsig = 0
+
+* supplies and bench levels
+vdd     vdd      0    {vdd}
+vddl    vddl     0    {vddl}
+vss     vss      0    0
+iref    iref     vss  5u
+vvrst   vrst_src vss  1.5
+rvrst   vrst_src vrst 1k
+cvrst   vrst     vss  10p
+vvref   vref_src vss  1.0
+rvref   vref_src vref 1k
+cvref   vref     vss  10p
+
+* row controls in the 1.2 V domain, 1 ns edges, 2 kOhm drivers
+* held in reset until 1 us (photodiode reset), row from 1 us:
+* FD reset to 3 us, column settles to 4.5 us, reference at 4.95 us,
+* transfer 5 to 6 us, sample at 7.45 us
+vrst    rst_s    vss  pwl(0 {vddl} 3u {vddl} 3.001u 0)
+vtx     tx_s     vss  pwl(0 {vddl} 0.5u {vddl} 0.501u 0 5u 0 5.001u {vddl} 6u {vddl} 6.001u 0)
+vsel    sel_s    vss  pwl(0 0 1u 0 1.001u {vddl})
+vamp    amp_s    vss  pwl(0 {vddl} 4.5u {vddl} 4.501u 0)
+rrst    rst_s    rst_l     2k
+rtx     tx_s     tx_l      2k
+rsel    sel_s    sel_l     2k
+ramp    amp_s    amp_rst_l 2k
+rg2     vss      en_g2_l   2k
+rg4     vss      en_g4_l   2k
+
+* photodiode: sinks the row's charge inside the transfer pulse
+isig    pd       vss  pwl(0 0 5.1u 0 5.11u {qsig / 0.79u} 5.89u {qsig / 0.79u} 5.9u 0)
+
+xdut    pd col out rst_l tx_l sel_l amp_rst_l en_g2_l en_g4_l vrst vref iref vddl vdd vss
++       saslin_column
+ccol    col      vss  2p
+cout    out      vss  1p
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out) v(xdut.xpix.fd)
+
+* full-scale charge, three passes from 0.8 V times 5.5 fF
+set charge = 4.4e-15
+repeat 3
+  alterparam qsig = $charge
+  reset
+  tran 2n 7.5u 0 10n
+  let fd_ref = -999
+  let fd_sig = -999
+  meas tran fd_ref find v(xdut.xpix.fd) at=4.95u
+  meas tran fd_sig find v(xdut.xpix.fd) at=7.45u
+  let next = $charge * 0.8 / (fd_ref - fd_sig)
+  echo "full-scale search: $charge C moves FD from $&fd_ref to $&fd_sig"
+  set charge = "$&next"
+  destroy all
+end
+
+* eleven rows, zero to full scale
+set full_scale = "$charge"
+echo "charge fd_ref fd_sig out_ref out_sig" > charge_nl.txt
+foreach fraction 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
+  let row_charge = $full_scale * $fraction
+  set charge = "$&row_charge"
+  alterparam qsig = $charge
+  reset
+  tran 2n 7.5u 0 10n
+  let fd_ref = -999
+  let fd_sig = -999
+  let out_ref = -999
+  let out_sig = -999
+  meas tran fd_ref find v(xdut.xpix.fd) at=4.95u
+  meas tran fd_sig find v(xdut.xpix.fd) at=7.45u
+  meas tran out_ref find v(out) at=4.95u
+  meas tran out_sig find v(out) at=7.45u
+  echo "$charge $&fd_ref $&fd_sig $&out_ref $&out_sig" >> charge_nl.txt
+  destroy all
+end
+.endc
+.end

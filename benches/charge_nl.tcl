@@ -1,0 +1,41 @@
+#!/usr/bin/env tclsh
+# =============================================================================
+# charge_nl.tcl  nonlinearity, post-reset FD level and C_FD
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+set table [measure::read_table [file join $env(SIGNOFF_DIR) charge_nl.txt]]
+set charges [measure::column $table charge]
+set fd_ref  [measure::column $table fd_ref]
+set fd_sig  [measure::column $table fd_sig]
+set out_ref [measure::column $table out_ref]
+set out_sig [measure::column $table out_sig]
+
+foreach name {fd_ref fd_sig out_ref out_sig} {
+    if {-999 in [set $name]} {
+        error "charge_nl: a $name measurement failed"
+    }
+}
+if {[llength $charges] != 11} {
+    error "charge_nl: [llength $charges] rows, expected 11"
+}
+
+set swings {}
+foreach reference $out_ref signal $out_sig {
+    lappend swings [expr {$signal - $reference}]
+}
+set fd_swing [expr {[lindex $fd_ref end] - [lindex $fd_sig end]}]
+if {abs($fd_swing - 0.8) > 0.01} {
+    error "charge_nl: full scale moves FD by $fd_swing V, not 0.8 V"
+}
+
+# C_FD at the top of the swing, from the first charge step
+set cfd [expr {[lindex $charges 1] / ([lindex $fd_ref 1] - [lindex $fd_sig 1])}]
+
+puts [format "full_scale_fc = %.4f" [expr {[lindex $charges end] * 1e15}]]
+puts [format "fd_swing_v = %.4f" $fd_swing]
+puts [format "out_swing_v = %.4f" [lindex $swings end]]
+puts [format "fd_reset_v = %.4f" [lindex $fd_ref 0]]
+puts [format "cfd_ff = %.3f" [expr {$cfd * 1e15}]]
+puts [format "nonlinearity_pct = %.4f" [measure::nonlinearity_pct $charges $swings]]

@@ -1,0 +1,243 @@
+# =============================================================================
+# measure.tcl  shared waveform measurements of the saslin benches
+# =============================================================================
+
+package provide saslin::measure 1.0
+
+namespace eval measure {
+    namespace export *
+}
+
+# -----------------------------------------------------------------------------
+# Tables written by ngspice wrdata
+# -----------------------------------------------------------------------------
+
+# Reads a file written with wr_singlescale and wr_vecnames set. Returns a dict
+# of column name to list of values; every row must have every column.
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no table at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "measure: $path holds no data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] == 0} {
+        error "measure: $path has no header"
+    }
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "measure: $path row $row has [llength $fields] fields, expected [llength $names]"
+        }
+        foreach name $names value $fields {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "measure: $path row $row: '$value' is not a number"
+            }
+            dict lappend table $name $value
+        }
+        incr row
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no column '$name' (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# -----------------------------------------------------------------------------
+# Straight-line fit and nonlinearity
+# -----------------------------------------------------------------------------
+
+proc measure::fit_line {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys]} {
+        error "measure: fit over $count x and [llength $ys] y values"
+    }
+    if {$count < 3} {
+        error "measure: fit needs at least 3 points, got $count"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx  [expr {$sx + $x}]
+        set sy  [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$denominator == 0} {
+        error "measure: fit over a single x value"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    return [list $slope $intercept]
+}
+
+# Largest residual from the least-squares line, in % of the fitted span.
+proc measure::nonlinearity_pct {xs ys} {
+    lassign [fit_line $xs $ys] slope intercept
+    set xmin [tcl::mathfunc::min {*}$xs]
+    set xmax [tcl::mathfunc::max {*}$xs]
+    set span [expr {abs($slope * ($xmax - $xmin))}]
+    if {$span == 0} {
+        error "measure: the fitted line has no span"
+    }
+    set worst 0.0
+    foreach x $xs y $ys {
+        set residual [expr {abs($y - ($slope * $x + $intercept))}]
+        if {$residual > $worst} {
+            set worst $residual
+        }
+    }
+    return [expr {100.0 * $worst / $span}]
+}
+
+# -----------------------------------------------------------------------------
+# Crossings and settling
+# -----------------------------------------------------------------------------
+
+# First time after start where ys crosses level in the given direction
+# (rise or fall), linearly interpolated.
+proc measure::cross_time {ts ys level direction {start -1e99}} {
+    if {$direction ni {rise fall}} {
+        error "measure: direction must be rise or fall, not '$direction'"
+    }
+    set previous_t {}
+    foreach t $ts y $ys {
+        if {$t < $start} {
+            continue
+        }
+        if {$previous_t ne {}} {
+            set crossed [expr {$direction eq "rise"
+                ? ($previous_y < $level && $y >= $level)
+                : ($previous_y > $level && $y <= $level)}]
+            if {$crossed} {
+                return [expr {$previous_t + ($level - $previous_y)
+                    * ($t - $previous_t) / ($y - $previous_y)}]
+            }
+        }
+        set previous_t $t
+        set previous_y $y
+    }
+    error "measure: no $direction crossing of $level"
+}
+
+# Time from t0 to the last exit from a band of +/- band around the final
+# value (the last sample), interpolated between the samples either side.
+proc measure::settle_time {ts ys t0 band} {
+    set count [llength $ts]
+    if {$count != [llength $ys] || $count < 2} {
+        error "measure: settling needs matching records of two or more points"
+    }
+    if {$band <= 0} {
+        error "measure: settling band must be positive"
+    }
+    if {$t0 < [lindex $ts 0] || $t0 >= [lindex $ts end]} {
+        error "measure: step time $t0 lies outside the record"
+    }
+    set final [lindex $ys end]
+    set last_outside -1
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $ts $index] >= $t0 && abs([lindex $ys $index] - $final) > $band} {
+            set last_outside $index
+        }
+    }
+    if {$last_outside < 0} {
+        return 0.0
+    }
+    if {$last_outside == $count - 1} {
+        error "measure: the record ends outside the band"
+    }
+    set t1 [lindex $ts $last_outside]
+    set t2 [lindex $ts [expr {$last_outside + 1}]]
+    set e1 [expr {abs([lindex $ys $last_outside] - $final)}]
+    set e2 [expr {abs([lindex $ys [expr {$last_outside + 1}]] - $final)}]
+    set exit_time [expr {$t1 + ($e1 - $band) * ($t2 - $t1) / ($e1 - $e2)}]
+    return [expr {$exit_time - $t0}]
+}
+
+# -----------------------------------------------------------------------------
+# Gain error of an inverting stage
+# -----------------------------------------------------------------------------
+
+# Signed error in % of the output step against gain times the input step.
+# The input must fall and the output rise.
+proc measure::gain_error_pct {in_before in_after out_before out_after gain} {
+    set input_step [expr {$in_before - $in_after}]
+    set output_step [expr {$out_after - $out_before}]
+    if {$input_step <= 0} {
+        error "measure: the input step does not fall ($in_before to $in_after)"
+    }
+    if {$output_step <= 0} {
+        error "measure: the output does not rise ($out_before to $out_after), stage not inverting"
+    }
+    return [expr {100.0 * ($output_step / ($gain * $input_step) - 1.0)}]
+}
+
+# -----------------------------------------------------------------------------
+# Loop gain
+# -----------------------------------------------------------------------------
+
+# Phase margin in degrees from a loop-gain record T(f) (real and imaginary
+# parts), taken where |T| first falls through 1. The phase is unwrapped from
+# the lowest frequency, where a negative-feedback loop has T near +A0.
+proc measure::phase_margin {freqs reals imaginaries} {
+    set count [llength $freqs]
+    if {$count < 2 || $count != [llength $reals] || $count != [llength $imaginaries]} {
+        error "measure: loop record needs matching f, re and im lists"
+    }
+    set pi [expr {acos(-1)}]
+    set previous {}
+    foreach f $freqs re $reals im $imaginaries {
+        set magnitude [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous eq {}} {
+            if {$magnitude <= 1.0} {
+                error "measure: loop gain is not above 1 at the first frequency"
+            }
+            if {abs($phase) > 90.0} {
+                error "measure: loop gain at the first frequency is not positive (phase $phase deg)"
+            }
+        } else {
+            lassign $previous f0 m0 p0
+            while {$phase - $p0 > 180.0} { set phase [expr {$phase - 360.0}] }
+            while {$phase - $p0 < -180.0} { set phase [expr {$phase + 360.0}] }
+            if {$m0 > 1.0 && $magnitude <= 1.0} {
+                set share [expr {log10($m0) / (log10($m0) - log10($magnitude))}]
+                set crossing_phase [expr {$p0 + $share * ($phase - $p0)}]
+                set crossing_f [expr {pow(10, log10($f0) + $share * (log10($f) - log10($f0)))}]
+                return [list [expr {180.0 + $crossing_phase}] $crossing_f]
+            }
+        }
+        set previous [list $f $magnitude $phase]
+    }
+    error "measure: loop gain never falls through 1"
+}
+
+# -----------------------------------------------------------------------------
+# Worst of several
+# -----------------------------------------------------------------------------
+
+proc measure::worst_abs {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values to pick the worst from"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}

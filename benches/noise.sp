@@ -1,0 +1,92 @@
+noise estimate of the column at gain 4
+* =============================================================================
+* noise.sp  reset-phase and amplify-phase noise referred to FD
+* =============================================================================
+* ngspice has no periodic noise analysis, so this is an estimate from .noise
+* of two frozen configurations of the column at gain 4.
+*   reset:   amp_rst high, rst low. The charge frozen on the summing node when
+*            the reset switch opens is C_sum v(sum) - C_in v(col) - C_f v(out);
+*            bq forms it divided by C_f, which is the output error it leaves.
+*   amplify: amp_rst low, the output noise sampled at shs.
+* Each term is referred to FD through the measured FD-to-output gain. Noise
+* is integrated from 1 kHz to 10 GHz, and the two terms are added as if
+* uncorrelated, so correlated flicker is counted twice.
+* FD, pd and the summing node have no DC path in these states. Inductors of
+* 1 GH set their DC levels; they are open above a few Hz and have no noise.
+
+.include $ROOT/spice/column_amp.spice
+.include $ROOT/spice/saslin_column.spice
+
+.param inv_beta = 5.5
+.param gain_col = 4.0
+
+* supplies and bench levels
+vdd     vdd      0    {vdd}
+vddl    vddl     0    {vddl}
+vss     vss      0    0
+vvrst   vrst_src vss  1.5
+rvrst   vrst_src vrst 1k
+cvrst   vrst     vss  10p
+vvref   vref_src vss  dc 1.0 ac 0
+rvref   vref_src vref 1k
+cvref   vref     vss  10p
+iref_r  iref_r   vss  5u
+iref_a  iref_a   vss  5u
+
+* reset configuration
+xr      pd_r col_r out_r vss vss vddl vddl vddl vddl vrst vref iref_r vddl vdd vss
++       saslin_column
+ccol_r  col_r    vss  2p
+cout_r  out_r    vss  1p
+lfd_r   xr.xpix.fd vrst 1e9
+lpd_r   pd_r     vrst 1e9
+bq      qn       vss  v = {inv_beta} * v(xr.xamp.sum) - {gain_col} * v(col_r) - v(out_r)
+
+* amplify configuration
+xa      pd_a col_a out_a vss vss vddl vss vddl vddl vrst vref iref_a vddl vdd vss
++       saslin_column
+ccol_a  col_a    vss  2p
+cout_a  out_a    vss  1p
+lfd_a   xa.xpix.fd vrst 1e9
+lpd_a   pd_a     vrst 1e9
+lsum_a  out_a    xa.xamp.sum 1e9
+ifd_a   vss      xa.xpix.fd dc 0 ac 0
+
+.control
+set num_threads=1
+
+* 1/beta from vref to out at 10 kHz
+alter @vvref[acmag] = 1
+ac lin 1 10k 10k
+let inv_beta_out = abs(v(out_a) / v(vref))
+set inv_beta = "$&inv_beta_out"
+
+* column and FD to output at 10 kHz
+alter @vvref[acmag] = 0
+alter @ifd_a[acmag] = 1
+ac lin 1 10k 10k
+let gain_col_out = abs(v(out_a) / v(col_a))
+let gain_fd_out = abs(v(out_a) / v(xa.xpix.fd))
+let follower_out = abs(v(col_a) / v(xa.xpix.fd))
+set gain_col = "$&gain_col_out"
+set gain_fd = "$&gain_fd_out"
+print gain_col_out gain_fd_out follower_out
+alterparam inv_beta = $inv_beta
+alterparam gain_col = $gain_col
+reset
+
+* frozen reset charge, then the amplify phase
+noise v(qn) vvref dec 20 1k 10g
+set reset_total = "$&onoise_total"
+noise v(out_a) vvref dec 20 1k 10g
+set amplify_total = "$&onoise_total"
+
+let inv_beta_gain4 = $inv_beta
+let reset_uv = 1e6 * $reset_total / $gain_fd
+let amplify_uv = 1e6 * $amplify_total / $gain_fd
+let fd_noise_uv = sqrt(reset_uv^2 + amplify_uv^2)
+let dynamic_range_db = 20 * log10(0.8 / (1e-6 * fd_noise_uv))
+echo "note: .noise estimate of two frozen configurations, not a periodic noise analysis"
+print inv_beta_gain4 reset_uv amplify_uv fd_noise_uv dynamic_range_db
+.endc
+.end

@@ -1,0 +1,159 @@
+.. ============================================================================
+.. design_review.rst  review findings on the saslin plan and their cover
+.. ============================================================================
+
+===========================
+saslin design review record
+===========================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed by reading and hand calculation before any design work.
+Every finding below came with a failing case, and the plan was changed before
+the circuits were drawn. The last column names the run or test that covers the
+finding now. Runs named ``signoff sim`` are single-bench runs of the schematic
+netlists; the full ``signoff run`` covers every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Settling at gain 4, ss_hot. Parked feedback units loaded the summing
+       node, so the feedback factor was 0.11 and 0.1 % settling took about
+       560 ns.
+     - serious
+     - Gain set on the input side with one fixed Cf unit, so the feedback
+       factor stays near 0.17 at every gain.
+     - settling bench at every corner (412 ns worst, ss_hot); noise bench
+       prints 1/beta at gain 4 (5.28 to 5.35).
+   * - 2
+     - Loop gain read with a single voltage injection at the high-impedance
+       OTA output gives a wrong loop.
+     - serious
+     - Two-injection (Tian) loop gain with the probe between the summing node
+       and the OTA input.
+     - ota_loop bench; tcltest margin-1 (known 60 degree two-pole record).
+       The cross-check against small-step overshoot was not run.
+   * - 3
+     - Gain-4 error of an inverting stage computed with a rising reference
+       read -200 % or drove the output below its floor.
+     - serious
+     - Falling 0.2 V column step; input step taken as before minus after,
+       output step as after minus before.
+     - tcltest gain-1 to gain-4 (-4.04 reads +1.00 %, -3.96 reads -1.00 %,
+       a non-inverting record fails).
+   * - 4
+     - Reset phase with unity feedback into 1.4 pF crosses near twice the
+       amplify crossing; the reset switch adds a pole; margin near 50 degrees.
+     - serious
+     - Folding-node and switch poles at least four times the reset crossing;
+       project row on the reset-phase margin.
+     - ota_loop reset_margin_deg at every corner (75.6 degrees worst).
+   * - 5
+     - Without added capacitance C_FD is 1 to 1.5 fF, so reset feedthrough
+       reaches 0.3 V and the swing ends near 0.45 V.
+     - serious
+     - About 4 fF of cap_cmim on FD; feedthrough budget 100 mV; project row
+       on the post-reset FD level.
+     - charge_nl prints fd_reset_v and cfd_ff at every corner (1.415 V and
+       5.04 fF at ff_hot).
+   * - 6
+     - Reference read 0.1 us after amp_rst falls catches the reset-switch
+       transient.
+     - moderate
+     - Reset-sample step of 0.5 us; reference read 50 ns before tx rises.
+     - chain prints the output slope at the reference instant for each row.
+   * - 7
+     - Gain code 11 decoded to gain 1.33, and enables changed while amp_rst
+       was low.
+     - moderate
+     - Thermometer enables, codes 11 and reset decode to gain 1, enables
+       load only at row start with amp_rst high.
+     - chain row 4 runs code 11 at gain 1. The sequencer's own bench is not
+       built yet.
+   * - 8
+     - Gain-4 error over 30 samples at the lowest-gain corner came near 0.9 %
+       with 49 um2 units and 70 dB of gain.
+     - moderate
+     - 64 um2 units and at least 74 dB of OTA gain at every corner.
+     - gain4 bench, 30 samples at each corner (3 sigma bound -0.60 %).
+   * - 9
+     - Reset noise freezes on the whole summing node, not on Cin alone; the
+       dynamic range fell to 68.7 dB.
+     - moderate
+     - Input-side gain switching; budget 240 uV and 70.5 dB.
+     - noise bench prints the reset and amplify terms apart at every corner.
+       The reset term came out at 207 to 262 uV, above its 160 uV budget, and
+       the stretch dynamic range is missed at three corners.
+   * - 10
+     - The NMOS twin reaches only 0.2 to 0.3 % nonlinearity, so a PMOS
+       follower at 0.1 % would miss the ratio.
+     - moderate
+     - PMOS follower budget 0.07 %.
+     - sf_twin at tt (0.0027 % against 0.170 %, ratio 0.016).
+
+2 Cases from the second reading
+===============================
+
+Two further cases were found by reading the plan and the specification. Both
+held for the plan and were acted on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The plan reset the photodiode with FD at the start of every row, which
+       drains the charge integrated over the frame, so a sensor would read a
+       dark image. The bench hid it by delivering charge only inside the
+       transfer pulse.
+     - serious
+     - tx stays low from row start until Transfer. The photodiode is reset in
+       Release (rst and tx high), which starts the next exposure, and is held
+       reset while the sequencer is in reset.
+     - chain runs the new sequence. The sequencer bench check that tx stays
+       low before Transfer is not built yet.
+   * - 12
+     - vdd and vddl are separate supplies, but every corner moved them
+       together. A latch at vddl 1.08 V and vdd 3.6 V, ss, -20 C has the
+       weakest pull-downs against the strongest PMOS.
+     - moderate
+     - Project row level_shift_crossed_supplies; pull-downs about ten times
+       the cross-coupled PMOS.
+     - level_cross at ss_cold with vdd 3.6 V (2.68 ns against 10 ns).
+
+3 Changes since the plan
+========================
+
+One change to the block list was made after simulation. It has not had an
+independent review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A tx edge of a few ns pumps TX channel charge into the photodiode node,
+       whose only capacitance is the TX junction, and part of it does not
+       come back. The pixel alone reached 0.86 to 1.42 % charge nonlinearity.
+     - serious
+     - New leaf tx_driver after the tx level shifter: fast rise, fall limited
+       by one vbn unit (2 uA) into the 100 fF row line, about 165 ns.
+     - charge_nl at every corner (0.05 to 0.09 %).

@@ -1,0 +1,101 @@
+`timescale 1ns/1ps
+// =============================================================================
+// sequencer.sv   row timing and gain decode
+// =============================================================================
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic [1:0] gain,
+    output logic       rst,
+    output logic       tx,
+    output logic       sel,
+    output logic       amp_rst,
+    output logic       shs,
+    output logic       en_g2,
+    output logic       en_g4,
+    output logic       busy
+);
+
+    // -------------------------------------------------------------------------
+    // Step lengths in clocks
+    // -------------------------------------------------------------------------
+    localparam logic [7:0] FD_RESET_CLOCKS = 40;
+    localparam logic [7:0] SETTLE_CLOCKS   = 30;
+    localparam logic [7:0] SAMPLE_CLOCKS   = 10;
+    localparam logic [7:0] TRANSFER_CLOCKS = 20;
+    localparam logic [7:0] AMPLIFY_CLOCKS  = 30;
+    localparam logic [7:0] RELEASE_CLOCKS  = 30;
+
+    localparam logic [7:0] SETTLE_START    = FD_RESET_CLOCKS;
+    localparam logic [7:0] SAMPLE_START    = SETTLE_START   + SETTLE_CLOCKS;
+    localparam logic [7:0] TRANSFER_START  = SAMPLE_START   + SAMPLE_CLOCKS;
+    localparam logic [7:0] AMPLIFY_START   = TRANSFER_START + TRANSFER_CLOCKS;
+    localparam logic [7:0] RELEASE_START   = AMPLIFY_START  + AMPLIFY_CLOCKS;
+    localparam logic [7:0] ROW_CLOCKS      = RELEASE_START  + RELEASE_CLOCKS;
+    localparam logic [7:0] LAST_CLOCK      = ROW_CLOCKS - 8'd1;
+    localparam logic [7:0] SHS_CLOCK       = RELEASE_START - 8'd1;
+
+    // -------------------------------------------------------------------------
+    // Output levels, {sel, rst, tx, amp_rst, shs}
+    // -------------------------------------------------------------------------
+    localparam logic [4:0] LEVELS_RESET = 5'b01110;
+    localparam logic [4:0] LEVELS_IDLE  = 5'b01010;
+
+    function automatic logic [4:0] row_levels(input logic [7:0] position);
+        if (position < SETTLE_START)
+            return 5'b11010;
+        else if (position < SAMPLE_START)
+            return 5'b10010;
+        else if (position < TRANSFER_START)
+            return 5'b10000;
+        else if (position < AMPLIFY_START)
+            return 5'b10100;
+        else if (position < RELEASE_START)
+            return {4'b1000, position == SHS_CLOCK};
+        else
+            return 5'b01110;
+    endfunction
+
+    // Codes 00 and 11 both give gain 1.
+    function automatic logic [1:0] gain_enables(input logic [1:0] code);
+        case (code)
+            2'b01:   return 2'b10;
+            2'b10:   return 2'b11;
+            default: return 2'b00;
+        endcase
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Row counter and registered outputs
+    // -------------------------------------------------------------------------
+    logic [7:0] position;
+    logic [4:0] levels;
+    logic       row_done;
+
+    assign {sel, rst, tx, amp_rst, shs} = levels;
+    assign row_done = !busy || position == LAST_CLOCK;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            busy           <= 1'b0;
+            position       <= '0;
+            levels         <= LEVELS_RESET;
+            {en_g2, en_g4} <= 2'b00;
+        end else if (row_done && start) begin
+            busy           <= 1'b1;
+            position       <= '0;
+            levels         <= row_levels(8'd0);
+            {en_g2, en_g4} <= gain_enables(gain);
+        end else if (row_done) begin
+            busy           <= 1'b0;
+            position       <= '0;
+            levels         <= LEVELS_IDLE;
+        end else begin
+            position       <= position + 8'd1;
+            levels         <= row_levels(position + 8'd1);
+        end
+    end
+
+endmodule

@@ -1,0 +1,239 @@
+# =============================================================================
+# measure.test  known-answer tests of the bench measurements
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. benches measure.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc linspace {first last count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend values [expr {$first + ($last - $first) * $index / double($count - 1)}]
+    }
+    return $values
+}
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+test table-1 {a wrdata table reads into columns} -body {
+    set table [measure::read_table [file join $cases table_good.txt]]
+    list [measure::column $table v(out)] [lindex [measure::column $table v(col)] end]
+} -result {{1.000000e+00 1.100000e+00 1.200000e+00} 2.200000e+00}
+
+test table-2 {a field that is no number fails} -body {
+    measure::read_table [file join $cases table_garbled.txt]
+} -returnCodes error -match glob -result {*'nan' is not a number}
+
+test table-3 {a short row fails} -body {
+    measure::read_table [file join $cases table_ragged.txt]
+} -returnCodes error -match glob -result {*has 2 fields, expected 3}
+
+test table-4 {a missing file fails} -body {
+    measure::read_table [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result {measure: no table at *}
+
+test table-5 {a missing column fails} -body {
+    measure::column [measure::read_table [file join $cases table_good.txt]] v(fd)
+} -returnCodes error -match glob -result {measure: no column 'v(fd)'*}
+
+# -----------------------------------------------------------------------------
+# Nonlinearity
+# -----------------------------------------------------------------------------
+
+# y = x + 0.03 x^2 on 21 points over [-1, 1]: the line has slope 1 and
+# intercept 0.03 * 0.3667, the worst residual is 0.03 * 0.6333 at the ends,
+# over a span of 2, so 0.95 %.
+test nonlinearity-1 {parabola of known nonlinearity} -body {
+    set xs [linspace -1.0 1.0 21]
+    set ys {}
+    foreach x $xs { lappend ys [expr {$x + 0.03 * $x * $x}] }
+    format %.6f [measure::nonlinearity_pct $xs $ys]
+} -result 0.950000
+
+test nonlinearity-2 {a falling line with the same bow gives the same figure} -body {
+    set xs [linspace -1.0 1.0 21]
+    set ys {}
+    foreach x $xs { lappend ys [expr {-$x + 0.03 * $x * $x}] }
+    format %.6f [measure::nonlinearity_pct $xs $ys]
+} -result 0.950000
+
+test nonlinearity-3 {a straight line has none} -body {
+    set xs [linspace 0.0 0.8 11]
+    set ys {}
+    foreach x $xs { lappend ys [expr {1.2 - 0.9 * $x}] }
+    expr {[measure::nonlinearity_pct $xs $ys] < 1e-9}
+} -result 1
+
+test nonlinearity-4 {too few points fail} -body {
+    measure::nonlinearity_pct {0 1} {0 1}
+} -returnCodes error -match glob -result {*at least 3 points*}
+
+test nonlinearity-5 {unequal lists fail} -body {
+    measure::nonlinearity_pct {0 1 2} {0 1}
+} -returnCodes error -match glob -result {*fit over 3 x and 2 y*}
+
+test nonlinearity-6 {a flat record fails} -body {
+    measure::nonlinearity_pct {0 1 2 3} {1 1 1 1}
+} -returnCodes error -match glob -result {*no span*}
+
+# -----------------------------------------------------------------------------
+# Crossings and settling
+# -----------------------------------------------------------------------------
+
+# First-order step at 100 ns with a 10 ns time constant settles to 0.1 %
+# in 10 ns * ln(1000) = 69.08 ns.
+proc first_order_step {} {
+    set ts {}; set ys {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set t [expr {$index * 0.1e-9}]
+        lappend ts $t
+        lappend ys [expr {$t < 100e-9 ? 0.0 : 1.0 - exp(-($t - 100e-9) / 10e-9)}]
+    }
+    return [list $ts $ys]
+}
+
+test settle-1 {first-order step settles in tau ln 1000} -body {
+    lassign [first_order_step] ts ys
+    format %.2f [expr {1e9 * [measure::settle_time $ts $ys 100e-9 1e-3]}]
+} -result 69.08
+
+test settle-2 {ringing is timed to its last exit, not its first entry} -body {
+    set ts {}; set ys {}
+    for {set index 0} {$index <= 8000} {incr index} {
+        set t [expr {$index * 0.1e-9}]
+        lappend ts $t
+        set x [expr {$t - 100e-9}]
+        lappend ys [expr {$x < 0 ? 0.0 : 1.0 - exp(-$x / 40e-9) * cos(2 * acos(-1) * $x / 20e-9)}]
+    }
+    set settle [expr {1e9 * [measure::settle_time $ts $ys 100e-9 1e-3]}]
+    expr {$settle > 250 && $settle < 280}
+} -result 1
+
+test settle-3 {a step time outside the record fails} -body {
+    lassign [first_order_step] ts ys
+    measure::settle_time $ts $ys 500e-9 1e-3
+} -returnCodes error -match glob -result {*outside the record*}
+
+test settle-4 {a band of zero fails} -body {
+    lassign [first_order_step] ts ys
+    measure::settle_time $ts $ys 100e-9 0
+} -returnCodes error -match glob -result {*band must be positive*}
+
+test cross-1 {rising crossing at the 50 % point} -body {
+    lassign [first_order_step] ts ys
+    format %.2f [expr {1e9 * [measure::cross_time $ts $ys 0.5 rise]}]
+} -result 106.93
+
+test cross-2 {a swapped edge finds no crossing} -body {
+    lassign [first_order_step] ts ys
+    measure::cross_time $ts $ys 0.5 fall
+} -returnCodes error -match glob -result {*no fall crossing*}
+
+test cross-3 {a falling edge is found on a falling record} -body {
+    measure::cross_time {0 1 2 3} {2 2 1 1} 1.5 fall
+} -result 1.5
+
+# -----------------------------------------------------------------------------
+# Gain error
+# -----------------------------------------------------------------------------
+
+test gain-1 {gain -4.04 reads +1.00 %} -body {
+    format %.2f [measure::gain_error_pct 1.5 1.3 1.0 1.808 4]
+} -result 1.00
+
+test gain-2 {gain -3.96 reads -1.00 %} -body {
+    format %.2f [measure::gain_error_pct 1.5 1.3 1.0 1.792 4]
+} -result -1.00
+
+test gain-3 {a non-inverting record fails} -body {
+    measure::gain_error_pct 1.5 1.3 1.808 1.0 4
+} -returnCodes error -match glob -result {*not inverting*}
+
+test gain-4 {a rising input step fails} -body {
+    measure::gain_error_pct 1.3 1.5 1.0 1.808 4
+} -returnCodes error -match glob -result {*does not fall*}
+
+# -----------------------------------------------------------------------------
+# Phase margin
+# -----------------------------------------------------------------------------
+
+# T = A0 / ((1 + jf/f1)(1 + jf/f2)) with f1 = 1 kHz, the crossing placed at
+# 1 MHz and f2 chosen so that the phase there is -120 degrees.
+proc two_pole_record {sign} {
+    set pi [expr {acos(-1)}]
+    set f1 1e3
+    set fc 1e6
+    set f2 [expr {$fc / tan($pi * 120.0 / 180.0 - atan($fc / $f1))}]
+    set a0 [expr {$sign * hypot(1, $fc / $f1) * hypot(1, $fc / $f2)}]
+    set freqs {}; set reals {}; set imaginaries {}
+    for {set index 0} {$index <= 350} {incr index} {
+        set f [expr {10.0 * pow(10, $index / 50.0)}]
+        set a [expr {1.0}]; set b [expr {$f / $f1}]
+        set c [expr {1.0}]; set d [expr {$f / $f2}]
+        set re [expr {$a * $c - $b * $d}]
+        set im [expr {$a * $d + $b * $c}]
+        set magnitude [expr {$re * $re + $im * $im}]
+        lappend freqs $f
+        lappend reals [expr {$a0 * $re / $magnitude}]
+        lappend imaginaries [expr {-$a0 * $im / $magnitude}]
+    }
+    return [list $freqs $reals $imaginaries]
+}
+
+test margin-1 {two-pole loop with a 60 degree margin} -body {
+    lassign [two_pole_record 1] freqs reals imaginaries
+    lassign [measure::phase_margin $freqs $reals $imaginaries] margin crossing
+    list [format %.1f $margin] [format %.3f [expr {$crossing / 1e6}]]
+} -result {60.0 1.000}
+
+test margin-2 {a loop with positive feedback at DC fails} -body {
+    lassign [two_pole_record -1] freqs reals imaginaries
+    measure::phase_margin $freqs $reals $imaginaries
+} -returnCodes error -match glob -result {*not positive*}
+
+test margin-3 {a loop that never falls through 1 fails} -body {
+    measure::phase_margin {1 10 100} {10 8 5} {0 -1 -2}
+} -returnCodes error -match glob -result {*never falls through 1*}
+
+test margin-4 {three poles past -180 degrees give a negative margin} -body {
+    set freqs {}; set reals {}; set imaginaries {}
+    for {set index 0} {$index <= 300} {incr index} {
+        set f [expr {10.0 * pow(10, $index / 50.0)}]
+        set x [expr {$f / 1e3}]
+        set magnitude [expr {100.0 / pow(1 + $x * $x, 1.5)}]
+        set phase [expr {-3 * atan($x)}]
+        lappend freqs $f
+        lappend reals [expr {$magnitude * cos($phase)}]
+        lappend imaginaries [expr {$magnitude * sin($phase)}]
+    }
+    lassign [measure::phase_margin $freqs $reals $imaginaries] margin crossing
+    # |T| = 1 where 1 + x^2 = 100^(2/3), so x = 4.533 and the phase is -232.7 deg
+    format %.1f $margin
+} -result -52.7
+
+# -----------------------------------------------------------------------------
+# Worst of several
+# -----------------------------------------------------------------------------
+
+test worst-1 {largest magnitude wins, negative first} -body {
+    measure::worst_abs {-1.2 0.5 0.9}
+} -result -1.2
+
+test worst-2 {largest magnitude wins, negative last} -body {
+    measure::worst_abs {0.9 0.5 -1.2}
+} -result -1.2
+
+test worst-3 {positive beats a smaller negative, both orders} -body {
+    list [measure::worst_abs {1.2 -0.5}] [measure::worst_abs {-0.5 1.2}]
+} -result {1.2 1.2}
+
+test worst-4 {an empty list fails} -body {
+    measure::worst_abs {}
+} -returnCodes error -match glob -result {*no values*}
+
+cleanupTests
