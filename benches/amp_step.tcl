@@ -13,9 +13,8 @@ set output [measure::column $table v(out)]
 
 # levels just before the step and at the end
 set step_time 1.5e-6
-set before_index [lsearch -bisect -real $times [expr {$step_time - 10e-9}]]
-set col_before [lindex $column $before_index]
-set out_before [lindex $output $before_index]
+set col_before [measure::value_at $times $column [expr {$step_time - 10e-9}]]
+set out_before [measure::value_at $times $output [expr {$step_time - 10e-9}]]
 set col_after  [lindex $column end]
 set out_after  [lindex $output end]
 

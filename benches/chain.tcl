@@ -20,18 +20,6 @@ set fd     [measure::column $table v(xdut.xpix.fd)]
 set tx     [measure::column $table v(xdut.tx)]
 set shs    [measure::column $table v(shs_l)]
 
-proc value_at {times values time} {
-    set index [lsearch -bisect -real $times $time]
-    if {$index < 0 || $index >= [llength $times] - 1} {
-        error "chain: $time lies outside the record"
-    }
-    set t1 [lindex $times $index]
-    set t2 [lindex $times [expr {$index + 1}]]
-    set v1 [lindex $values $index]
-    set v2 [lindex $values [expr {$index + 1}]]
-    return [expr {$v1 + ($v2 - $v1) * ($time - $t1) / ($t2 - $t1)}]
-}
-
 set tx_half  [expr {[tcl::mathfunc::max {*}$tx] / 2.0}]
 set shs_half [expr {[tcl::mathfunc::max {*}$shs] / 2.0}]
 set errors {}
@@ -43,6 +31,12 @@ foreach row $rows {
 
     # sequencer edges of this row
     set tx_rise [measure::cross_time $times $tx $tx_half rise $start]
+
+    # tx must stay low from row start until the transfer step, 4 us in,
+    # or the photodiode is drained before it is read
+    if {$tx_rise - $start < 3.9e-6} {
+        error "chain: row $number raises tx [expr {($tx_rise - $start) * 1e6}] us after start, before Transfer"
+    }
     set tx_fall [measure::cross_time $times $tx $tx_half fall $tx_rise]
     set shs_rise [measure::cross_time $times $shs $shs_half rise $tx_fall]
     set shs_fall [measure::cross_time $times $shs $shs_half fall $shs_rise]
@@ -53,16 +47,16 @@ foreach row $rows {
     # reference 50 ns before tx rises, signal in the middle of shs
     set reference [expr {$tx_rise - 50e-9}]
     set sample [expr {($shs_rise + $shs_fall) / 2.0}]
-    set fd_ref  [value_at $times $fd $reference]
-    set fd_sig  [value_at $times $fd $sample]
-    set out_ref [value_at $times $output $reference]
-    set out_sig [value_at $times $output $sample]
+    set fd_ref  [measure::value_at $times $fd $reference]
+    set fd_sig  [measure::value_at $times $fd $sample]
+    set out_ref [measure::value_at $times $output $reference]
+    set out_sig [measure::value_at $times $output $sample]
     set fd_step [expr {$fd_ref - $fd_sig}]
     if {$fd_step < 0.05} {
         error "chain: row $number moves FD by only $fd_step V"
     }
-    set error [expr {abs(($out_sig - $out_ref) / ($gain * $fd_step) - 1.0) * 100.0}]
-    set slope [expr {($out_ref - [value_at $times $output [expr {$reference - 50e-9}]]) / 50e-9}]
+    set error [measure::row_error_pct $fd_ref $fd_sig $out_ref $out_sig $gain]
+    set slope [expr {($out_ref - [measure::value_at $times $output [expr {$reference - 50e-9}]]) / 50e-9}]
     lappend errors $error
     lappend slopes $slope
     puts [format "row%d_gain = %d" $number $gain]

@@ -167,6 +167,19 @@ proc measure::settle_time {ts ys t0 band} {
     return [expr {$exit_time - $t0}]
 }
 
+# Value at a time, linearly interpolated between the samples either side.
+proc measure::value_at {ts ys time} {
+    set index [lsearch -bisect -real $ts $time]
+    if {$index < 0 || $index >= [llength $ts] - 1} {
+        error "measure: $time lies outside the record"
+    }
+    set t1 [lindex $ts $index]
+    set t2 [lindex $ts [expr {$index + 1}]]
+    set y1 [lindex $ys $index]
+    set y2 [lindex $ys [expr {$index + 1}]]
+    return [expr {$y1 + ($y2 - $y1) * ($time - $t1) / ($t2 - $t1)}]
+}
+
 # -----------------------------------------------------------------------------
 # Gain error of an inverting stage
 # -----------------------------------------------------------------------------
@@ -183,6 +196,20 @@ proc measure::gain_error_pct {in_before in_after out_before out_after gain} {
         error "measure: the output does not rise ($out_before to $out_after), stage not inverting"
     }
     return [expr {100.0 * ($output_step / ($gain * $input_step) - 1.0)}]
+}
+
+# Size of the error in % of a readout row: the output rises by gain times
+# the FD fall. FD must fall and the output rise.
+proc measure::row_error_pct {fd_reference fd_signal out_reference out_signal gain} {
+    set fd_step [expr {$fd_reference - $fd_signal}]
+    set out_step [expr {$out_signal - $out_reference}]
+    if {$fd_step <= 0} {
+        error "measure: FD does not fall ($fd_reference to $fd_signal)"
+    }
+    if {$out_step <= 0} {
+        error "measure: the output does not rise ($out_reference to $out_signal)"
+    }
+    return [expr {100.0 * abs($out_step / ($gain * $fd_step) - 1.0)}]
 }
 
 # -----------------------------------------------------------------------------

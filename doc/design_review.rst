@@ -123,8 +123,8 @@ held for the plan and were acted on.
      - tx stays low from row start until Transfer. The photodiode is reset in
        Release (rst and tx high), which starts the next exposure, and is held
        reset while the sequencer is in reset.
-     - chain runs the new sequence. The sequencer bench check that tx stays
-       low before Transfer is not built yet.
+     - chain runs the new sequence and fails a row whose tx rises before the
+       transfer step. The sequencer bench is not built yet.
    * - 12
      - vdd and vddl are separate supplies, but every corner moved them
        together. A latch at vddl 1.08 V and vdd 3.6 V, ss, -20 C has the

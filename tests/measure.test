@@ -158,6 +158,38 @@ test gain-4 {a rising input step fails} -body {
     measure::gain_error_pct 1.3 1.5 1.0 1.808 4
 } -returnCodes error -match glob -result {*does not fall*}
 
+test row-1 {output 0.792 V for FD 0.2 V at gain 4 is 1.00 % short} -body {
+    format %.2f [measure::row_error_pct 1.4 1.2 1.0 1.792 4]
+} -result 1.00
+
+test row-2 {output 0.808 V for FD 0.2 V at gain 4 is 1.00 % over} -body {
+    format %.2f [measure::row_error_pct 1.4 1.2 1.0 1.808 4]
+} -result 1.00
+
+test row-3 {gain 2 read as gain 1 is 100 % off} -body {
+    format %.1f [measure::row_error_pct 1.4 1.0 1.0 1.8 1]
+} -result 100.0
+
+test row-4 {an output that falls fails} -body {
+    measure::row_error_pct 1.4 1.2 1.8 1.0 4
+} -returnCodes error -match glob -result {*does not rise*}
+
+test row-5 {an FD that rises fails} -body {
+    measure::row_error_pct 1.2 1.4 1.0 1.8 4
+} -returnCodes error -match glob -result {*FD does not fall*}
+
+test value-1 {interpolates between samples} -body {
+    measure::value_at {0 1 2} {0 10 30} 1.5
+} -result 20.0
+
+test value-2 {a time past the record fails} -body {
+    measure::value_at {0 1 2} {0 10 30} 2.5
+} -returnCodes error -match glob -result {*outside the record*}
+
+test value-3 {a time before the record fails} -body {
+    measure::value_at {0 1 2} {0 10 30} -0.5
+} -returnCodes error -match glob -result {*outside the record*}
+
 # -----------------------------------------------------------------------------
 # Phase margin
 # -----------------------------------------------------------------------------

@@ -15,14 +15,14 @@ saslin is a linear pixel column readout for quantitative imaging on IHP SG13G2. 
 
 ## Results
 
-The table below is from `signoff run signoff/saslin.toml` (schematic netlists with estimated wire loads, no layout yet) at the four corners of the limits file: tt, ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The noise figures are .noise estimates of two frozen configurations, because ngspice has no periodic noise analysis.
+The table below is from `signoff run signoff/saslin.toml` as `make test` ran it in a clean clone on 2026-12-22, on the schematic netlists with their estimated wire loads (no layout yet), at the four corners of the limits file: tt, ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C). The noise figures are .noise estimates of two frozen configurations, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| Chain gain error, worst row | at most 5 % | 0.65 % | 0.71 % (ff_hot) |
+| Chain gain error, worst row | at most 5 % | 0.65 % | 0.74 % (ff_hot) |
 | Charge nonlinearity, gain 1 | at most 1.5 % (stretch 0.7 %) | 0.091 % | 0.091 % (tt) |
 | Follower NL over NMOS twin | at most 0.5 | 0.016 | tt only |
-| Gain-4 error, 3 sigma of 30 samples | within 1 % | -0.60 % | -0.63 % (ff_hot) |
+| Gain-4 error, mean -3 sigma of 30 samples | within 1 % | -0.60 % | -0.63 % (ff_hot) |
 | Settling to 0.1 % at gain 4 | at most 500 ns | 391 ns | 412 ns (ss_hot) |
 | OTA phase margin, gain 1 | at least 60 deg | 89.9 deg | 89.8 deg (ff_hot) |
 | Phase margin, reset phase (project) | at least 60 deg | 76.1 deg | 75.6 deg (ss_cold) |
@@ -31,6 +31,7 @@ The table below is from `signoff run signoff/saslin.toml` (schematic netlists wi
 | Column supply current | at most 120 uA | 65.9 uA | tt only |
 | Bias start-up | at most 50 us | 1.7 us | 2.9 us (ss_cold) |
 | Post-reset FD level (project) | at least 1.4 V | 1.427 V | 1.415 V (ff_hot) |
+| C_FD at the top of the swing | | 5.47 fF | 5.04 to 5.90 fF |
 | Level shifter, ss -20 C, vddl 1.08 V, vdd 3.6 V (project) | at most 10 ns | | 2.68 ns |
 
 The model, the sequencer's own benches and flow, and the column amplifier's layout are not built yet; signoff/pending lists them.
