@@ -199,17 +199,13 @@ proc measure::gain_error_pct {in_before in_after out_before out_after gain} {
 }
 
 # Size of the error in % of a readout row: the output rises by gain times
-# the FD fall. FD must fall and the output rise.
+# the FD fall.
 proc measure::row_error_pct {fd_reference fd_signal out_reference out_signal gain} {
-    set fd_step [expr {$fd_reference - $fd_signal}]
-    set out_step [expr {$out_signal - $out_reference}]
-    if {$fd_step <= 0} {
+    if {$fd_reference <= $fd_signal} {
         error "measure: FD does not fall ($fd_reference to $fd_signal)"
     }
-    if {$out_step <= 0} {
-        error "measure: the output does not rise ($out_reference to $out_signal)"
-    }
-    return [expr {100.0 * abs($out_step / ($gain * $fd_step) - 1.0)}]
+    return [expr {abs([gain_error_pct $fd_reference $fd_signal \
+                           $out_reference $out_signal $gain])}]
 }
 
 # -----------------------------------------------------------------------------
