@@ -5,8 +5,10 @@ noise estimate of the column at gain 4
 * ngspice has no periodic noise analysis, so this is an estimate from .noise
 * of two frozen configurations of the column at gain 4.
 *   reset:   amp_rst high, rst low. The charge frozen on the summing node when
-*            the reset switch opens is C_sum v(sum) - C_in v(col) - C_f v(out);
+*            the reset switch opens is C_sum v(sum) less each unit's C v(plate);
 *            bq forms it divided by C_f, which is the output error it leaves.
+*            The in2 and in4 plates sit behind the gain switches, so their own
+*            voltages are used, not the column's.
 *   amplify: amp_rst low, the output noise sampled at shs.
 * Each term is referred to FD through the measured FD-to-output gain. Noise
 * is integrated from 1 kHz to 10 GHz, and the two terms are added as if
@@ -40,7 +42,7 @@ ccol_r  col_r    vss  2p
 cout_r  out_r    vss  1p
 lfd_r   xr.xpix.fd vrst 1e9
 lpd_r   pd_r     vrst 1e9
-bq      qn       vss  v = {inv_beta} * v(xr.xamp.sum) - {gain_col} * v(col_r) - v(out_r)
+bq      qn       vss  v = {inv_beta} * v(xr.xamp.sum) - {gain_col} / 4 * (v(col_r) + v(xr.xamp.in2) + 2 * v(xr.xamp.in4)) - v(out_r)
 
 * amplify configuration
 xa      pd_a col_a out_a vss vss vddl vss vddl vddl vrst vref iref_a vddl vdd vss

@@ -43,19 +43,20 @@ N 720 -220 720 -180 {lab=np}
 N 720 -200 760 -200 {lab=np}
 N 720 -150 760 -150 {lab=vss}
 N 720 -120 720 -90 {lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=MR l=2u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {five vbp units,
-reference diode} 130 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=MR l=2u w=15u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {five vbp units of 3u/2u per 1 uA,
+reference diode. The high Vov lowers
+the gm of every vbp copy} 130 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -250 0 0 {name=MRF l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {about 0.3 MOhm, gate on vss.
 Keeps iref and vbp apart and
-filters vbp (0.5 us with its load)} 130 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MPA l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+filters vbp (about 1 us with MDEC)} 130 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MPA l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {two vbp units} 330 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -250 0 0 {name=MNC l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {high Vov, puts the folding
 nodes near 0.4 V} 330 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=MPB l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=MPB l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {two vbp units} 530 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -250 0 0 {name=MNB2 l=0.7u w=11.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {OTA cascode density,
@@ -100,6 +101,14 @@ C {lab_pin.sym} 760 -200 0 1 {name=l28 lab=np}
 C {lab_pin.sym} 680 -150 0 0 {name=l29 lab=vbn}
 C {lab_pin.sym} 760 -150 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 720 -90 0 0 {name=l31 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=MDEC l=30u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gate capacitor, about 3 pF to vdd.
+Without it the vbp node noise reaches
+the column through the column source} 950 -470 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 -400 0 0 {name=l32 lab=vbp}
+C {lab_pin.sym} 920 -430 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 920 -370 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 920 -400 0 1 {name=l35 lab=vdd}
 C {iopin.sym} -150 -460 0 0 {name=p1 lab=iref}
 C {opin.sym} -150 -420 0 0 {name=p2 lab=vbp}
 C {opin.sym} -150 -380 0 0 {name=p3 lab=vbpc}

@@ -48,7 +48,7 @@ N 1500 -260 1500 -230 {lab=fb}
 N 1500 -170 1500 -140 {lab=vss}
 N 1600 -260 1600 -230 {lab=out}
 N 1600 -170 1600 -140 {lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -560 0 0 {name=MT l=2u w=256u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -560 0 0 {name=MT l=2u w=96u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {32 vbp units, 32 uA,
 no cascode (1.3 V to spare)} 580 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
