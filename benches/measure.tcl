@@ -264,3 +264,75 @@ proc measure::worst_abs {values} {
     }
     return $worst
 }
+
+# -----------------------------------------------------------------------------
+# Noise contributions
+# -----------------------------------------------------------------------------
+
+# Reads an ngspice 'print all' dump of an integrated-noise plot. Returns a
+# dict of vector name to its list of values, since the MOS models print some
+# names twice.
+proc measure::read_noise_parts {path} {
+    if {![file readable $path]} {
+        error "measure: no noise dump at $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set parts [dict create]
+    set row 0
+    foreach line $lines {
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)\s*$} \
+                  $line -> name value]} {
+            error "measure: $path line $row is not 'name = number': $line"
+        }
+        dict lappend parts $name $value
+    }
+    if {![dict exists $parts onoise_total]} {
+        error "measure: $path holds no onoise_total"
+    }
+    return $parts
+}
+
+# Splits the output noise between the sources whose name matches pattern
+# and all others. Only leaf entries are summed, because a device's own total
+# is printed beside its components and does not always agree with them. The
+# parts must add up to onoise_total within 2 %. Returns {total in out}, rms.
+proc measure::noise_split {parts pattern} {
+    set total [lindex [dict get $parts onoise_total] 0]
+    set names {}
+    foreach name [dict keys $parts] {
+        if {[string match onoise_total_* $name]} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} {
+        error "measure: no noise contributions beside onoise_total"
+    }
+    set inside 0.0
+    set outside 0.0
+    foreach name $names {
+        set children [lsearch -all -glob $names "${name}_*"]
+        if {[llength $children] > 0} {
+            continue
+        }
+        set square 0.0
+        foreach value [dict get $parts $name] {
+            set square [expr {$square + $value * $value}]
+        }
+        if {[string match $pattern [string range $name 13 end]]} {
+            set inside [expr {$inside + $square}]
+        } else {
+            set outside [expr {$outside + $square}]
+        }
+    }
+    set sum [expr {sqrt($inside + $outside)}]
+    if {$total <= 0 || abs($sum / $total - 1.0) > 0.02} {
+        error "measure: noise parts add up to $sum, total is $total"
+    }
+    return [list $total [expr {sqrt($inside)}] [expr {sqrt($outside)}]]
+}

@@ -13,6 +13,8 @@ noise estimate of the column at gain 4
 * Each term is referred to FD through the measured FD-to-output gain. Noise
 * is integrated from 1 kHz to 10 GHz, and the two terms are added as if
 * uncorrelated, so correlated flicker is counted twice.
+* Both noise runs dump their contributions; noise.tcl splits each term
+* between the amplifier's own devices and the column, its bias and the rest.
 * FD, pd and the summing node have no DC path in these states. Inductors of
 * 1 GH set their DC levels; they are open above a few Hz and have no noise.
 
@@ -73,15 +75,18 @@ let follower_out = abs(v(col_a) / v(xa.xpix.fd))
 set gain_col = "$&gain_col_out"
 set gain_fd = "$&gain_fd_out"
 print gain_col_out gain_fd_out follower_out
+print gain_fd_out > noise_gain.txt
 alterparam inv_beta = $inv_beta
 alterparam gain_col = $gain_col
 reset
 
 * frozen reset charge, then the amplify phase
-noise v(qn) vvref dec 20 1k 10g
+noise v(qn) vvref dec 20 1k 10g 1
 set reset_total = "$&onoise_total"
-noise v(out_a) vvref dec 20 1k 10g
+print all > noise_reset_parts.txt
+noise v(out_a) vvref dec 20 1k 10g 1
 set amplify_total = "$&onoise_total"
+print all > noise_amplify_parts.txt
 
 let inv_beta_gain4 = $inv_beta
 let reset_uv = 1e6 * $reset_total / $gain_fd

@@ -268,4 +268,43 @@ test worst-4 {an empty list fails} -body {
     measure::worst_abs {}
 } -returnCodes error -match glob -result {*no values*}
 
+# -----------------------------------------------------------------------------
+# Noise contributions
+# -----------------------------------------------------------------------------
+
+proc rounded {values} {
+    set result {}
+    foreach value $values {
+        lappend result [format %.3g $value]
+    }
+    return $result
+}
+
+test noise-1 {leaf parts split by source, device totals left out} -body {
+    set parts [measure::read_noise_parts [file join $cases noise_parts_good.txt]]
+    rounded [measure::noise_split $parts *.xamp.*]
+} -result {0.0005 0.0003 0.0004}
+
+test noise-2 {the other pattern swaps the two groups} -body {
+    set parts [measure::read_noise_parts [file join $cases noise_parts_good.txt]]
+    rounded [measure::noise_split $parts *.xpix.*]
+} -result {0.0005 0.0004 0.0003}
+
+test noise-3 {parts that do not add up to the total fail} -body {
+    set parts [measure::read_noise_parts [file join $cases noise_parts_excess.txt]]
+    measure::noise_split $parts *.xamp.*
+} -returnCodes error -match glob -result {*add up to*}
+
+test noise-4 {a field that is no number fails} -body {
+    measure::read_noise_parts [file join $cases noise_parts_garbled.txt]
+} -returnCodes error -match glob -result {*is not 'name = number'*}
+
+test noise-5 {a dump without its total fails} -body {
+    measure::read_noise_parts [file join $cases noise_parts_no_total.txt]
+} -returnCodes error -match glob -result {*no onoise_total}
+
+test noise-6 {a missing dump fails} -body {
+    measure::read_noise_parts [file join $cases no_such_dump.txt]
+} -returnCodes error -match glob -result {measure: no noise dump at *}
+
 cleanupTests
