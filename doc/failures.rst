@@ -65,3 +65,50 @@ Each entry gives what failed, its cause and the fix now in the design.
    Tcl takes "nan" for a double, so the table reader passed a failed sample.
    Fix: fields must match a plain decimal or exponent pattern. Caught by its
    own test.
+
+3 Noise and dynamic range
+=========================
+
+The first cut missed the stretch dynamic range (70 dB) at ss_cold, ss_hot and
+ff_hot, with a reset-phase term of 207 to 262 uV against its 160 uV budget.
+The attempts below were run with ``signoff sim signoff/saslin.toml noise`` and
+the settling and ota_loop benches at the corners named.
+
+3.1 Larger capacitor units alone (rejected)
+   Units of 11.3 by 11.3 um (twice the area) with 4 pF of decoupling on vbp
+   gave 71.5 dB at tt and 70.3 dB at ff_hot. Gain-4 settling rose from 412 to
+   493 ns at ss_hot, because the bench's 20 kOhm column source sees 2 pF plus
+   four input units, and that time constant sets the settling. The unit size
+   is now the largest that leaves room for the extracted layout (3.4).
+
+3.2 Frozen charge taken from the column voltage (bench error)
+   The reset term formed the summing-node charge with v(col) on every input
+   unit. The in2 and in4 units sit behind the gain switches, so their plates
+   carry the switches' own kT/C, which the expression turned into a charge
+   the node never holds. With each unit's own plate voltage the first cut
+   reads 193 uV instead of 231 uV at tt. Fix: the corrected expression in
+   the noise bench.
+
+3.3 High-resistance reset switch (rejected)
+   A 0.3 by 10 um reset switch (about 150 kOhm) narrows the reset-phase band
+   below the loop crossing, where the OTA holds both plates of Cf, and cut the
+   reset term to 141 uV at tt. The switch's pole with the summing node and
+   its zero with Cf then fall around the crossing, and the reset-phase margin
+   dropped to 54.5 degrees at tt and 50.9 degrees at ff_hot, under the
+   project's 60 degree row. The pair would need more than about 1.3 MOhm to
+   sit below the crossing, which no switch or kit resistor of sensible size
+   gives. The switch is back at 2 um by 0.45 um.
+
+3.4 Units of 9.8 um, vbp decoupling and low-gm vbp copies (kept)
+   The vbp node carried about 90 uV of filter noise, and the column source,
+   at a higher gm than the follower, passed it to the column. A 30 by 30 um
+   PMOS gate capacitor (about 3 pF) on vbp and a vbp unit of 3u/2u per 1 uA
+   (higher Vov, lower gm in every copy) lowered the column's share, and 9.8 um
+   units lowered the kT/C terms. The result is 72.1 dB at tt and 70.8 dB at
+   ff_hot, and gain-4 settling is 453.6 ns at ss_hot.
+
+3.5 Smaller steps not kept
+   A 1 pF output capacitor switched in during reset took the tt reset term
+   from 179 to 169 uV, too little for a 26 um unit and two switches. Larger
+   followers (4 by 0.5 um, 8 by 0.5 um, 2 by 1 um) changed the total by
+   less than 2 % or raised it.
