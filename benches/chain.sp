@@ -16,6 +16,7 @@ whole column with its sequencer
 .include $ROOT/spice/saslin_column.spice
 
 .param charge_fs = 4.4e-15
+.param row_load = 100f
 
 * supplies and bench levels
 vdd     vdd      0    pwl(0 0 1u {vdd})
@@ -78,7 +79,7 @@ isig    pd       vss  pwl(0 0
 +       32350n 0 32360n {charge_fs / 0.79u} 33140n {charge_fs / 0.79u} 33150n 0)
 
 xdut    pd col out rst_l tx_l sel_l amp_rst_l en_g2_l en_g4_l vrst vref iref vddl vdd vss
-+       saslin_column
++       saslin_column row_load={row_load}
 ccol    col      vss  2p
 cout    out      vss  1p
 

@@ -6,6 +6,8 @@ supply current of the whole column
 .include $ROOT/spice/column_amp.spice
 .include $ROOT/spice/saslin_column.spice
 
+.param row_load = 100f
+
 * supplies and bench levels
 vdd     vdd      0    {vdd}
 vddl    vddl     0    {vddl}
@@ -42,7 +44,7 @@ isig    pd       vss  pwl(0 0 5.1u 0 5.11u 2.8n 5.89u 2.8n 5.9u 0
 +                         13.1u 0 13.11u 2.8n 13.89u 2.8n 13.9u 0)
 
 xdut    pd col out rst_l tx_l sel_l amp_rst_l en_g2_l en_g4_l vrst vref iref vddl vdd vss
-+       saslin_column
++       saslin_column row_load={row_load}
 ccol    col      vss  2p
 cout    out      vss  1p
 

@@ -4,16 +4,21 @@
 
 .subckt saslin_column pd col out rst_l tx_l sel_l amp_rst_l en_g2_l en_g4_l
 + vrst vref iref vddl vdd vss
++ params: row_load=100f
 
 * pixel and column load
 xpix   pd tx rst sel vrst col vss pixel
 xsrc   col vbp vbpc vdd column_source
 
-* wiring estimates: column from pixel to amplifier, row lines
+* wiring estimate of the column from pixel to amplifier
 cwcol  col vss 50f
-cwrst  rst vss 100f
-cwtx   tx  vss 100f
-cwsel  sel vss 100f
+
+* row lines, wire and gates of the whole row
+* The three lines run the same length and each pixel hangs one small gate
+* on each, so they take the same load: 20f for one pixel, 2p for 1,000.
+cwrst  rst vss {row_load}
+cwtx   tx  vss {row_load}
+cwsel  sel vss {row_load}
 
 * bias
 xbias  iref vbp vbpc vbn vbnc vdd vss bias_tree

@@ -31,8 +31,8 @@ C {lab_pin.sym} 260 -200 0 1 {name=l4 lab=vss}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MTX l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {minimum size, channel charge} 270 20 0 0 0.2 0.2 {}
-T {tx must fall in 200 ns or more. A fast fall pumps channel charge
-into pd and raises the charge nonlinearity to about 1 %.} 120 100 0 0 0.2 0.2 {}
+T {tx must fall no faster than about 20 V/us. A faster fall pumps channel
+charge into pd and raises the charge nonlinearity to about 1 %.} 120 100 0 0 0.2 0.2 {}
 N 220 -30 220 -60 {lab=fd}
 C {lab_pin.sym} 220 -60 0 1 {name=l5 lab=fd}
 N 180 0 140 0 {lab=tx}
