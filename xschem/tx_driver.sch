@@ -28,7 +28,7 @@ C {lab_pin.sym} 40 -100 0 0 {name=l3 lab=in}
 N 120 -100 160 -100 {lab=vdd}
 C {lab_pin.sym} 160 -100 0 1 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=MINP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {small, drives MUP alone} 170 -80 0 0 0.2 0.2 {}
+T {small, drives MUP alone} 210 -90 0 0 0.2 0.2 {}
 N 120 70 120 40 {lab=inb}
 C {lab_pin.sym} 120 40 0 0 {name=l5 lab=inb}
 N 120 130 120 160 {lab=vss}
@@ -38,76 +38,76 @@ C {lab_pin.sym} 40 100 0 0 {name=l7 lab=in}
 N 120 100 160 100 {lab=vss}
 C {lab_pin.sym} 160 100 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MINN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum with margin} 170 120 0 0 0.2 0.2 {}
+T {minimum with margin} 210 110 0 0 0.2 0.2 {}
 
-T {------ pull-up ------} 460 -200 0 0 0.25 0.25 {}
-N 520 -130 520 -160 {lab=vdd}
-C {lab_pin.sym} 520 -160 0 0 {name=l9 lab=vdd}
-N 520 -70 520 -40 {lab=out}
-C {lab_pin.sym} 520 -40 0 0 {name=l10 lab=out}
-N 480 -100 440 -100 {lab=inb}
-C {lab_pin.sym} 440 -100 0 0 {name=l11 lab=inb}
-N 520 -100 560 -100 {lab=vdd}
-C {lab_pin.sym} 560 -100 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=MUP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2 pF rises in under 30 ns} 570 -80 0 0 0.2 0.2 {}
+T {------ pull-up ------} 560 -200 0 0 0.25 0.25 {}
+N 620 -130 620 -160 {lab=vdd}
+C {lab_pin.sym} 620 -160 0 0 {name=l9 lab=vdd}
+N 620 -70 620 -40 {lab=out}
+C {lab_pin.sym} 620 -40 0 0 {name=l10 lab=out}
+N 580 -100 540 -100 {lab=inb}
+C {lab_pin.sym} 540 -100 0 0 {name=l11 lab=inb}
+N 620 -100 660 -100 {lab=vdd}
+C {lab_pin.sym} 660 -100 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MUP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2 pF rises in under 30 ns} 710 -90 0 0 0.2 0.2 {}
 
-T {------ Miller ramp pull-down ------} 460 40 0 0 0.25 0.25 {}
-N 520 130 520 100 {lab=out}
-C {lab_pin.sym} 520 100 0 0 {name=l13 lab=out}
-N 520 190 520 220 {lab=vss}
-C {lab_pin.sym} 520 220 0 0 {name=l14 lab=vss}
-N 480 160 440 160 {lab=g}
-C {lab_pin.sym} 440 160 0 0 {name=l15 lab=g}
-N 520 160 560 160 {lab=vss}
-C {lab_pin.sym} 560 160 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 160 0 0 {name=MPD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {22 uA of ramp into 2 pF at Vgs under 0.9 V} 570 180 0 0 0.2 0.2 {}
-N 800 130 800 100 {lab=g}
-C {lab_pin.sym} 800 100 0 0 {name=l17 lab=g}
-N 800 190 800 220 {lab=out}
-C {lab_pin.sym} 800 220 0 0 {name=l18 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 800 160 0 0 {name=CM model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-T {97 fF, top plate on g; sets the slope} 820 180 0 0 0.2 0.2 {}
-N 520 370 520 340 {lab=g}
-C {lab_pin.sym} 520 340 0 0 {name=l19 lab=g}
-N 520 430 520 460 {lab=vss}
-C {lab_pin.sym} 520 460 0 0 {name=l20 lab=vss}
-N 480 400 440 400 {lab=in}
-C {lab_pin.sym} 440 400 0 0 {name=l21 lab=in}
-N 520 400 560 400 {lab=vss}
-C {lab_pin.sym} 560 400 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=MHOLD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {holds g low while tx is high, against CM on the rise} 570 420 0 0 0.2 0.2 {}
+T {------ Miller ramp pull-down ------} 560 40 0 0 0.25 0.25 {}
+N 620 130 620 100 {lab=out}
+C {lab_pin.sym} 620 100 0 0 {name=l13 lab=out}
+N 620 190 620 220 {lab=vss}
+C {lab_pin.sym} 620 220 0 0 {name=l14 lab=vss}
+N 580 160 540 160 {lab=g}
+C {lab_pin.sym} 540 160 0 0 {name=l15 lab=g}
+N 620 160 660 160 {lab=vss}
+C {lab_pin.sym} 660 160 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 160 0 0 {name=MPD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 pF ramp, 18 to 22 uA at Vgs 0.75 to 0.9 V} 710 170 0 0 0.2 0.2 {}
+N 1100 130 1100 100 {lab=g}
+C {lab_pin.sym} 1100 100 0 0 {name=l17 lab=g}
+N 1100 190 1100 220 {lab=out}
+C {lab_pin.sym} 1100 220 0 0 {name=l18 lab=out}
+C {sg13g2_pr/cap_cmim.sym} 1100 160 0 0 {name=CM model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+T {97 fF, top plate on g, sets the slope} 1200 170 0 0 0.2 0.2 {}
+N 620 370 620 340 {lab=g}
+C {lab_pin.sym} 620 340 0 0 {name=l19 lab=g}
+N 620 430 620 460 {lab=vss}
+C {lab_pin.sym} 620 460 0 0 {name=l20 lab=vss}
+N 580 400 540 400 {lab=in}
+C {lab_pin.sym} 540 400 0 0 {name=l21 lab=in}
+N 620 400 660 400 {lab=vss}
+C {lab_pin.sym} 660 400 0 1 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MHOLD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds g low against CM on the rise} 710 410 0 0 0.2 0.2 {}
 
-T {------ ramp current ------} 960 -200 0 0 0.25 0.25 {}
-N 1020 70 1020 40 {lab=pb}
-C {lab_pin.sym} 1020 40 0 0 {name=l23 lab=pb}
-N 1020 130 1020 160 {lab=vss}
-C {lab_pin.sym} 1020 160 0 0 {name=l24 lab=vss}
-N 980 100 940 100 {lab=vbn}
-C {lab_pin.sym} 940 100 0 0 {name=l25 lab=vbn}
-N 1020 100 1060 100 {lab=vss}
-C {lab_pin.sym} 1060 100 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=MREF l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {half a vbn unit, 1 uA} 1070 120 0 0 0.2 0.2 {}
-N 1020 -130 1020 -160 {lab=vdd}
-C {lab_pin.sym} 1020 -160 0 0 {name=l27 lab=vdd}
-N 1020 -70 1020 -40 {lab=pb}
-C {lab_pin.sym} 1020 -40 0 0 {name=l28 lab=pb}
-N 980 -100 940 -100 {lab=pb}
-C {lab_pin.sym} 940 -100 0 0 {name=l29 lab=pb}
-N 1020 -100 1060 -100 {lab=vdd}
-C {lab_pin.sym} 1060 -100 0 1 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=MPDIO l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {long L, 1:1 with MPSRC} 1070 -80 0 0 0.2 0.2 {}
-N 1320 -130 1320 -160 {lab=vdd}
-C {lab_pin.sym} 1320 -160 0 0 {name=l31 lab=vdd}
-N 1320 -70 1320 -40 {lab=g}
-C {lab_pin.sym} 1320 -40 0 0 {name=l32 lab=g}
-N 1280 -100 1240 -100 {lab=pb}
-C {lab_pin.sym} 1240 -100 0 0 {name=l33 lab=pb}
-N 1320 -100 1360 -100 {lab=vdd}
-C {lab_pin.sym} 1360 -100 0 1 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=MPSRC l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {long L, current flat while g sits near 0.8 V} 1370 -80 0 0 0.2 0.2 {}
+T {------ ramp current ------} 1460 -200 0 0 0.25 0.25 {}
+N 1520 70 1520 40 {lab=pb}
+C {lab_pin.sym} 1520 40 0 0 {name=l23 lab=pb}
+N 1520 130 1520 160 {lab=vss}
+C {lab_pin.sym} 1520 160 0 0 {name=l24 lab=vss}
+N 1480 100 1440 100 {lab=vbn}
+C {lab_pin.sym} 1440 100 0 0 {name=l25 lab=vbn}
+N 1520 100 1560 100 {lab=vss}
+C {lab_pin.sym} 1560 100 0 1 {name=l26 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=MREF l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half a vbn unit, 1 uA} 1610 110 0 0 0.2 0.2 {}
+N 1520 -130 1520 -160 {lab=vdd}
+C {lab_pin.sym} 1520 -160 0 0 {name=l27 lab=vdd}
+N 1520 -70 1520 -40 {lab=pb}
+C {lab_pin.sym} 1520 -40 0 0 {name=l28 lab=pb}
+N 1480 -100 1440 -100 {lab=pb}
+C {lab_pin.sym} 1440 -100 0 0 {name=l29 lab=pb}
+N 1520 -100 1560 -100 {lab=vdd}
+C {lab_pin.sym} 1560 -100 0 1 {name=l30 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -100 0 0 {name=MPDIO l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long L, 1:1 with MPSRC} 1610 -90 0 0 0.2 0.2 {}
+N 1920 -130 1920 -160 {lab=vdd}
+C {lab_pin.sym} 1920 -160 0 0 {name=l31 lab=vdd}
+N 1920 -70 1920 -40 {lab=g}
+C {lab_pin.sym} 1920 -40 0 0 {name=l32 lab=g}
+N 1880 -100 1840 -100 {lab=pb}
+C {lab_pin.sym} 1840 -100 0 0 {name=l33 lab=pb}
+N 1920 -100 1960 -100 {lab=vdd}
+C {lab_pin.sym} 1960 -100 0 1 {name=l34 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -100 0 0 {name=MPSRC l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long L, flat while g holds 0.45 to 0.9 V} 2010 -90 0 0 0.2 0.2 {}
