@@ -22,6 +22,7 @@ noise estimate of the column at gain 4
 .include $ROOT/spice/saslin_column.spice
 
 .param inv_beta = 5.5
+.param row_load = 100f
 .param gain_col = 4.0
 
 * supplies and bench levels
@@ -39,7 +40,7 @@ iref_a  iref_a   vss  5u
 
 * reset configuration
 xr      pd_r col_r out_r vss vss vddl vddl vddl vddl vrst vref iref_r vddl vdd vss
-+       saslin_column
++       saslin_column row_load={row_load}
 ccol_r  col_r    vss  2p
 cout_r  out_r    vss  1p
 lfd_r   xr.xpix.fd vrst 1e9
@@ -48,7 +49,7 @@ bq      qn       vss  v = {inv_beta} * v(xr.xamp.sum) - {gain_col} / 4 * (v(col_
 
 * amplify configuration
 xa      pd_a col_a out_a vss vss vddl vss vddl vddl vrst vref iref_a vddl vdd vss
-+       saslin_column
++       saslin_column row_load={row_load}
 ccol_a  col_a    vss  2p
 cout_a  out_a    vss  1p
 lfd_a   xa.xpix.fd vrst 1e9
