@@ -14,7 +14,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 SIM_NETS := $(patsubst %,build/xschem/sim/%.spice,$(CELLS))
 LVS_NETS := $(patsubst %,build/xschem/lvs/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl chain test clean
+.PHONY: all netlist rtl chain test clean layout layout-plot
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -42,6 +42,25 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# column_amp layout, its LVS netlist and its picture
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+AMP_LVS := $(patsubst %,build/xschem/lvs/%.spice,ota cap_array amp_switches)
+
+layout: build/layout/column_amp.gds build/layout/column_amp.spice
+
+build/layout/column_amp.gds: layout/column_amp.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/column_amp.tcl </dev/null >magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+build/layout/column_amp.spice: $(AMP_LVS) spice/column_amp.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+layout-plot: build/layout/column_amp.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/column_amp_layout.png
 
 # main job: the whole chain at typical
 chain: netlist rtl
