@@ -3,42 +3,48 @@
 # =============================================================================
 
 # -----------------------------------------------------------------------------
-# Sizes: finger width, length, fingers, cells
+# Sizes: finger width and length (um), fingers, cells, rows
 # -----------------------------------------------------------------------------
 
 set unit_cap 8.0
 
-set size(MT)  {8   2    32 4}
-set size(M12) {10  0.5  8  4}
-set size(M78) {6   0.4  2  2}
-set size(M910) {10 0.5  5  1}
-set size(M56) {7   0.7  8  1}
-set size(M34) {8   8    13 13}
+set size(MT)   {8   2    32 4  2}
+set size(M12)  {10  0.5  8  4  1}
+set size(M78)  {6   0.4  2  2  1}
+set size(M910) {10  0.5  5  1  1}
+set size(M56)  {7   0.7  8  1  1}
+set size(M34)  {8   8    13 13 4}
 
+# name type w l drain source gate, bottom up
 set switches {
-    MRN  nmos 2 0.45 sum out  amp_rst
-    MRP  pmos 2 0.4  sum out  amp_rst_b
-    M2N  nmos 1 0.45 col in2  en_g2
-    M2RN nmos 1 0.45 vref in2 en_g2_b
-    M4N  nmos 1 0.45 col in4  en_g4
-    M4RN nmos 1 0.45 vref in4 en_g4_b
-    M2P  pmos 2 0.4  col in2  en_g2_b
+    MRP  pmos 2 0.4  out  sum amp_rst_b
+    M2P  pmos 2 0.4  col  in2 en_g2_b
+    M4P  pmos 2 0.4  col  in4 en_g4_b
     M2RP pmos 1 0.4  vref in2 en_g2
-    M4P  pmos 2 0.4  col in4  en_g4_b
     M4RP pmos 1 0.4  vref in4 en_g4
+    MRN  nmos 2 0.45 out  sum amp_rst
+    M2N  nmos 1 0.45 col  in2 en_g2
+    M4N  nmos 1 0.45 col  in4 en_g4
+    M2RN nmos 1 0.45 vref in2 en_g2_b
+    M4RN nmos 1 0.45 vref in4 en_g4_b
 }
 
 # -----------------------------------------------------------------------------
-# Rules used by the hand routing
+# Routing channel and spacing
 # -----------------------------------------------------------------------------
 
 set ports {col out vref amp_rst amp_rst_b en_g2 en_g2_b en_g4 en_g4_b
            vbp vbpc vbn vbnc vdd vss}
-set nets  [concat $ports {sum in2 in4 tail fa fb mg pa pb}]
 
-set pitch_trunk 0.8
+# Trunks from the left, each moving net between quiet ones. The summing
+# node has no trunk here: it runs straight down from the array beside the
+# switches to the input pair, and no other net's line crosses it.
+set trunks {vbp tail vdd vss fa vbn fb vbnc mg vbpc pa amp_rst pb
+            amp_rst_b en_g2 col en_g2_b in2 en_g4 in4 en_g4_b vref out}
+
+set trunk_pitch 1.0
 set gap_cap     3.4
-set row_gap     2.5
+set row_gap     1.2
 set well_gap    4.5
 
 # -----------------------------------------------------------------------------
@@ -58,14 +64,15 @@ proc square {layer x y half} {
                 [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# generate a device and put its bounding box centre at (x, y)
+# generate a device with the lower left of its bounding box at (x, y);
+# returns its width and height
 proc place {name device params x y} {
     box values 0 0 0 0
     magic::gencell sg13g2::$device $name \
         {*}[dict merge [sg13g2::${device}_defaults] $params]
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
+    move to [um $x] [um $y]
     select clear
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
@@ -79,8 +86,9 @@ proc tap_point {net y layer} {
 # metal3 line from the trunk to x_end, with via2 drops at the listed x
 proc bus {net y x_end drops} {
     global trunk_x
-    rect metal3 [expr {$trunk_x($net) - 0.15}] [expr {$y - 0.105}] \
-                [expr {$x_end + 0.15}] [expr {$y + 0.105}]
+    set xs [concat $trunk_x($net) $x_end $drops]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.105}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.105}]
     foreach x $drops { square via2 $x $y 0.1 }
     tap_point $net $y metal3
 }
@@ -90,7 +98,9 @@ proc bus {net y x_end drops} {
 # -----------------------------------------------------------------------------
 
 # A row is a list of {name type w l nf drain source gate}. Drain and source
-# strips alternate from the left; buses run over the diffusion on metal3.
+# strips alternate from the left, and their buses run over the diffusion on
+# metal3. Gates join on metal1 over the top pads, or in a split row (two
+# gate nets) on metal3 over the top and bottom pads.
 proc device_row {row y_bottom x_left well {gate_mode top}} {
     global trunk_x
     set x $x_left
@@ -102,17 +112,8 @@ proc device_row {row y_bottom x_left well {gate_mode top}} {
     # place
     foreach unit $row {
         lassign $unit name type w l nf drain source gate
-        set params [list w $w l $l nf $nf]
-        if {$gate_mode eq "split"} { lappend params viagate 100 } else { lappend params viagate 0 }
-        box values 0 0 0 0
-        magic::gencell sg13g2::sg13_hv_$type $name \
-            {*}[dict merge [sg13g2::sg13_hv_${type}_defaults] $params]
-        select cell $name
-        lassign [box values] x1 y1 x2 y2
-        set cell_w [expr {$x2 - $x1}]
-        set cell_h [expr {$y2 - $y1}]
-        move to [um $x] [um $y_bottom]
-        select clear
+        set params [list w $w l $l nf $nf viagate [expr {$gate_mode eq "split" ? 100 : 0}]]
+        lassign [place $name sg13_hv_$type $params $x $y_bottom] cell_w cell_h
         set centre [expr {$x + $cell_w / 2.0}]
         set step [expr {$l + 0.38}]
         for {set k 0} {$k <= $nf} {incr k} {
@@ -130,9 +131,21 @@ proc device_row {row y_bottom x_left well {gate_mode top}} {
     set w [tcl::mathfunc::min {*}$units]
     set yc [expr {$y_bottom + $height / 2.0}]
 
+    # A lone switch takes its source bus under the device, on its strips
+    # drawn down, so that no bus crosses the other strip.
+    if {$gate_mode eq "switch"} {
+        set net [lindex [dict keys $strips] end]
+        set y [expr {$y_bottom - 0.25}]
+        foreach sx [dict get $strips $net] {
+            rect metal2 [expr {$sx - 0.1}] [expr {$y - 0.15}] [expr {$sx + 0.1}] [expr {$yc - $w / 2.0 + 0.2}]
+        }
+        bus $net $y [lindex [dict get $strips $net] end] [dict get $strips $net]
+        dict unset strips $net
+    }
+
     # source and drain buses
     set names [dict keys $strips]
-    set high [expr {$w / 2.0 - 0.35}]
+    set high [expr {$w / 2.0 - ($gate_mode eq "split" ? 1.0 : 0.35)}]
     set low  [expr {$gate_mode eq "split" ? -$high : -($w / 2.0 - 0.18)}]
     set count [llength $names]
     set index 0
@@ -191,15 +204,37 @@ proc device_row {row y_bottom x_left well {gate_mode top}} {
     return [list [expr {$tap_y - 0.8}] [expr {$y_bottom + $height}] $x_right]
 }
 
-# split a device into cells: list of {name type w l nf}
-proc cells {device type} {
-    global size
-    lassign $size($device) w l fingers count
-    set result {}
+# A device, or a pair interdigitated ABBA for an even cell count and ABAB
+# otherwise, as rows of cells from y up; returns the next free y
+proc pair_rows {key names type drains sources gates well y {gate_mode top}} {
+    global size row_gap x_rows
+    lassign $size($key) w l fingers count rows
+    set nf [expr {$fingers / $count}]
+    set order {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend result [list ${device}_$i $type $w $l [expr {$fingers / $count}]]
+        if {[llength $names] == 1} {
+            lappend order 0
+        } elseif {$count % 2 == 0 && $i % 2} {
+            lappend order 1 0
+        } else {
+            lappend order 0 1
+        }
     }
-    return $result
+    set next {0 0}
+    set units {}
+    foreach pick $order {
+        set index [lindex $next $pick]
+        lset next $pick [expr {$index + 1}]
+        lappend units [list [lindex $names $pick]_$index $type $w $l $nf \
+            [lindex $drains $pick] [lindex $sources $pick] [lindex $gates $pick]]
+    }
+    set per_row [expr {([llength $units] + $rows - 1) / $rows}]
+    for {set start 0} {$start < [llength $units]} {incr start $per_row} {
+        set row [lrange $units $start [expr {$start + $per_row - 1}]]
+        lassign [device_row $row [expr {$y + 1.4}] $x_rows $well $gate_mode] bottom top
+        set y [expr {$top + $row_gap}]
+    }
+    return $y
 }
 
 # -----------------------------------------------------------------------------
@@ -211,139 +246,108 @@ snap internal
 load column_amp -silent
 box values 0 0 0 0
 
-set x0 0.0
-foreach net $nets {
-    set trunk_x($net) [expr {$x0 + [llength [array names trunk_x]] * $pitch_trunk}]
+foreach net $trunks {
+    set trunk_x($net) [expr {[llength [array names trunk_x]] * $trunk_pitch}]
 }
-set x_rows [expr {$x0 + [llength $nets] * $pitch_trunk + 2.0}]
+set x_rows [expr {[llength $trunks] * $trunk_pitch + 2.0}]
+
+# the array's unit, to place the summing node's line in the array's gap
+set cap_params [list w $unit_cap l $unit_cap]
+lassign [place C_0_0 cap_cmim $cap_params 0 0] cap_size
+set cap_pitch [expr {$cap_size + $gap_cap}]
+set array_x $x_rows
+
+proc gap_x {k} { global array_x gap_cap cap_pitch; expr {$array_x + $k * $cap_pitch + $gap_cap / 2.0} }
+set trunk_x(sum) [gap_x 2]
 
 # -----------------------------------------------------------------------------
-# Switches, bottom up, one to a row
+# OTA rows, bottom up
 # -----------------------------------------------------------------------------
 
 set y 0.0
-set last nmos
+
+# mirror M7 M8 and cascodes M9 M10
+set y [pair_rows M78 {M7 M8} pmos {pa pb} {vdd vdd} {mg mg} vdd $y]
+set y [pair_rows M910 {M9 M10} pmos {mg out} {pa pb} {vbpc vbpc} vdd $y]
+
+# cascodes M5 M6 and folding sinks M3 M4
+set y [pair_rows M56 {M5 M6} nmos {mg out} {fa fb} {vbnc vbnc} vss [expr {$y + $well_gap}]]
+set y [pair_rows M34 {M3 M4} nmos {fa fb} {vss vss} {vbn vbn} vss $y]
+
+# tail MT and input pair M1 M2, whose well is on tail
+set y [pair_rows MT {MT} pmos {tail} {vdd} {vbp} vdd [expr {$y + $well_gap}]]
+set y [pair_rows M12 {M1 M2} pmos {fa fb} {tail tail} {vref sum} tail [expr {$y + $well_gap}] split]
+
+# -----------------------------------------------------------------------------
+# Switches, one to a row
+# -----------------------------------------------------------------------------
+
+set last ""
 foreach {name type w l drain source gate} $switches {
     if {$type ne $last} { set y [expr {$y + $well_gap}] }
     set last $type
-    set well [expr {$type eq "pmos" ? "vdd" : "vss"}]
-    lassign [device_row [list [list $name $type $w $l 1 $drain $source $gate]] \
-        [expr {$y + 1.4}] $x_rows $well] bottom top
-    set y [expr {$top + $row_gap}]
+    set size($name) [list $w $l 1 1 1]
+    set y [pair_rows $name $name $type $drain $source $gate \
+        [expr {$type eq "pmos" ? "vdd" : "vss"}] $y switch]
 }
-
-# -----------------------------------------------------------------------------
-# OTA rows: sinks, cascodes, mirror, input pair, tail
-# -----------------------------------------------------------------------------
-
-set y [expr {$y + $well_gap}]
-
-proc interleave {a b pattern drains source gate} {
-    set row {}
-    set ia 0
-    set ib 0
-    foreach pick [split $pattern ""] {
-        if {$pick eq "A"} {
-            lappend row [concat [lindex $a $ia] [lindex $drains 0] $source $gate]
-            incr ia
-        } else {
-            lappend row [concat [lindex $b $ib] [lindex $drains 1] $source $gate]
-            incr ib
-        }
-    }
-    return $row
-}
-
-# folding sinks M3 and M4, interdigitated over two rows
-set m3 [cells M34 nmos]
-set m4 [cells M34 nmos]
-set m3 [lmap c $m3 {lreplace $c 0 0 [string map {M34 M3} [lindex $c 0]]}]
-set m4 [lmap c $m4 {lreplace $c 0 0 [string map {M34 M4} [lindex $c 0]]}]
-set half [expr {([llength $m3] + 1) / 2}]
-lassign [device_row [interleave [lrange $m3 0 $half-1] [lrange $m4 0 $half-2] \
-    [string range ABABABABABABABABABAB 0 [expr {2 * $half - 2}]] {fa fb} vss vbn] \
-    [expr {$y + 1.4}] $x_rows vss] bottom top
-set y [expr {$top + $row_gap}]
-lassign [device_row [interleave [lrange $m3 $half end] [lrange $m4 $half-1 end] \
-    [string range BABABABABABABABABABA 0 [expr {2 * $half - 2}]] {fa fb} vss vbn] \
-    [expr {$y + 1.4}] $x_rows vss] bottom top
-set y [expr {$top + $row_gap}]
-
-# cascodes M5 and M6
-lassign $size(M56) w l nf
-lassign [device_row [list [list M5 nmos $w $l $nf mg fa vbnc] [list M6 nmos $w $l $nf out fb vbnc]] \
-    [expr {$y + 1.4}] $x_rows vss] bottom top
-set y [expr {$top + $well_gap}]
-
-# cascodes M9 and M10
-lassign $size(M910) w l nf
-lassign [device_row [list [list M9 pmos $w $l $nf mg pa vbpc] [list M10 pmos $w $l $nf out pb vbpc]] \
-    [expr {$y + 1.4}] $x_rows vdd] bottom top
-set y [expr {$top + $row_gap}]
-
-# mirror M7 and M8, interdigitated
-set m7 [lmap c [cells M78 pmos] {lreplace $c 0 0 [string map {M78 M7} [lindex $c 0]]}]
-set m8 [lmap c [cells M78 pmos] {lreplace $c 0 0 [string map {M78 M8} [lindex $c 0]]}]
-lassign [device_row [interleave $m7 $m8 ABBA {pa pb} vdd mg] [expr {$y + 1.4}] $x_rows vdd] bottom top
-set y [expr {$top + $well_gap}]
-
-# input pair M1 and M2, interdigitated, in their own well on tail
-set m1 [lmap c [cells M12 pmos] {lreplace $c 0 0 [string map {M12 M1} [lindex $c 0]]}]
-set m2 [lmap c [cells M12 pmos] {lreplace $c 0 0 [string map {M12 M2} [lindex $c 0]]}]
-set pair [interleave $m1 $m2 ABBAABBA {fa fb} tail x]
-set pair [lmap u $pair {lreplace $u end end [expr {[string match M1* [lindex $u 0]] ? "vref" : "sum"}]}]
-lassign [device_row $pair [expr {$y + 1.4}] $x_rows tail split] bottom top
-set y [expr {$top + $well_gap}]
-
-# tail MT
-lassign [device_row [lmap c [cells MT pmos] {concat $c tail vdd vbp}] [expr {$y + 1.4}] $x_rows vdd] bottom top
-set y [expr {$top + $well_gap}]
 
 # -----------------------------------------------------------------------------
 # Capacitor array: Cf in the centre, dummies in the corners and around
 # -----------------------------------------------------------------------------
 
-set roles {
-    {d d   d   d   d}
-    {d d   in4 d   d}
-    {d col out in2 d}
-    {d d   in4 d   d}
-    {d d   d   d   d}
-}
+# Units (i, j) from the lower left, gaps between them. Cf is at (2, 2), in4
+# at (2, 1) and (2, 3), col at (1, 2), in2 at (3, 2), the rest dummies.
 
-set array_x $x_rows
-set array_y [expr {$y + 8.0}]
-set cap_params [list w $unit_cap l $unit_cap]
-
-lassign [place C_0_0 cap_cmim $cap_params 0 0] cap_size
-set cap_pitch [expr {$cap_size + $gap_cap}]
+set array_y [expr {$y + 12.0}]
 set plate [expr {$unit_cap / 2.0 - 0.2}]
 
 proc cx {i} { global array_x gap_cap cap_pitch cap_size; expr {$array_x + $gap_cap + $i * $cap_pitch + $cap_size / 2.0} }
 proc cy {j} { global array_y gap_cap cap_pitch cap_size; expr {$array_y + $gap_cap + $j * $cap_pitch + $cap_size / 2.0} }
-proc gap_x {k} { global array_x gap_cap cap_pitch; expr {$array_x + $k * $cap_pitch + $gap_cap / 2.0} }
-
 for {set j 0} {$j < 5} {incr j} {
     for {set i 0} {$i < 5} {incr i} {
-        if {$i || $j} { place C_${i}_$j cap_cmim $cap_params [cx $i] [cy $j] }
+        set x [expr {[cx $i] - $cap_size / 2.0}]
+        set y [expr {[cy $j] - $cap_size / 2.0}]
+        if {$i || $j} {
+            place C_${i}_$j cap_cmim $cap_params $x $y
+        } else {
+            select cell C_0_0
+            move to [um $x] [um $y]
+            select clear
+        }
     }
 }
-select cell C_0_0
-move to [um [expr {[cx 0] - $cap_size / 2.0}]] [um [expr {[cy 0] - $cap_size / 2.0}]]
-select clear
 
 # strap two neighbouring units on top plate (metal6) or bottom plate (metal5)
 proc strap {layers i1 j1 i2 j2} {
     global plate cap_size
-    set inset [expr {"metal5" in $layers ? $cap_size / 2.0 : $plate}]
     foreach layer $layers {
         set inset [expr {$layer eq "metal5" ? $cap_size / 2.0 - 0.5 : $plate - 0.5}]
         if {$j1 == $j2} {
-            rect $layer [expr {[cx $i1] + $inset}] [expr {[cy $j1] - 1.5}] \
-                        [expr {[cx $i2] - $inset}] [expr {[cy $j1] + 1.5}]
+            rect $layer [expr {[cx $i1] + $inset}] [expr {[cy $j1] - 0.85}] \
+                        [expr {[cx $i2] - $inset}] [expr {[cy $j1] + 0.85}]
         } else {
-            rect $layer [expr {[cx $i1] - 1.5}] [expr {[cy $j1] + $inset}] \
-                        [expr {[cx $i1] + 1.5}] [expr {[cy $j2] - $inset}]
+            rect $layer [expr {[cx $i1] - 0.85}] [expr {[cy $j1] + $inset}] \
+                        [expr {[cx $i1] + 0.85}] [expr {[cy $j2] - $inset}]
+        }
+    }
+}
+
+# Top-plate stub just past the unit's edge. With the stubs every active unit
+# has its top plate cross its bottom-plate rim four times, as Cf does, so
+# the rim coupling scales with each unit and leaves the gain ratio alone.
+proc stub {i j sides} {
+    global plate cap_size gap_cap
+    foreach side $sides {
+        lassign [dict get {n {0 1} s {0 -1} e {1 0} w {-1 0}} $side] dx dy
+        set near [expr {$plate - 0.5}]
+        set far  [expr {$cap_size / 2.0 + 0.5}]
+        set along [expr {$dx ? [cy $j] : [cx $i]}]
+        set from  [expr {$dx ? [cx $i] + $dx * $near : [cy $j] + $dy * $near}]
+        set to    [expr {$dx ? [cx $i] + $dx * $far : [cy $j] + $dy * $far}]
+        if {$dx} {
+            rect metal6 $from [expr {$along - 0.85}] $to [expr {$along + 0.85}]
+        } else {
+            rect metal6 [expr {$along - 0.85}] $from [expr {$along + 0.85}] $to
         }
     }
 }
@@ -353,6 +357,10 @@ strap metal6 1 2 2 2
 strap metal6 2 2 3 2
 strap metal6 2 1 2 2
 strap metal6 2 2 2 3
+stub 1 2 {n s w}
+stub 3 2 {n s e}
+stub 2 3 {n e w}
+stub 2 1 {s e}
 
 # dummy ring and corners, both plates joined; the gap at (1,0)-(2,0) lets sum out
 foreach {i1 j1 i2 j2} {0 0 1 0  2 0 3 0  3 0 4 0  0 4 1 4  1 4 2 4  2 4 3 4  3 4 4 4
@@ -361,13 +369,16 @@ foreach {i1 j1 i2 j2} {0 0 1 0  2 0 3 0  3 0 4 0  0 4 1 4  1 4 2 4  2 4 3 4  3 4
     strap {metal5 metal6} $i1 $j1 $i2 $j2
 }
 
-# bottom-plate tab into a gap, with a via to metal4
+# bottom-plate tab into a gap, with a via to metal4, near the unit's upper
+# corner and clear of the top-plate straps
+proc tab_y {j} { global cap_size; expr {[cy $j] + $cap_size / 2.0 - 1.2} }
+
 proc tab {i j side} {
     global cap_size gap_cap
     set edge [expr {[cx $i] + $side * $cap_size / 2.0}]
     set x [expr {$edge + $side * $gap_cap / 2.0}]
-    rect metal5 [expr {$edge - $side * 0.5}] [expr {[cy $j] - 0.6}] [expr {$x + $side * 0.35}] [expr {[cy $j] + 0.6}]
-    square via4 $x [cy $j] 0.1
+    rect metal5 [expr {$edge - $side * 0.5}] [expr {[tab_y $j] - 0.6}] [expr {$x + $side * 0.35}] [expr {[tab_y $j] + 0.6}]
+    square via4 $x [tab_y $j] 0.1
     return $x
 }
 
@@ -378,12 +389,11 @@ proc wire4 {args} {
     }
 }
 
-# exits to the jog lines under the array
-set jog 0
+# jog line from an exit at x to the trunk
 proc jog {net x} {
-    global array_y jog trunk_x
-    set y [expr {$array_y - 3.5 - $jog}]
-    incr jog
+    global array_y trunk_x
+    set slot [lsearch {vss col in4 in2 out} $net]
+    set y [expr {$array_y - 3.5 - $slot}]
     square via3 $x $y 0.1
     rect metal3 [expr {$trunk_x($net) - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     tap_point $net $y metal3
@@ -391,29 +401,31 @@ proc jog {net x} {
 }
 
 set x [tab 1 2 -1]
-wire4 $x [cy 2] $x [jog col $x]
+wire4 $x [tab_y 2] $x [jog col $x]
 
 set x [tab 2 3 1]
 tab 2 1 1
-wire4 $x [cy 3] $x [jog in4 $x]
+wire4 $x [tab_y 3] $x [jog in4 $x]
 
 set x [tab 3 2 1]
-wire4 $x [cy 2] $x [jog in2 $x]
+wire4 $x [tab_y 2] $x [jog in2 $x]
 
 # output leaves upwards and around the array, away from every unit
 set x [tab 2 2 -1]
 set top [expr {[cy 4] + $cap_pitch / 2.0 + 1.0}]
 set side [expr {$array_x - 1.5}]
-wire4 $x [cy 2] $x $top  $x $top $side $top  $side $top $side [jog out $side]
+wire4 $x [tab_y 2] $x $top  $x $top $side $top  $side $top $side [jog out $side]
 
-# summing node down the gap on metal6, then down to metal3
+
+# summing node down the gap on metal6, over the jogs, then on metal4
 set x [gap_x 2]
-set y_via [expr {$array_y - 1.8}]
+set y_via [expr {$array_y - 10.0}]
 rect metal6 [expr {$x - 0.85}] [expr {[cy 1] - 0.85}] [expr {[cx 2] - $plate + 0.5}] [expr {[cy 1] + 0.85}]
 rect metal6 [expr {$x - 0.85}] [expr {[cy 1] + 0.85}] [expr {$x + 0.85}] [expr {$y_via - 0.85}]
 square via5 $x $y_via 0.31
 square via4 $x $y_via 0.1
-wire4 $x $y_via $x [jog sum $x]
+tap_point sum $y_via metal4
+set y_via [expr {$array_y - 1.8}]
 
 # dummies to vss from the corner unit
 set x [cx 0]
@@ -427,12 +439,13 @@ wire4 $x $y_via $x [jog vss $x]
 # Trunks, stacks and port labels
 # -----------------------------------------------------------------------------
 
-foreach net $nets {
+foreach net [concat $trunks sum] {
     set x $trunk_x($net)
     set ys [lmap point $trunk_y($net) {lindex $point 0}]
-    set y_low [expr {min([tcl::mathfunc::min {*}$ys], 0.0) - 1.0}]
+    set y_low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     rect metal4 [expr {$x - 0.15}] $y_low [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     foreach point $trunk_y($net) {
+        if {[lindex $point 1] eq "metal4"} continue
         lassign $point y layer
         if {$layer eq "metal1"} {
             square metal1 $x $y 0.15
@@ -444,7 +457,7 @@ foreach net $nets {
         square via3 $x $y 0.1
     }
     if {$net in $ports} {
-        box values [um [expr {$x - 0.15}]] [um [expr {$y_low}]] [um [expr {$x + 0.15}]] [um [expr {$y_low + 0.5}]]
+        box values [um [expr {$x - 0.15}]] [um $y_low] [um [expr {$x + 0.15}]] [um [expr {$y_low + 0.3}]]
         label $net c metal4
         port make [expr {[lsearch $ports $net] + 1}]
     }
