@@ -11,7 +11,7 @@ import klayout.lay as lay
 gds, png = sys.argv[1], sys.argv[2]
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 700
 
-# layer colours: GDS layer/datatype, fill, frame
+# drawn layers: GDS layer/datatype, colour, name
 layers = [
     ("1/0",   0x00c000, "Activ"),
     ("5/0",   0xd00000, "GatPoly"),
