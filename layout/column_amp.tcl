@@ -77,7 +77,8 @@ proc place {name device params x y} {
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-# a point where a net meets its trunk on metal3, or on metal1 through a stack
+# where a line meets its net's trunk: a metal3 line through via3, a metal1
+# line through a via stack, a metal4 line directly
 proc tap_point {net y layer} {
     global trunk_y
     lappend trunk_y($net) [list $y $layer]
@@ -107,7 +108,7 @@ proc device_row {row y_bottom x_left well {gate_mode top}} {
     set height 0
     set strips [dict create]
     set pads [dict create]
-    set units {}
+    set widths {}
 
     # place
     foreach unit $row {
@@ -125,10 +126,10 @@ proc device_row {row y_bottom x_left well {gate_mode top}} {
         }
         set height [expr {max($height, $cell_h)}]
         set x [expr {$x + $cell_w + ($type eq "pmos" ? -0.1 : 0.6)}]
-        lappend units $w
+        lappend widths $w
     }
     set x_right [expr {$x - ($type eq "pmos" ? -0.1 : 0.6)}]
-    set w [tcl::mathfunc::min {*}$units]
+    set w [tcl::mathfunc::min {*}$widths]
     set yc [expr {$y_bottom + $height / 2.0}]
 
     # A lone switch takes its source bus under the device, on its strips
@@ -201,7 +202,7 @@ proc device_row {row y_bottom x_left well {gate_mode top}} {
     rect metal1 [expr {$trunk_x($well) - 0.2}] [expr {$tap_y - 0.1}] $tap_right [expr {$tap_y + 0.1}]
     tap_point $well $tap_y metal1
 
-    return [list [expr {$tap_y - 0.8}] [expr {$y_bottom + $height}] $x_right]
+    return [expr {$y_bottom + $height}]
 }
 
 # A device, or a pair interdigitated ABBA for an even cell count and ABAB
@@ -231,7 +232,7 @@ proc pair_rows {key names type drains sources gates well y {gate_mode top}} {
     set per_row [expr {([llength $units] + $rows - 1) / $rows}]
     for {set start 0} {$start < [llength $units]} {incr start $per_row} {
         set row [lrange $units $start [expr {$start + $per_row - 1}]]
-        lassign [device_row $row [expr {$y + 1.4}] $x_rows $well $gate_mode] bottom top
+        set top [device_row $row [expr {$y + 1.4}] $x_rows $well $gate_mode]
         set y [expr {$top + $row_gap}]
     }
     return $y
@@ -336,7 +337,7 @@ proc strap {layers i1 j1 i2 j2} {
 # has its top plate cross its bottom-plate rim four times, as Cf does, so
 # the rim coupling scales with each unit and leaves the gain ratio alone.
 proc stub {i j sides} {
-    global plate cap_size gap_cap
+    global plate cap_size
     foreach side $sides {
         lassign [dict get {n {0 1} s {0 -1} e {1 0} w {-1 0}} $side] dx dy
         set near [expr {$plate - 0.5}]
@@ -416,24 +417,23 @@ set top [expr {[cy 4] + $cap_pitch / 2.0 + 1.0}]
 set side [expr {$array_x - 1.5}]
 wire4 $x [tab_y 2] $x $top  $x $top $side $top  $side $top $side [jog out $side]
 
-
 # summing node down the gap on metal6, over the jogs, then on metal4
 set x [gap_x 2]
-set y_via [expr {$array_y - 10.0}]
+set y_sum [expr {$array_y - 10.0}]
 rect metal6 [expr {$x - 0.85}] [expr {[cy 1] - 0.85}] [expr {[cx 2] - $plate + 0.5}] [expr {[cy 1] + 0.85}]
-rect metal6 [expr {$x - 0.85}] [expr {[cy 1] + 0.85}] [expr {$x + 0.85}] [expr {$y_via - 0.85}]
-square via5 $x $y_via 0.31
-square via4 $x $y_via 0.1
-tap_point sum $y_via metal4
-set y_via [expr {$array_y - 1.8}]
+rect metal6 [expr {$x - 0.85}] [expr {[cy 1] + 0.85}] [expr {$x + 0.85}] [expr {$y_sum - 0.85}]
+square via5 $x $y_sum 0.31
+square via4 $x $y_sum 0.1
+tap_point sum $y_sum metal4
 
 # dummies to vss from the corner unit
 set x [cx 0]
-rect metal5 [expr {$x - 1.5}] [expr {[cy 0] - $cap_size / 2.0 + 0.5}] [expr {$x + 1.5}] [expr {$y_via - 0.5}]
-rect metal6 [expr {$x - 1.5}] [expr {[cy 0] - $plate + 0.5}] [expr {$x + 1.5}] [expr {$y_via - 0.85}]
-square via5 $x $y_via 0.31
-square via4 $x $y_via 0.1
-wire4 $x $y_via $x [jog vss $x]
+set y_tie [expr {$array_y - 1.8}]
+rect metal5 [expr {$x - 1.5}] [expr {[cy 0] - $cap_size / 2.0 + 0.5}] [expr {$x + 1.5}] [expr {$y_tie - 0.5}]
+rect metal6 [expr {$x - 1.5}] [expr {[cy 0] - $plate + 0.5}] [expr {$x + 1.5}] [expr {$y_tie - 0.85}]
+square via5 $x $y_tie 0.31
+square via4 $x $y_tie 0.1
+wire4 $x $y_tie $x [jog vss $x]
 
 # -----------------------------------------------------------------------------
 # Trunks, stacks and port labels
