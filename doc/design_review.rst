@@ -157,3 +157,53 @@ independent review.
      - New leaf tx_driver after the tx level shifter: fast rise, fall limited
        by one vbn unit (2 uA) into the 100 fF row line, about 165 ns.
      - charge_nl at every corner (0.05 to 0.09 %).
+
+4 Review of the tx_driver change
+================================
+
+The tx_driver leaf of row 13 was reviewed on its own after the first cut. The
+three findings below were confirmed by single charge_nl runs of the first cut
+(0.45 % and 1.392 V with 2 pF of row line at ff_hot) and are fixed in the
+current driver. The figures in the last column come from ``signoff sim``
+runs of the schematic netlists at the corner and row-line load named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A real row line holds 1 to 2 fF a pixel, about 2 pF for 1,000 pixels,
+       so one vbn unit gives about 1 V/us. At ff_hot tx is still near 2.1 V
+       at shs and TX conducts, so the charge nonlinearity rises and the
+       post-reset FD level falls under 1.4 V in back-to-back rows.
+     - serious
+     - Miller ramp inside tx_driver: a 1 uA mirror branch of its own charges
+       a 97 fF cap_cmim between the pull-down gate and the row line, so the
+       fall is about 10 V/us at any load from 20 fF to 2 pF. The row-line
+       load is a parameter of saslin_column.
+     - Project rows charge_nonlinearity_row_load and fd_reset_level_row_load
+       at 20 fF and 2 pF at every corner. In single runs the nonlinearity
+       was 0.056 to 0.075 % and the FD level 1.408 to 1.448 V (lowest at
+       ff_hot, 20 fF). charge_nl prints the slope (9.0 to 11.2 V/us) and the
+       time to tx under 50 mV (0.37 to 0.50 us).
+   * - T2
+     - One test pixel (about 20 fF) falls in about 35 ns, faster than the
+       slope at which TX spills charge. The pixel's note gave the slope
+       limit as a time.
+     - moderate
+     - Fix of T1. The pixel's note now states the slope limit (no faster
+       than about 20 V/us).
+     - charge_nl at tt with 20 fF of row line (0.070 %).
+   * - T3
+     - Between about 0.8 and 1.3 pF tx is still moving at shs, so the dark
+       level moves with supply and iref.
+     - moderate
+     - Fix of T1.
+     - chain at 1 pF, tt, vdd 3.0 and 3.6 V. The output step for one charge
+       moves by 0.3 mV between the two supplies, against 14.3 mV with the
+       first-cut driver in the same runs.
