@@ -14,7 +14,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 SIM_NETS := $(patsubst %,build/xschem/sim/%.spice,$(CELLS))
 LVS_NETS := $(patsubst %,build/xschem/lvs/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl chain test clean
+.PHONY: all netlist rtl chain test crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -55,6 +55,13 @@ test: netlist rtl
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# crossed corners, outside CI: each block's shortest bench at every crossing,
+# then the loop margins against the small step at the locked corners
+crossings: netlist rtl
+	python3 crossings/run.py --out build/crossings
+	python3 crossings/run.py --out build/crossings/locked \
+	  --corners tt,ss_cold,ss_hot,ff_hot --benches ota_loop,small_step
 
 clean:
 	rm -rf build

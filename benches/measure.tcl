@@ -180,6 +180,37 @@ proc measure::value_at {ts ys time} {
     return [expr {$y1 + ($y2 - $y1) * ($time - $t1) / ($t2 - $t1)}]
 }
 
+# Overshoot in % of a step, from the value at t0 (before the step) to the
+# value at t1 (settled): the largest excursion beyond the t1 value, in the
+# direction of the step, between the two. A response that never passes its
+# final value gives 0.
+proc measure::overshoot_pct {ts ys t0 t1} {
+    set count [llength $ts]
+    if {$count != [llength $ys] || $count < 2} {
+        error "measure: overshoot needs matching records of two or more points"
+    }
+    if {$t1 <= $t0} {
+        error "measure: settled time $t1 is not after step time $t0"
+    }
+    set initial [value_at $ts $ys $t0]
+    set final [value_at $ts $ys $t1]
+    set step [expr {$final - $initial}]
+    if {$step == 0} {
+        error "measure: no step between $t0 and $t1"
+    }
+    set direction [expr {$step > 0 ? 1.0 : -1.0}]
+    set worst 0.0
+    foreach t $ts y $ys {
+        if {$t >= $t0 && $t <= $t1} {
+            set beyond [expr {$direction * ($y - $final)}]
+            if {$beyond > $worst} {
+                set worst $beyond
+            }
+        }
+    }
+    return [expr {100.0 * $worst / abs($step)}]
+}
+
 # -----------------------------------------------------------------------------
 # Gain error of an inverting stage
 # -----------------------------------------------------------------------------

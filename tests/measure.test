@@ -138,6 +138,57 @@ test cross-3 {a falling edge is found on a falling record} -body {
     measure::cross_time {0 1 2 3} {2 2 1 1} 1.5 fall
 } -result 1.5
 
+# Second-order step at 100 ns, 10 MHz natural frequency, damping 0.5:
+# overshoot exp(-pi 0.5 / sqrt(0.75)) = 16.30 %. The first undershoot after
+# the peak is 16.30 % squared, 2.66 %.
+proc second_order_step {direction} {
+    set pi [expr {acos(-1)}]
+    set wn [expr {2 * $pi * 10e6}]
+    set wd [expr {$wn * sqrt(0.75)}]
+    set ts {}; set ys {}
+    for {set index 0} {$index <= 11000} {incr index} {
+        set t [expr {$index * 0.1e-9}]
+        set x [expr {$t - 100e-9}]
+        set y [expr {$x < 0 ? 0.0 : 1.0 - exp(-0.5 * $wn * $x)
+            * (cos($wd * $x) + 0.5 / sqrt(0.75) * sin($wd * $x))}]
+        lappend ts $t
+        lappend ys [expr {2.0 + $direction * 0.01 * $y}]
+    }
+    return [list $ts $ys]
+}
+
+test overshoot-1 {damping 0.5 overshoots by 16.30 %} -body {
+    lassign [second_order_step 1] ts ys
+    format %.2f [measure::overshoot_pct $ts $ys 99e-9 1.09e-6]
+} -result 16.30
+
+test overshoot-2 {a falling step reads the same, not its undershoot} -body {
+    lassign [second_order_step -1] ts ys
+    format %.2f [measure::overshoot_pct $ts $ys 99e-9 1.09e-6]
+} -result 16.30
+
+test overshoot-3 {a first-order step has none} -body {
+    lassign [first_order_step] ts ys
+    measure::overshoot_pct $ts $ys 99e-9 390e-9
+} -result 0.0
+
+test overshoot-4 {a kick against the step is not overshoot} -body {
+    measure::overshoot_pct {0 1 2 3 4 5} {1.0 1.0 0.95 1.5 2.0 2.0} 0.5 4.5
+} -result 0.0
+
+test overshoot-5 {unequal records fail} -body {
+    measure::overshoot_pct {0 1 2 3} {0 1 1} 0.5 2.5
+} -returnCodes error -match glob -result {*matching records*}
+
+test overshoot-6 {a record with no step fails} -body {
+    measure::overshoot_pct {0 1 2 3} {1 1 1 1} 0.5 2.5
+} -returnCodes error -match glob -result {*no step*}
+
+test overshoot-7 {a settled time before the step fails} -body {
+    lassign [first_order_step] ts ys
+    measure::overshoot_pct $ts $ys 300e-9 99e-9
+} -returnCodes error -match glob -result {*not after step time*}
+
 # -----------------------------------------------------------------------------
 # Gain error
 # -----------------------------------------------------------------------------
