@@ -48,7 +48,7 @@ proc step_figures {prefix times input output before settled} {
     set t10 [measure::cross_time $times $output [expr {$initial + 0.1 * $out_step}] $direction $before]
     set t90 [measure::cross_time $times $output [expr {$initial + 0.9 * $out_step}] $direction $t10]
 
-    puts [format "%sdrift_mv_per_us = %.4f" $prefix [expr {1e-3 * $slope}]]
+    puts [format "%sdrift_mv_per_us = %.4f" $prefix [expr {round(10.0 * $slope) / 1e4 + 0.0}]]
     puts [format "%sout_step_mv = %.4f" $prefix [expr {1e3 * $out_step}]]
     puts [format "%srise_ns = %.2f" $prefix [expr {1e9 * ($t90 - $t10)}]]
     puts [format "%sovershoot_pct = %.3f" $prefix \

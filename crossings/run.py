@@ -179,6 +179,23 @@ def second_order(margin_deg, crossing_hz):
             return overshoot, 1e9 * (t - t10)
 
 
+def margin_from_rise(rise_ns, crossing_hz):
+    # the margin whose two-pole loop rises in rise_ns, by bisection; the
+    # rise shortens steadily as the margin falls from 90 to 30 degrees
+    if rise_ns >= second_order(90, crossing_hz)[1]:
+        return ">= 90"
+    low, high = 30.0, 90.0
+    if rise_ns <= second_order(low, crossing_hz)[1]:
+        return "< 30"
+    for _ in range(40):
+        middle = (low + high) / 2
+        if second_order(middle, crossing_hz)[1] < rise_ns:
+            low = middle
+        else:
+            high = middle
+    return f"{(low + high) / 2:.1f}"
+
+
 def stability(lines, corners, out):
     values = {(line[0], line[1], line[2]): line[3] for line in lines if line[2]}
     table = []
@@ -190,19 +207,21 @@ def stability(lines, corners, out):
                     (corner, "small_step", prefix + "overshoot_pct"),
                     (corner, "small_step", prefix + "rise_ns")]
             if not all(key in values for key in keys):
-                table.append(f"| {corner} | {phase} | failed | | | | | |")
+                table.append(f"| {corner} | {phase} | failed | | | | | | |")
                 continue
             pm, fc, os_measured, rise_measured = (float(values[key]) for key in keys)
             os_expected, rise_expected = second_order(pm, 1e6 * fc)
             table.append(f"| {corner} | {phase} | {pm:.1f} | {fc:.2f} | {os_expected:.2f} | "
-                         f"{os_measured:.3f} | {rise_expected:.1f} | {rise_measured:.1f} |")
+                         f"{os_measured:.3f} | {rise_expected:.1f} | {rise_measured:.1f} | "
+                         f"{margin_from_rise(rise_measured, 1e6 * fc)} |")
     with open(out / "stability.md", "w") as handle:
         handle.write("# Small step against loop gain\n\n"
                      "Expected figures are those of a two-pole loop with the measured margin "
-                     "and crossing.\n\n"
+                     "and crossing; the last column is the margin of the two-pole loop "
+                     "that rises as measured at that crossing.\n\n"
                      "| corner | phase | margin deg | crossing MHz | expected overshoot % | "
-                     "overshoot % | expected rise ns | rise ns |\n"
-                     "|---|---|---|---|---|---|---|---|\n")
+                     "overshoot % | expected rise ns | rise ns | margin from rise deg |\n"
+                     "|---|---|---|---|---|---|---|---|---|\n")
         handle.write("\n".join(table) + "\n")
 
 
