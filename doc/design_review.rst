@@ -40,7 +40,8 @@ netlists; the full ``signoff run`` covers every corner.
      - Two-injection (Tian) loop gain with the probe between the summing node
        and the OTA input.
      - ota_loop bench; tcltest margin-1 (known 60 degree two-pole record).
-       The cross-check against small-step overshoot was not run.
+       small_step bench: no overshoot, and the margins implied by its rise
+       times lie within 1.5 degrees of the loop gain at every corner run.
    * - 3
      - Gain-4 error of an inverting stage computed with a rising reference
        read -200 % or drove the output below its floor.
