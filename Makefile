@@ -14,7 +14,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 SIM_NETS := $(patsubst %,build/xschem/sim/%.spice,$(CELLS))
 LVS_NETS := $(patsubst %,build/xschem/lvs/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl chain test clean layout layout-plot
+.PHONY: all netlist rtl chain test layout layout-plot crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -63,17 +63,24 @@ layout-plot: build/layout/column_amp.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/column_amp_layout.png
 
 # main job: the whole chain at typical
-chain: netlist rtl
+chain: netlist rtl layout
 	signoff sim signoff/saslin.toml chain --corner tt
 
 # test suite: everything from source, measurement tests, every configuration
-test: netlist rtl
+test: netlist rtl layout
 	tclsh tests/all.tcl
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# crossed corners, outside CI: each block's shortest bench at every crossing,
+# then the loop margins against the small step at the locked corners
+crossings: netlist rtl layout
+	python3 crossings/run.py --out build/crossings
+	python3 crossings/run.py --out build/crossings/locked \
+	  --corners tt,ss_cold,ss_hot,ff_hot --benches ota_loop,small_step
 
 clean:
 	rm -rf build

@@ -6,9 +6,9 @@
 # Sizes: finger width and length (um), fingers, cells, rows
 # -----------------------------------------------------------------------------
 
-set unit_cap 8.0
+set unit_cap 9.8
 
-set size(MT)   {8   2    32 4  2}
+set size(MT)   {8   2    12 4  2}
 set size(M12)  {10  0.5  8  4  1}
 set size(M78)  {6   0.4  2  2  1}
 set size(M910) {10  0.5  5  1  1}
