@@ -2,11 +2,12 @@ loop gain of the column amplifier by two injections
 * =============================================================================
 * ota_loop.sp  amplify-phase and reset-phase loop gain, Tian's method
 * =============================================================================
-* The loop is built from the column_amp leaves with the probe between the
-* summing node and the OTA's inverting input, the single point that every
-* feedback path crosses. A 1 GH inductor from out to sum sets the DC level
-* of the summing node, which has no DC path in the amplify phase; it
-* resonates with the summing node near 10 Hz, far below the sweep.
+* Run through probe.tcl, which supplies column_amp_probe: the simulated
+* column_amp with the OTA's inverting-input gates brought out as inn apart
+* from the summing node sum. The probe sits between the two, the single
+* point that every feedback path crosses. A 1 GH inductor from out to sum
+* sets the DC level of the summing node, which has no DC path in the amplify
+* phase; it resonates with the summing node near 10 Hz, far below the sweep.
 
 * supplies and bench levels
 vdd     vdd      0    {vdd}
@@ -14,30 +15,31 @@ vss     vss      0    0
 vvref   vref_src vss  1.0
 rvref   vref_src vref 1k
 cvref   vref     vss  10p
-vcol    col_src  vss  2.3
-rcol    col_src  col  20k
-ccol    col      vss  2p
 vhi     hi       vss  {vdd}
 
 * amplify phase, gain 1
 iref_a  iref_a   vss  5u
+vcol_a  cola_src vss  2.3
+rcol_a  cola_src col_a 20k
+ccol_a  col_a    vss  2p
 xbias_a iref_a vbp_a vbpc_a vbn_a vbnc_a vdd vss bias_tree
-xota_a  vref inn_a out_a vbp_a vbpc_a vbn_a vbnc_a vdd vss ota
+xamp_a  col_a out_a vref vss hi vss hi vss hi vbp_a vbpc_a vbn_a vbnc_a vdd vss
++       sum_a inn_a vref column_amp_probe
 vt_a    inn_a    sum_a  dc 0 ac 1
 it_a    vss      sum_a  dc 0 ac 0
-xcap_a  col in2_a in4_a sum_a out_a cap_array
-xsw_a   col in2_a in4_a sum_a out_a vref vss hi vss hi vss hi vdd vss amp_switches
 ldc_a   out_a    sum_a  1e9
 cload_a out_a    vss  1p
 
 * reset phase, unity feedback through the reset switch
 iref_r  iref_r   vss  5u
+vcol_r  colr_src vss  2.3
+rcol_r  colr_src col_r 20k
+ccol_r  col_r    vss  2p
 xbias_r iref_r vbp_r vbpc_r vbn_r vbnc_r vdd vss bias_tree
-xota_r  vref inn_r out_r vbp_r vbpc_r vbn_r vbnc_r vdd vss ota
+xamp_r  col_r out_r vref hi vss vss hi vss hi vbp_r vbpc_r vbn_r vbnc_r vdd vss
++       sum_r inn_r vref column_amp_probe
 vt_r    inn_r    sum_r  dc 0 ac 1
 it_r    vss      sum_r  dc 0 ac 0
-xcap_r  col in2_r in4_r sum_r out_r cap_array
-xsw_r   col in2_r in4_r sum_r out_r vref hi vss vss hi vss hi vdd vss amp_switches
 cload_r out_r    vss  1p
 
 .control

@@ -6,10 +6,10 @@ small-step response of the column amplifier at gain 1 and in reset
 * gain-4 step bench. The column falls by 10 mV at 1.5 us through 100 Ohm
 * into the 2 pF row line; the 20 kOhm column source would low-pass the step
 * with a 40 ns pole and hide the overshoot of a 6 MHz loop.
-* Reset phase: built from the column_amp leaves as in the loop-gain bench,
-* so that the OTA input alone steps up by 10 mV while the parking switches
-* stay on vref. Stepping vref itself would also kick the summing node
-* through the parked units.
+* Reset phase: run through probe.tcl, whose column_amp_probe brings the
+* OTA's non-inverting gates out as inp, so that the OTA input alone steps
+* up by 10 mV while the parking switches stay on vref. Stepping vref itself
+* would also kick the summing node through the parked units.
 * Both steps keep the OTA input within a few mV, far from slewing.
 
 .include $ROOT/spice/column_amp.spice
@@ -48,9 +48,8 @@ vcol_r  colr_src vss  2.3
 rcol_r  colr_src col_r 20k
 ccol_r  col_r    vss  2p
 xbias_r iref_r vbp_r vbpc_r vbn_r vbnc_r vdd vss bias_tree
-xota_r  inp_r sum_r out_r vbp_r vbpc_r vbn_r vbnc_r vdd vss ota
-xcap_r  col_r in2_r in4_r sum_r out_r cap_array
-xsw_r   col_r in2_r in4_r sum_r out_r vref hi vss vss hi vss hi vdd vss amp_switches
+xamp_r  col_r out_r vref hi vss vss hi vss hi vbp_r vbpc_r vbn_r vbnc_r vdd vss
++       sum_r sum_r inp_r column_amp_probe
 cload_r out_r    vss  1p
 
 .option method=gear reltol=1e-4
