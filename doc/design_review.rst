@@ -12,8 +12,9 @@ saslin design review record
 The plan was reviewed by reading and hand calculation before any design work.
 Every finding below came with a failing case, and the plan was changed before
 the circuits were drawn. The last column names the run or test that covers the
-finding now. Runs named ``signoff sim`` are single-bench runs of the schematic
-netlists; the full ``signoff run`` covers every corner.
+finding now. Runs named ``signoff sim`` are single-bench runs; the full
+``signoff run`` covers every corner. Figures on the amplifier come from the
+extracted column_amp layout, all others from schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,8 @@ netlists; the full ``signoff run`` covers every corner.
      - serious
      - Gain set on the input side with one fixed Cf unit, so the feedback
        factor stays near 0.17 at every gain.
-     - settling bench at every corner (412 ns worst, ss_hot); noise bench
-       prints 1/beta at gain 4 (5.28 to 5.35).
+     - settling bench at every corner (461.8 ns worst, ss_hot, extracted);
+       noise bench prints 1/beta at gain 4.
    * - 2
      - Loop gain read with a single voltage injection at the high-impedance
        OTA output gives a wrong loop.
@@ -40,8 +41,11 @@ netlists; the full ``signoff run`` covers every corner.
      - Two-injection (Tian) loop gain with the probe between the summing node
        and the OTA input.
      - ota_loop bench; tcltest margin-1 (known 60 degree two-pole record).
-       small_step bench: no overshoot, and the margins implied by its rise
-       times lie within 1.5 degrees of the loop gain at every corner run.
+       On the drawn amplifier the probe sits in a copy of the extracted
+       netlist with the OTA's inverting-input gates split from the summing
+       node. small_step bench: no overshoot, and the margins implied by its
+       rise times lie within 1.5 degrees of the loop gain at every corner run
+       (doc/crossings.rst, section 4).
    * - 3
      - Gain-4 error of an inverting stage computed with a rising reference
        read -200 % or drove the output below its floor.
@@ -56,7 +60,8 @@ netlists; the full ``signoff run`` covers every corner.
      - serious
      - Folding-node and switch poles at least four times the reset crossing;
        project row on the reset-phase margin.
-     - ota_loop reset_margin_deg at every corner (75.6 degrees worst).
+     - ota_loop reset_margin_deg at every corner (74.4 degrees worst,
+       ss_cold, extracted).
    * - 5
      - Without added capacitance C_FD is 1 to 1.5 fF, so reset feedthrough
        reaches 0.3 V and the swing ends near 0.45 V.
@@ -83,16 +88,21 @@ netlists; the full ``signoff run`` covers every corner.
      - Gain-4 error over 30 samples at the lowest-gain corner came near 0.9 %
        with 49 um2 units and 70 dB of gain.
      - moderate
-     - 64 um2 units and at least 74 dB of OTA gain at every corner.
-     - gain4 bench, 30 samples at each corner (3 sigma bound -0.60 %).
+     - 64 um2 units and at least 74 dB of OTA gain at every corner. The units
+       are now 96 um2, set by the noise (doc/failures.rst, section 3).
+     - gain4 bench, 30 samples at each corner (3 sigma bound -0.89 % at
+       ff_hot, extracted; the drawn array adds about -0.36 % against the
+       schematic at tt).
    * - 9
      - Reset noise freezes on the whole summing node, not on Cin alone; the
        dynamic range fell to 68.7 dB.
      - moderate
      - Input-side gain switching; budget 240 uV and 70.5 dB.
-     - noise bench prints the reset and amplify terms apart at every corner.
-       The reset term came out at 207 to 262 uV, above its 160 uV budget, and
-       the stretch dynamic range is missed at three corners.
+     - noise bench prints the reset and amplify terms apart at every corner,
+       each split between the amplifier's own devices and the column. The
+       amplifier's frozen charge is 138.5 uV at ff_hot, within the 160 uV
+       budget, and the dynamic range is 70.9 dB or more at every corner
+       (both extracted).
    * - 10
      - The NMOS twin reaches only 0.2 to 0.3 % nonlinearity, so a PMOS
        follower at 0.1 % would miss the ratio.
@@ -156,8 +166,9 @@ independent review.
        come back. The pixel alone reached 0.86 to 1.42 % charge nonlinearity.
      - serious
      - New leaf tx_driver after the tx level shifter: fast rise, fall limited
-       by one vbn unit (2 uA) into the 100 fF row line, about 165 ns.
-     - charge_nl at every corner (0.05 to 0.09 %).
+       by one vbn unit (2 uA) into the 100 fF row line, about 165 ns. The
+       fall now has its own Miller ramp (T1 in section 4).
+     - charge_nl at every corner (0.059 to 0.071 %).
 
 4 Review of the tx_driver change
 ================================

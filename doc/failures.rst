@@ -112,3 +112,17 @@ the settling and ota_loop benches at the corners named.
    from 179 to 169 uV, too little for a 26 um unit and two switches. Larger
    followers (4 by 0.5 um, 8 by 0.5 um, 2 by 1 um) changed the total by
    less than 2 % or raised it.
+
+4 Layout
+========
+
+4.1 Summing-node coupling in the drawn array
+   The first drawn column_amp read -1.9 % gain-4 error at tt against -0.19 %
+   on the schematic. Magic couples metal edges up to 8 um apart, and the
+   out wire and Cf's rim saw more of the summing node than any input unit
+   did, which adds to Cf alone. Top-plate stubs on the input units, so that
+   each unit crosses its bottom-plate rim four times as Cf does, the summing
+   node moved out of the routing channel, and source buses under the
+   switches brought it to -0.58 %. With 9.8 um units the extracted array
+   still adds about -0.36 % (sum to out 1.89 fF, sum to each input unit
+   1.2 to 1.3 fF); where the remaining imbalance sits was not found.
