@@ -14,13 +14,19 @@ namespace eval measure {
 
 # Reads a file written with wr_singlescale and wr_vecnames set. Returns a dict
 # of column name to list of values; every row must have every column.
-proc measure::read_table {path} {
+# Lines of a file written by a run; what names the file in errors.
+proc measure::read_lines {path what} {
     if {![file readable $path]} {
-        error "measure: no table at $path"
+        error "measure: no $what at $path"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
+    return $lines
+}
+
+proc measure::read_table {path} {
+    set lines [read_lines $path table]
     if {[llength $lines] < 2} {
         error "measure: $path holds no data rows"
     }
@@ -304,12 +310,7 @@ proc measure::worst_abs {values} {
 # dict of vector name to its list of values, since the MOS models print some
 # names twice.
 proc measure::read_noise_parts {path} {
-    if {![file readable $path]} {
-        error "measure: no noise dump at $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [read_lines $path "noise dump"]
     set parts [dict create]
     set row 0
     foreach line $lines {
