@@ -81,6 +81,8 @@ crossings: netlist rtl layout
 	python3 crossings/run.py --out build/crossings
 	python3 crossings/run.py --out build/crossings/locked \
 	  --corners tt,ss_cold,ss_hot,ff_hot --benches ota_loop,small_step
+	{ cat build/crossings/results.md; echo; cat build/crossings/stability.md; echo; \
+	  cat build/crossings/locked/stability.md; } > doc/crossings_figures.md
 
 clean:
 	rm -rf build
