@@ -15,7 +15,7 @@ if {[llength $argv] != 2} {
 }
 lassign $argv deck post
 set root [pwd]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
     if {![info exists env($name)]} {
         puts stderr "probe: $name is not set"
         exit 1

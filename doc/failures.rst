@@ -126,3 +126,13 @@ the settling and ota_loop benches at the corners named.
    switches brought it to -0.58 %. With 9.8 um units the extracted array
    still adds about -0.36 % (sum to out 1.89 fF, sum to each input unit
    1.2 to 1.3 fF); where the remaining imbalance sits was not found.
+
+3.6 Bias start-up with the vbp capacitor
+   With MDEC on vbp, the 0.3 MOhm filter device MRF made a time constant of
+   about 1 us. Bias start-up grew to 6.3 us at ss_hot, and the first row of
+   the chain bench read its reference while vbp was still moving (-27 mV/us
+   at the reference, 2.6 % gain error against 1.1 % in the later rows).
+   The filter's kT/C noise does not depend on its resistance, so MRF was
+   shortened to 0.5 by 2 um (about 60 kOhm). Start-up is 1.4 us at ss_hot,
+   the first row reads 1.0 %, and the ss_hot noise went from 215.4 to
+   213.3 uV.

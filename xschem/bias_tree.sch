@@ -47,10 +47,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=MR l=2u w=15u ng=2 m=1 model=s
 T {five vbp units of 3u/2u per 1 uA,
 reference diode. The high Vov lowers
 the gm of every vbp copy} 130 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -250 0 0 {name=MRF l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {about 0.3 MOhm, gate on vss.
-Keeps iref and vbp apart and
-filters vbp (about 1 us with MDEC)} 130 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -250 0 0 {name=MRF l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 60 kOhm, gate on vss.
+Keeps iref and vbp apart and filters vbp
+(0.25 us with MDEC). Longer, it held the
+first row after power-up off its level} 130 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MPA l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {two vbp units} 330 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -250 0 0 {name=MNC l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
