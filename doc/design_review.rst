@@ -32,7 +32,7 @@ extracted column_amp layout, all others from schematic netlists.
      - serious
      - Gain set on the input side with one fixed Cf unit, so the feedback
        factor stays near 0.17 at every gain.
-     - settling bench at every corner (461.8 ns worst, ss_hot, extracted);
+     - settling bench at every corner (461.6 ns worst, ss_hot, extracted);
        noise bench prints 1/beta at gain 4.
    * - 2
      - Loop gain read with a single voltage injection at the high-impedance
@@ -101,7 +101,7 @@ extracted column_amp layout, all others from schematic netlists.
      - noise bench prints the reset and amplify terms apart at every corner,
        each split between the amplifier's own devices and the column. The
        amplifier's frozen charge is 138.5 uV at ff_hot, within the 160 uV
-       budget, and the dynamic range is 70.9 dB or more at every corner
+       budget, and the dynamic range is 71.0 dB or more at every corner
        (both extracted).
    * - 10
      - The NMOS twin reaches only 0.2 to 0.3 % nonlinearity, so a PMOS
@@ -199,9 +199,9 @@ runs of the schematic netlists at the corner and row-line load named.
        fall is about 10 V/us at any load from 20 fF to 2 pF. The row-line
        load is a parameter of saslin_column.
      - Project rows charge_nonlinearity_row_load and fd_reset_level_row_load
-       at 20 fF and 2 pF at every corner. In single runs the nonlinearity
-       was 0.056 to 0.075 % and the FD level 1.408 to 1.448 V (lowest at
-       ff_hot, 20 fF). charge_nl prints the slope (9.0 to 11.2 V/us) and the
+       at 20 fF and 2 pF at every corner. In the sign-off run the
+       nonlinearity is 0.057 to 0.074 % and the FD level 1.409 to 1.448 V
+       (lowest at ff_hot, 20 fF). charge_nl prints the slope (9.0 to 11.2 V/us) and the
        time to tx under 50 mV (0.37 to 0.50 us).
    * - T2
      - One test pixel (about 20 fF) falls in about 35 ns, faster than the
