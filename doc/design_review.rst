@@ -176,8 +176,9 @@ independent review.
 The tx_driver leaf of row 13 was reviewed on its own after the first cut. The
 three findings below were confirmed by single charge_nl runs of the first cut
 (0.45 % and 1.392 V with 2 pF of row line at ff_hot) and are fixed in the
-current driver. The figures in the last column come from ``signoff sim``
-runs of the schematic netlists at the corner and row-line load named.
+current driver. T1 and T2 quote the sign-off run, with the amplifier
+extracted. T3 quotes single ``signoff sim`` runs of the chain made before
+the amplifier was drawn, on schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +211,7 @@ runs of the schematic netlists at the corner and row-line load named.
      - moderate
      - Fix of T1. The pixel's note now states the slope limit (no faster
        than about 20 V/us).
-     - charge_nl at tt with 20 fF of row line (0.070 %).
+     - charge_nl at tt with 20 fF of row line (0.069 %).
    * - T3
      - Between about 0.8 and 1.3 pF tx is still moving at shs, so the dark
        level moves with supply and iref.
