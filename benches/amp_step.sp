@@ -4,6 +4,9 @@ gain-4 step response of the column amplifier
 * =============================================================================
 
 .include $ROOT/spice/column_amp.spice
+* bias_tree is a cell of the full sign-off; for the drawn amplifier alone it
+* is a fixture taken from its schematic netlist, since it is in no layout.
+.include $ROOT/build/xschem/sim/bias_tree.spice
 
 * supplies and bench levels
 vdd     vdd      0    {vdd}
