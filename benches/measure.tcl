@@ -6,14 +6,15 @@ package provide saslin::measure 1.0
 
 namespace eval measure {
     namespace export *
+
+    # a plain decimal or exponent, never nan or inf
+    variable number {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
 }
 
 # -----------------------------------------------------------------------------
 # Tables written by ngspice wrdata
 # -----------------------------------------------------------------------------
 
-# Reads a file written with wr_singlescale and wr_vecnames set. Returns a dict
-# of column name to list of values; every row must have every column.
 # Lines of a file written by a run; what names the file in errors.
 proc measure::read_lines {path what} {
     if {![file readable $path]} {
@@ -25,6 +26,8 @@ proc measure::read_lines {path what} {
     return $lines
 }
 
+# Reads a file written with wr_singlescale and wr_vecnames set. Returns a dict
+# of column name to list of values; every row must have every column.
 proc measure::read_table {path} {
     set lines [read_lines $path table]
     if {[llength $lines] < 2} {
@@ -45,7 +48,7 @@ proc measure::read_table {path} {
             error "measure: $path row $row has [llength $fields] fields, expected [llength $names]"
         }
         foreach name $names value $fields {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![regexp "^${measure::number}\$" $value]} {
                 error "measure: $path row $row: '$value' is not a number"
             }
             dict lappend table $name $value
@@ -306,24 +309,28 @@ proc measure::worst_abs {values} {
 # Noise contributions
 # -----------------------------------------------------------------------------
 
-# Reads an ngspice 'print all' dump of an integrated-noise plot. Returns a
-# dict of vector name to its list of values, since the MOS models print some
-# names twice.
-proc measure::read_noise_parts {path} {
-    set lines [read_lines $path "noise dump"]
-    set parts [dict create]
+# Reads 'name = number' lines, as ngspice's print writes them to a file.
+# Returns a dict of name to its list of values, since a name may come twice.
+proc measure::read_values {path what} {
+    set values [dict create]
     set row 0
-    foreach line $lines {
+    foreach line [read_lines $path $what] {
         incr row
         if {[string trim $line] eq ""} {
             continue
         }
-        if {![regexp {^\s*(\S+)\s*=\s*([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?)\s*$} \
-                  $line -> name value]} {
+        if {![regexp "^\\s*(\\S+)\\s*=\\s*(${measure::number})\\s*\$" $line -> name value]} {
             error "measure: $path line $row is not 'name = number': $line"
         }
-        dict lappend parts $name $value
+        dict lappend values $name $value
     }
+    return $values
+}
+
+# Reads an ngspice 'print all' dump of an integrated-noise plot. The MOS
+# models print some names twice.
+proc measure::read_noise_parts {path} {
+    set parts [read_values $path "noise dump"]
     if {![dict exists $parts onoise_total]} {
         error "measure: $path holds no onoise_total"
     }

@@ -6,16 +6,14 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # FD-to-output gain printed by the deck
-set path [file join $env(SIGNOFF_DIR) noise_gain.txt]
-if {![file readable $path]} {
-    puts stderr "noise: no gain record at $path"
+set record [measure::read_values [file join $env(SIGNOFF_DIR) noise_gain.txt] "gain record"]
+if {![dict exists $record gain_fd_out]} {
+    puts stderr "noise: no gain_fd_out in the gain record"
     exit 1
 }
-set channel [open $path r]
-set text [string trim [read $channel]]
-close $channel
-if {![regexp {^gain_fd_out\s*=\s*([-+]?[0-9.]+([eE][-+]?[0-9]+)?)$} $text -> gain_fd] || $gain_fd <= 0} {
-    puts stderr "noise: unreadable gain record '$text'"
+set gain_fd [lindex [dict get $record gain_fd_out] 0]
+if {$gain_fd <= 0} {
+    puts stderr "noise: FD-to-output gain $gain_fd is not positive"
     exit 1
 }
 
