@@ -1,0 +1,84 @@
+gain and offset of the column amplifier for the model
+* =============================================================================
+* model_amp.sp  column staircase at gains 1, 2 and 4
+* =============================================================================
+* Released from reset at 1 us, the column falls in four equal steps of a
+* quarter of the full-scale input at that gain, one each microsecond. out is
+* read before each step and at the end.
+
+.include $ROOT/spice/column_amp.spice
+
+.param g2 = 0
+.param g4 = 0
+.param step = 0.2
+
+* supplies and bench levels
+vdd     vdd      0    {vdd}
+vss     vss      0    0
+iref    iref     vss  5u
+vvref   vref_src vss  1.0
+rvref   vref_src vref 1k
+cvref   vref     vss  10p
+
+* control, 500 Ohm drivers with 2 ns edges
+vrst    rst_src  vss  pwl(0 {vdd} 1u {vdd} 1.002u 0)
+vrstb   rstb_src vss  pwl(0 0 1u 0 1.002u {vdd})
+vg2     g2_src   vss  {g2 * vdd}
+vg2b    g2b_src  vss  {(1 - g2) * vdd}
+vg4     g4_src   vss  {g4 * vdd}
+vg4b    g4b_src  vss  {(1 - g4) * vdd}
+rrst    rst_src  amp_rst   500
+rrstb   rstb_src amp_rst_b 500
+rg2     g2_src   en_g2     500
+rg2b    g2b_src  en_g2_b   500
+rg4     g4_src   en_g4     500
+rg4b    g4b_src  en_g4_b   500
+
+* column staircase through 20 kOhm into 2 pF
+vcol    col_src  vss  pwl(0 2.3 1.5u 2.3 1.501u {2.3 - step} 2.5u {2.3 - step}
++                         2.501u {2.3 - 2 * step} 3.5u {2.3 - 2 * step}
++                         3.501u {2.3 - 3 * step} 4.5u {2.3 - 3 * step}
++                         4.501u {2.3 - 4 * step})
+rcol    col_src  col  20k
+ccol    col      vss  2p
+
+* amplifier, 1 pF load
+xbias   iref vbp vbpc vbn vbnc vdd vss bias_tree
+xamp    col out vref amp_rst amp_rst_b en_g2 en_g2_b en_g4 en_g4_b
++       vbp vbpc vbn vbnc vdd vss column_amp
+cload   out      vss  1p
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(col) v(out)
+echo "gain col out" > model_amp.txt
+foreach setting 1 2 4
+  if $setting = 1
+    alterparam g2 = 0
+    alterparam g4 = 0
+    alterparam step = 0.2
+  end
+  if $setting = 2
+    alterparam g2 = 1
+    alterparam g4 = 0
+    alterparam step = 0.1
+  end
+  if $setting = 4
+    alterparam g2 = 1
+    alterparam g4 = 1
+    alterparam step = 0.05
+  end
+  reset
+  tran 2n 5.5u 0 10n
+  foreach time 0.95u 1.45u 2.45u 3.45u 4.45u 5.45u
+    let col_at = -999
+    let out_at = -999
+    meas tran col_at find v(col) at=$time
+    meas tran out_at find v(out) at=$time
+    echo "$setting $&col_at $&out_at" >> model_amp.txt
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,84 @@
+FD capacitance and post-reset level of the pixel for the model
+* =============================================================================
+* model_pixel.sp  C_FD against FD level, and FD after reset release
+* =============================================================================
+* FD is held at each level through a 1 GH choke, a DC short that is open at
+* 10 kHz, and driven there by a 1 A AC current, so C_FD = Im(1/v(fd)) / w.
+* Pixel a follows with its column on the cascoded source. Pixel b is the same
+* with its column held at a's DC level but quiet at AC, so the difference
+* of the two readings is the follower's gate-source capacitance times its
+* gain. Pixel c is released from reset by its level shifter, as in the row.
+
+.param vfd = 1.4
+.param row_load = 100f
+
+* supplies and bias
+vdd     vdd      0    {vdd}
+vddl    vddl     0    {vddl}
+vss     vss      0    0
+iref    iref     vss  5u
+xbias   iref vbp vbpc vbn vbnc vdd vss bias_tree
+
+* row controls of pixels a and b: selected, reset and transfer off
+vvrst   vrst     vss  1.5
+vpd     pd       vss  1.5
+vsel    sel      vss  {vdd}
+voff    off      vss  0
+
+* pixel a, following
+xpa     pd off off sel vrst cola vss pixel
+xsrca   cola vbp vbpc vdd column_source
+ccola   cola     vss  2p
+vseta   seta     vss  {vfd}
+lseta   seta     xpa.fd 1G
+iaca    vss      xpa.fd dc 0 ac 1
+
+* pixel b, column held at a's level
+lcopy   cola     copy 1G
+ccopy   copy     vss  1
+ehold   colb     vss  copy vss 1
+xpb     pd off off sel vrst colb vss pixel
+vsetb   setb     vss  {vfd}
+lsetb   setb     xpb.fd 1G
+iacb    vss      xpb.fd dc 0 ac 1
+
+* pixel c, released by its level shifter at 1 us, read 1.5 us later
+vrstc   rstc_s   vss  pwl(0 {vddl} 1u {vddl} 1.001u 0)
+rrstc   rstc_s   rstc_l 2k
+xlrst   rstc_l rstc rstc_b vddl vdd vss level_shifter
+cwrst   rstc     vss  {row_load}
+vrsrc   vrst_src vss  1.5
+rvrst   vrst_src vrstc 1k
+cvrst   vrstc    vss  10p
+xpc     pdc off rstc sel vrstc colc vss pixel
+xsrcc   colc vbp vbpc vdd column_source
+ccolc   colc     vss  2p
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(xpc.fd)
+
+* post-reset level
+tran 2n 2.5u 0 10n
+let fd_reset = -999
+meas tran fd_reset find v(xpc.fd) at=2.5u
+echo "fd_reset = $&fd_reset" > model_pixel.txt
+destroy all
+
+* C_FD at each level, 10 kHz
+save v(xpa.fd) v(xpb.fd) v(cola)
+echo "fd c_follow c_held gain_ac" > model_cfd.txt
+foreach level 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5
+  alterparam vfd = $level
+  reset
+  ac lin 1 10k 10k
+  let w = 2 * pi * 1e4
+  let c_follow = imag(1 / v(xpa.fd)) / w
+  let c_held = imag(1 / v(xpb.fd)) / w
+  let gain_ac = real(v(cola) / v(xpa.fd))
+  echo "$level $&c_follow $&c_held $&gain_ac" >> model_cfd.txt
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,56 @@
+`timescale 1ns/1ps
+// =============================================================================
+// model_tb.sv   charge grid through the real-number model
+// =============================================================================
+// Each row follows the charge_nl bench: photodiode held in reset to 1 us,
+// exposure from 1.5 to 2.5 us, FD reset released at 3 us, amp_rst at 4.5 us,
+// reference at 4.95 us, transfer 5 to 6 us, signal at 7.45 us.
+
+module model_tb;
+
+    string grid, results;
+    logic  rst = 1'b1, tx = 1'b1, sel = 1'b0, amp_rst = 1'b1, shs = 1'b0;
+    real   photo_current = 0.0;
+    real   fd, col, out, sample;
+
+    saslin_column column (
+        .rst, .tx, .sel, .amp_rst, .shs, .en_g2(1'b0), .en_g4(1'b0),
+        .photo_current, .fd, .col, .out, .sample
+    );
+
+    integer grid_file, results_file, count;
+    real    charge, fd_reference, out_reference;
+
+    initial begin
+        if (!$value$plusargs("grid=%s", grid) || !$value$plusargs("results=%s", results))
+            $fatal(1, "model_tb: +grid= and +results= are required");
+        grid_file = $fopen(grid, "r");
+        if (grid_file == 0)
+            $fatal(1, "model_tb: cannot open %s", grid);
+        results_file = $fopen(results, "w");
+        $fdisplay(results_file, "charge fd_ref fd_sig out_ref out_sig");
+        count = 0;
+
+        while ($fscanf(grid_file, "%f", charge) == 1) begin
+            rst = 1'b1; tx = 1'b1; sel = 1'b0; amp_rst = 1'b1;
+            #1000 tx = 1'b0;
+            #500  photo_current = charge / 1e-6;
+            #1000 photo_current = 0.0;
+            #500  rst = 1'b0; sel = 1'b1;
+            #1500 amp_rst = 1'b0;
+            #450  fd_reference = fd; out_reference = out;
+            #50   tx = 1'b1;
+            #1000 tx = 1'b0;
+            #1450 $fdisplay(results_file, "%.6e %.9f %.9f %.9f %.9f",
+                            charge, fd_reference, fd, out_reference, out);
+            #50   count++;
+        end
+
+        $fclose(grid_file);
+        $fclose(results_file);
+        if (count == 0)
+            $fatal(1, "model_tb: %s holds no charge", grid);
+        $finish;
+    end
+
+endmodule
