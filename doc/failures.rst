@@ -136,3 +136,25 @@ the settling and ota_loop benches at the corners named.
    shortened to 0.5 by 2 um (about 60 kOhm). Start-up is 1.4 us at ss_hot,
    the first row reads 1.0 %, and the ss_hot noise went from 215.4 to
    213.3 uV.
+
+5 Sequencer flow
+================
+
+5.1 Core below 100 um after snapping
+   The first run asked for a core of 20 to 120 um on both axes. The
+   floorplan snapped it to the site grid (0.48 um by 3.78 um) and kept 25
+   rows, a core 94.5 um high, too small for the power ring. Fix: die and
+   core edges on the grid, 210 sites by 27 rows (100.8 by 102.06 um).
+
+5.2 No per-corner slack in the stock report
+   The final report of the flow gives the worst slack over both corners
+   only, and report_worst_slack in this OpenROAD takes no corner (STA-0562).
+   Fix: a hook after the final report writes report_checks -scenes for each
+   corner, setup and hold, and the reader takes the worst from it.
+
+5.3 Routing violations do not stop the flow
+   A run made to test the reader, with DETAILED_ROUTE_END_ITERATION = 1,
+   left 5 Metal2 and Metal3 spacing violations, and the flow still ended
+   with exit status 0. The figure route_violations is therefore read from
+   the router's own count and checked against the entries of its DRC report,
+   and the limit on it fails such a run.
