@@ -1,0 +1,89 @@
+`timescale 1ns/1ps
+// =============================================================================
+// sequencer_reset_tb.sv   sequencer outputs under reset with unknown inputs
+// =============================================================================
+
+module sequencer_reset_tb;
+
+    localparam real PERIOD = 50.0;
+
+    logic       clk   = 1'bx;
+    logic       rst_n = 1'bx;
+    logic       start = 1'bx;
+    logic [1:0] gain  = 2'bxx;
+    logic       rst, tx, sel, amp_rst, shs, en_g2, en_g4, busy;
+
+    sequencer dut (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .start   (start),
+        .gain    (gain),
+        .rst     (rst),
+        .tx      (tx),
+        .sel     (sel),
+        .amp_rst (amp_rst),
+        .shs     (shs),
+        .en_g2   (en_g2),
+        .en_g4   (en_g4),
+        .busy    (busy)
+    );
+
+    // -------------------------------------------------------------------------
+    // Unknown outputs
+    // -------------------------------------------------------------------------
+    int unknown_outputs = 0;
+    int checks          = 0;
+
+    function automatic void count_unknown(input string moment);
+        logic [7:0] outputs;
+        outputs = {rst, tx, sel, amp_rst, shs, en_g2, en_g4, busy};
+        checks++;
+        for (int bit_index = 0; bit_index < 8; bit_index++)
+            if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
+                unknown_outputs++;
+        if ($isunknown(outputs))
+            $display("UNKNOWN at %0.3f ns %s: rst tx sel amp_rst shs en_g2 en_g4 busy are %b",
+                     $realtime, moment, outputs);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Scenario
+    // -------------------------------------------------------------------------
+    initial begin
+        // reset asserted with every other input unknown
+        #20 rst_n = 1'b0;
+        #1 count_unknown("after rst_n fell");
+
+        // clock running, start and gain still unknown
+        repeat (8) begin
+            #(PERIOD / 2.0) clk = 1'b1;
+            #1 count_unknown("after a clock edge in reset");
+            start = ~start;
+            gain  = ~gain;
+            #(PERIOD / 2.0 - 1.0) clk = 1'b0;
+        end
+
+        // clock unknown again
+        clk = 1'bx;
+        #(PERIOD) count_unknown("with the clock unknown in reset");
+        clk = 1'b0;
+
+        // released with start low
+        start = 1'b0;
+        gain  = 2'b00;
+        #(PERIOD / 2.0) rst_n = 1'b1;
+        repeat (4) begin
+            #(PERIOD / 2.0) clk = 1'b1;
+            #1 count_unknown("idle after reset");
+            #(PERIOD / 2.0 - 1.0) clk = 1'b0;
+        end
+
+        if (checks != 14) begin
+            $display("UNKNOWN scenario ran %0d checks, expected 14", checks);
+            unknown_outputs++;
+        end
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish(0);
+    end
+
+endmodule
