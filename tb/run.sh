@@ -22,10 +22,10 @@ give_up() {
 # -----------------------------------------------------------------------------
 [ -f "$parameters" ] || give_up "no parameter file $parameters" /dev/null
 
-iverilog -g2012 -DSEQUENCER_PARAMETERS="\"$parameters\"" -o "$work/sequencer_tb.vvp" \
+iverilog -g2012 -o "$work/sequencer_tb.vvp" \
     tb/sequencer_tb.sv rtl/sequencer.sv model/saslin_column.sv > "$work/sequencer_tb.compile.log" 2>&1 \
     || give_up "sequencer_tb does not compile" "$work/sequencer_tb.compile.log"
-vvp -n "$work/sequencer_tb.vvp" > "$work/sequencer_tb.log" 2>&1 \
+vvp -n "$work/sequencer_tb.vvp" +saslin_column="$parameters" > "$work/sequencer_tb.log" 2>&1 \
     || give_up "sequencer_tb stopped" "$work/sequencer_tb.log"
 failures=$(tail -n 1 "$work/sequencer_tb.log" | sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p')
 [ -n "$failures" ] || give_up "sequencer_tb printed no failure count last" "$work/sequencer_tb.log"

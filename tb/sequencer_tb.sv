@@ -3,12 +3,6 @@
 // sequencer_tb.sv   self-checking sequencer testbench around the column model
 // =============================================================================
 
-// Icarus 13 cannot pass a bench parameter into the model's string parameter,
-// so the parameter file is chosen with a macro (iverilog -D).
-`ifndef SEQUENCER_PARAMETERS
-`define SEQUENCER_PARAMETERS "model/typical.params"
-`endif
-
 module sequencer_tb;
 
     // -------------------------------------------------------------------------
@@ -71,7 +65,7 @@ module sequencer_tb;
         .busy    (busy)
     );
 
-    saslin_column #(.PARAMETERS(`SEQUENCER_PARAMETERS)) column (
+    saslin_column column (
         .rst           (rst),
         .tx            (tx),
         .sel           (sel),
