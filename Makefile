@@ -14,7 +14,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 SIM_NETS := $(patsubst %,build/xschem/sim/%.spice,$(CELLS))
 LVS_NETS := $(patsubst %,build/xschem/lvs/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl chain test layout layout-plot crossings clean
+.PHONY: all netlist rtl chain test layout layout-plot datasheet crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -61,6 +61,11 @@ build/layout/column_amp.spice: $(AMP_LVS) spice/column_amp.spice
 
 layout-plot: build/layout/column_amp.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/column_amp_layout.png
+
+# datasheet curves from one typical run of each bench, outside CI
+datasheet: netlist rtl layout
+	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	doc/plots.sh
 
 # main job: the whole chain at typical
 chain: netlist rtl layout

@@ -47,5 +47,17 @@ set wr_vecnames
 save v(col_src) v(col) v(out)
 tran 1n 2.7u 0 1n
 wrdata amp_step.txt v(col_src) v(col) v(out)
+
+* step every 2 ns from 1.4 us for the datasheet
+let col_wave = v(col)
+let out_wave = v(out)
+set step_plot = $curplot
+setplot new
+compose time start=1.4u stop=2.7u step=2n
+setscale time
+set polydegree = 1
+let col = interpolate({$step_plot}.col_wave)
+let out = interpolate({$step_plot}.out_wave)
+wrdata amp_step_wave.txt col out
 .endc
 .end

@@ -30,3 +30,12 @@ puts [format "col_step_v = %.6f" [expr {$col_before - $col_after}]]
 puts [format "out_step_v = %.6f" [expr {$out_after - $out_before}]]
 puts [format "error_pct = %.4f" $error]
 puts [format "settle_ns = %.1f" [expr {$settle * 1e9}]]
+
+# settling band and the instant the output enters it, for the datasheet
+set settled [expr {$start + $settle}]
+measure::write_table [file join $env(SIGNOFF_DIR) amp_step_band.txt] \
+    [list time [list $start [lindex $times end]] \
+         lower [lrepeat 2 [expr {$out_after - $band}]] \
+         upper [lrepeat 2 [expr {$out_after + $band}]]]
+measure::write_table [file join $env(SIGNOFF_DIR) amp_step_settled.txt] \
+    [list time [list $settled] out [list [measure::value_at $times $output $settled]]]

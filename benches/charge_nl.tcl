@@ -39,3 +39,20 @@ puts [format "out_swing_v = %.4f" [lindex $swings end]]
 puts [format "fd_reset_v = %.4f" [lindex $fd_ref 0]]
 puts [format "cfd_ff = %.3f" [expr {$cfd * 1e15}]]
 puts [format "nonlinearity_pct = %.4f" [measure::nonlinearity_pct $charges $swings]]
+
+# transfer and residual tables for the datasheet
+lassign [measure::fit_line $charges $swings] slope intercept
+set span [expr {abs($slope * ([tcl::mathfunc::max {*}$charges] - [tcl::mathfunc::min {*}$charges]))}]
+set charges_fc {}
+set fits {}
+set residuals {}
+foreach charge $charges swing $swings {
+    set fit [expr {$slope * $charge + $intercept}]
+    lappend charges_fc [expr {$charge * 1e15}]
+    lappend fits $fit
+    lappend residuals [expr {100.0 * ($swing - $fit) / $span}]
+}
+measure::write_table [file join $env(SIGNOFF_DIR) charge_nl_curve.txt] \
+    [list charge_fc $charges_fc swing_v $swings fit_v $fits]
+measure::write_table [file join $env(SIGNOFF_DIR) charge_nl_residual.txt] \
+    [list charge_fc $charges_fc residual_pct $residuals]

@@ -58,6 +58,34 @@ proc measure::read_table {path} {
     return $table
 }
 
+# Writes columns in the layout read_table reads: a header of names, then one
+# row per value. columns is a list of name and value-list pairs.
+proc measure::write_table {path columns} {
+    if {[llength $columns] == 0 || [llength $columns] % 2 != 0} {
+        error "measure: write_table needs name and values pairs"
+    }
+    set names [dict keys $columns]
+    set count [llength [lindex $columns 1]]
+    if {$count == 0} {
+        error "measure: no rows to write to $path"
+    }
+    foreach name $names {
+        if {[llength [dict get $columns $name]] != $count} {
+            error "measure: column '$name' has [llength [dict get $columns $name]] values, expected $count"
+        }
+    }
+    set channel [open $path w]
+    puts $channel [join $names " "]
+    for {set row 0} {$row < $count} {incr row} {
+        set fields {}
+        foreach name $names {
+            lappend fields [format %.8e [lindex [dict get $columns $name] $row]]
+        }
+        puts $channel [join $fields " "]
+    }
+    close $channel
+}
+
 proc measure::column {table name} {
     if {![dict exists $table $name]} {
         error "measure: no column '$name' (have [dict keys $table])"

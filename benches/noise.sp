@@ -59,6 +59,8 @@ ifd_a   vss      xa.xpix.fd dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * 1/beta from vref to out at 10 kHz
 alter @vvref[acmag] = 1
@@ -85,6 +87,8 @@ reset
 noise v(qn) vvref dec 20 1k 10g 1
 set reset_total = "$&onoise_total"
 print all > noise_reset_parts.txt
+setplot previous
+set reset_spectrum = $curplot
 noise v(out_a) vvref dec 20 1k 10g 1
 set amplify_total = "$&onoise_total"
 print all > noise_amplify_parts.txt
@@ -96,5 +100,12 @@ let fd_noise_uv = sqrt(reset_uv^2 + amplify_uv^2)
 let dynamic_range_db = 20 * log10(0.8 / (1e-6 * fd_noise_uv))
 echo "note: .noise estimate of two frozen configurations, not a periodic noise analysis"
 print inv_beta_gain4 reset_uv amplify_uv fd_noise_uv dynamic_range_db
+
+* both densities referred to FD for the datasheet, from the spectrum plots
+setplot previous
+let reset_fd = {$reset_spectrum}.onoise_spectrum / $gain_fd
+let amplify_fd = onoise_spectrum / $gain_fd
+let total_fd = sqrt(reset_fd^2 + amplify_fd^2)
+wrdata noise_density.txt reset_fd amplify_fd total_fd
 .endc
 .end

@@ -70,5 +70,10 @@ let im_a = imag(t_a)
 let re_r = real(t_r)
 let im_r = imag(t_r)
 wrdata ota_loop.txt re_a im_a re_r im_r
+
+* gain-1 loop gain in dB and degrees for the datasheet
+let magnitude_db = db(t_a)
+let phase_deg = cph(t_a) * 180 / pi
+wrdata loop_gain.txt magnitude_db phase_deg
 .endc
 .end

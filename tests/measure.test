@@ -41,6 +41,19 @@ test table-5 {a missing column fails} -body {
     measure::column [measure::read_table [file join $cases table_good.txt]] v(fd)
 } -returnCodes error -match glob -result {measure: no column 'v(fd)'*}
 
+test table-6 {a written table reads back} -body {
+    set path [makeFile {} written_table.txt]
+    measure::write_table $path {charge_fc {0 2.2 4.4} swing_v {0 0.4 0.79}}
+    set table [measure::read_table $path]
+    list [dict keys $table] [measure::column $table swing_v]
+} -cleanup {
+    removeFile written_table.txt
+} -result {{charge_fc swing_v} {0.00000000e+00 4.00000000e-01 7.90000000e-01}}
+
+test table-7 {columns of unequal length are not written} -body {
+    measure::write_table [file join [temporaryDirectory] ragged_table.txt] {time {0 1} v(out) {0}}
+} -returnCodes error -match glob -result {*'v(out)' has 1 values, expected 2}
+
 # -----------------------------------------------------------------------------
 # Nonlinearity
 # -----------------------------------------------------------------------------
