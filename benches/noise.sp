@@ -87,6 +87,8 @@ reset
 noise v(qn) vvref dec 20 1k 10g 1
 set reset_total = "$&onoise_total"
 print all > noise_reset_parts.txt
+
+* noise leaves its integrated plot current, so step back to the spectrum
 setplot previous
 set reset_spectrum = $curplot
 noise v(out_a) vvref dec 20 1k 10g 1
