@@ -14,8 +14,8 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 SIM_NETS := $(patsubst %,build/xschem/sim/%.spice,$(CELLS))
 LVS_NETS := $(patsubst %,build/xschem/lvs/%.spice,$(CELLS))
 
-.PHONY: all netlist rtl chain test layout layout-plot crossings flow model-params sweep \
-        clean
+.PHONY: all netlist rtl chain test layout layout-plot datasheet crossings flow \
+        model-params sweep clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -67,6 +67,11 @@ layout-plot: build/layout/column_amp.gds
 flow:
 	flow/run.sh
 	tclsh flow/report.tcl build/flow
+
+# datasheet curves from one typical run of each bench, outside CI
+datasheet: netlist rtl layout
+	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	doc/plots.sh
 
 # main job: the whole chain at typical
 chain: netlist rtl layout
