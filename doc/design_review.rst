@@ -69,7 +69,11 @@ extracted column_amp layout, all others from schematic netlists.
      - About 4 fF of cap_cmim on FD; feedthrough budget 100 mV; project row
        on the post-reset FD level.
      - charge_nl prints fd_reset_v and cfd_ff at every corner (1.415 V and
-       5.04 fF at ff_hot).
+       5.04 fF at ff_hot). The model bench fits C_FD(V) from an AC run of
+       the pixel at every corner; its constant part (cap_cmim, wiring and
+       overlaps) is 4.66 fF of the 5.38 fF at the reset level at tt. The planted fault
+       fd_cap_on_column, with the cap_cmim's bottom plate on the column,
+       drops the model's C_FD to 1.06 fF and fails model_agreement.
    * - 6
      - Reference read 0.1 us after amp_rst falls catches the reset-switch
        transient.
@@ -82,8 +86,11 @@ extracted column_amp layout, all others from schematic netlists.
      - moderate
      - Thermometer enables, codes 11 and reset decode to gain 1, enables
        load only at row start with amp_rst high.
-     - chain row 4 runs code 11 at gain 1. The sequencer's own bench is not
-       built yet.
+     - chain row 4 runs code 11 at gain 1. The sequencer bench checks the
+       decode of all four codes and of reset, and that the enables change
+       only while amp_rst is high, with a code change tried in every step
+       (0 failures, ``signoff sim`` of the sequencer bench). The planted
+       fault gain_code_11_as_gain_4 must fail it.
    * - 8
      - Gain-4 error over 30 samples at the lowest-gain corner came near 0.9 %
        with 49 um2 units and 70 dB of gain.
@@ -135,7 +142,10 @@ held for the plan and were acted on.
        Release (rst and tx high), which starts the next exposure, and is held
        reset while the sequencer is in reset.
      - chain runs the new sequence and fails a row whose tx rises before the
-       transfer step. The sequencer bench is not built yet.
+       transfer step. The sequencer bench checks that tx stays low from row
+       start until Transfer, that tx and rst are high together in Release and
+       in sequencer reset, and the model's output at shs against the charge
+       integrated since the last Release (0 failures).
    * - 12
      - vdd and vddl are separate supplies, but every corner moved them
        together. A latch at vddl 1.08 V and vdd 3.6 V, ss, -20 C has the

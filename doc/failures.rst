@@ -113,6 +113,16 @@ the settling and ota_loop benches at the corners named.
    followers (4 by 0.5 um, 8 by 0.5 um, 2 by 1 um) changed the total by
    less than 2 % or raised it.
 
+3.6 Bias start-up with the vbp capacitor
+   With MDEC on vbp, the 0.3 MOhm filter device MRF made a time constant of
+   about 1 us. Bias start-up grew to 6.3 us at ss_hot, and the first row of
+   the chain bench read its reference while vbp was still moving (-27 mV/us
+   at the reference, 2.6 % gain error against 1.1 % in the later rows).
+   The filter's kT/C noise does not depend on its resistance, so MRF was
+   shortened to 0.5 by 2 um (about 60 kOhm). Start-up is 1.4 us at ss_hot,
+   the first row reads 1.0 %, and the ss_hot noise went from 215.4 to
+   213.3 uV.
+
 4 Layout
 ========
 
@@ -126,16 +136,6 @@ the settling and ota_loop benches at the corners named.
    switches brought it to -0.58 %. With 9.8 um units the extracted array
    still adds about -0.36 % (sum to out 1.89 fF, sum to each input unit
    1.2 to 1.3 fF); where the remaining imbalance sits was not found.
-
-3.6 Bias start-up with the vbp capacitor
-   With MDEC on vbp, the 0.3 MOhm filter device MRF made a time constant of
-   about 1 us. Bias start-up grew to 6.3 us at ss_hot, and the first row of
-   the chain bench read its reference while vbp was still moving (-27 mV/us
-   at the reference, 2.6 % gain error against 1.1 % in the later rows).
-   The filter's kT/C noise does not depend on its resistance, so MRF was
-   shortened to 0.5 by 2 um (about 60 kOhm). Start-up is 1.4 us at ss_hot,
-   the first row reads 1.0 %, and the ss_hot noise went from 215.4 to
-   213.3 uV.
 
 5 Sequencer flow
 ================
@@ -158,3 +158,32 @@ the settling and ota_loop benches at the corners named.
    with exit status 0. The figure route_violations is therefore read from
    the router's own count and checked against the entries of its DRC report,
    and the limit on it fails such a run.
+
+6 Real-number model
+===================
+
+6.1 String parameter not passed to the model
+   The model first took its parameter file as a string parameter. Icarus 13
+   stops with "Unable to bind variable" when a testbench passes a string
+   parameter that the model uses in its variable initialisers, and it has
+   no associative arrays or case on strings for a keyed reader either. Fix:
+   the model reads the file named by the plusarg +saslin_column, and looks
+   each name up with a plain string compare.
+
+6.2 Gains of zero from a race at time 0
+   The first model chose its gain and offset in an always block with an
+   implicit event list. It ran at time 0 before the initialisers had read
+   the parameter file, and was never woken again because the enables did
+   not change, so the output stayed at out_reset. Fix: gain and offset are
+   functions called where the output is computed, and every block that
+   reads parameters has an explicit event list.
+
+6.3 Photodiode charge sharing not kept
+   The model's full-scale output is 1.4 % above the transistors' at every
+   corner, while the two nonlinearity curves agree within 0.014 % of full
+   scale. An AC run of the pixel gave 0.19 fF on the pd node with TX off.
+   Sharing the signal charge with that capacitance at the end of the
+   transfer would lower the model's swing by about 3.5 % (0.19 fF against
+   5.4 fF), which is more than the difference. The charge left on pd when
+   the slow TX fall ends was not simulated apart, so the term was not kept,
+   and the gain difference is stated in the datasheet.
