@@ -106,6 +106,8 @@ model-params: netlist rtl layout
 # outside CI
 sweep: netlist rtl layout
 	tclsh model/sweep.tcl build/sweep doc/model_sweep.md
+	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	gnuplot -e "curves='build/sweep/curves_tt.txt'; picture='doc/model_residual.png'" doc/sweep.gp
 
 clean:
 	rm -rf build

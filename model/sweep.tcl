@@ -184,6 +184,7 @@ if {$typical ne {}} {
     lappend text "| Model nonlinearity | $model % |"
     lappend text "| Largest difference of the two curves | $agreement % of full scale |"
     lappend text ""
+    lappend text "doc/model_residual.png shows both residual curves, drawn by doc/sweep.gp from the table curves_tt.txt of the same run." ""
 }
 if {[llength $failures] > 0} {
     lappend text "Failures of this run:" ""

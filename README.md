@@ -35,7 +35,20 @@ The table below is from `signoff run` on signoff/saslin.toml and signoff/column_
 | Post-reset FD level (project) | at least 1.4 V | amplifier extracted | 1.428 V | 1.409 V (ff_hot, 20 fF row line) |
 | Level shifter, ss -20 C, vddl 1.08 V, vdd 3.6 V (project) | at most 10 ns | schematic | | 2.68 ns |
 
-The same run gives C_FD at the top of the swing of 5.05 to 5.87 fF, a noise split at ff_hot of 139 uV frozen on the summing node by the amplifier against 114 uV of column noise in the reset sample, and a drawn column_amp of 26,849 um2 with 708 fF of extracted wiring. The planted faults are caught: the follower with its bulk on vss by the follower NL row, and a missing top-plate strap in the capacitor array by LVS. The model, the sequencer's own benches and flow, and the datasheet are not built yet; signoff/pending lists them.
+The same run gives C_FD at the top of the swing of 5.05 to 5.87 fF, a noise split at ff_hot of 139 uV frozen on the summing node by the amplifier against 114 uV of column noise in the reset sample, and a drawn column_amp of 26,849 um2 with 708 fF of extracted wiring.
+
+The real-number model and the sequencer's benches and flow were added after that run. Their figures below come from `signoff sim` runs of their benches: the model bench at each corner on the files of commit 0db347a, and the sequencer's testbench and flow on the files of commit 5e15a86.
+
+| Row | Limit | Netlist | tt | Worst corner |
+|---|---|---|---|---|
+| Model against transistors, charge nonlinearity curves | at most 0.2 % | model; amplifier extracted | 0.011 % | 0.014 % (ff_hot) |
+| Sequencer testbench, failed checks | 0 | logic | 0 | no corners |
+| Sequencer reset test, unknown outputs | 0 | logic | 0 | no corners |
+| Sequencer flow, routing violations | 0 | routed | 0 | slow and fast |
+| Sequencer flow, worst setup slack, 5 % derate | at least 0 ns | routed | 38.38 ns | slow and fast |
+| Sequencer flow, worst hold slack, 5 % derate | at least 0 ns | routed | 0.195 ns | slow and fast |
+
+Four planted faults are in signoff/saslin.toml and signoff/column_amp.toml: the follower with its bulk on vss (follower NL row), the FD capacitor's bottom plate on the column (model agreement row), a missing top-plate strap in the capacitor array (LVS) and gain code 11 decoded to gain 4 in the sequencer (testbench row). signoff/pending is empty. The datasheet is doc/datasheet.rst.
 
 Each block's shortest bench was also run once, outside CI, at ten crossed corners (`make crossings`); every row was met there (doc/crossings.rst).
 
@@ -50,9 +63,9 @@ make          # netlists, layout and sequencer from source, then the whole chain
 make test     # everything from source, tcltest suite, signoff run on every configuration
 ```
 
-`make layout` draws column_amp into build/layout, `make layout-plot` renders its picture, and `make crossings` runs the crossed corners (about 12 minutes on 8 cores).
+`make layout` draws column_amp into build/layout, `make layout-plot` renders its picture, `make crossings` runs the crossed corners (about 12 minutes on 8 cores), `make flow` takes the sequencer through the stock OpenROAD flow into build/flow, `make model-params` writes the model's typical parameter file, `make sweep` runs 101 charges through the model at every corner and the transistors at tt (about 15 minutes), and `make datasheet` redraws the datasheet's curves.
 
-The project needs `signoff`, the machine's sign-off command, whose last line gives the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45 with XSPICE and the Icarus co-simulation library, xschem, Magic, Icarus Verilog, tclsh with tcltest, and the ihp-sg13g2 kit under `$PDK_ROOT`; signoff runs KLayout and netgen for the drawn cell. `.ci/run` checks for these and runs `make test`. `make crossings` needs python3 and `make layout-plot` the klayout module of `$PYTHON_EXE`.
+The project needs `signoff`, the machine's sign-off command, whose last line gives the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45 with XSPICE and the Icarus co-simulation library, xschem, Magic, Icarus Verilog 13, tclsh with tcltest, OpenROAD-flow-scripts with Yosys and OpenROAD under `$FLOW_HOME`, and the ihp-sg13g2 kit under `$PDK_ROOT`; signoff runs KLayout and netgen for the drawn cell. `.ci/run` checks for these and runs `make test`. `make crossings` needs python3, `make layout-plot` the klayout module of `$PYTHON_EXE`, and `make datasheet` and `make sweep` gnuplot (installed by the target if missing).
 
 ## Layout of the repository
 
@@ -62,8 +75,11 @@ The project needs `signoff`, the machine's sign-off command, whose last line giv
 | spice/ | column_amp.spice and saslin_column.spice, the hierarchy above the leaves |
 | benches/ | ngspice decks, their Tcl post scripts and the shared measurements (measure.tcl) |
 | rtl/ | sequencer.sv |
+| tb/ | the sequencer's self-checking testbench, its reset test and run.sh |
+| model/ | real-number model (saslin_column.sv), its bench, fits, sweep and typical parameter file |
+| flow/ | the sequencer's OpenROAD flow script, configuration, SDC and report reader |
 | layout/ | column_amp.tcl (Magic) and plot.py |
 | crossings/ | crossed-corner configuration and its runner |
 | signoff/ | saslin.limits.toml and column_amp.limits.toml (locked copies), saslin.toml, column_amp.toml, pending |
-| tests/ | tcltest suite for the measurements, cases/, faults/ |
-| doc/ | design review record, design failure log, crossings record and its generated tables, layout picture |
+| tests/ | tcltest suite for the measurements, fits and flow reports, cases/, faults/ |
+| doc/ | datasheet, design review record, design failure log, crossings record, model sweep, generated pictures and their generators |
