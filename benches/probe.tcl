@@ -15,6 +15,7 @@ if {[llength $argv] != 2} {
 }
 lassign $argv deck post
 set root [pwd]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
     if {![info exists env($name)]} {
         puts stderr "probe: $name is not set"
@@ -23,16 +24,9 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
 }
 set dir $env(SIGNOFF_DIR)
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # column_amp as simulated, continuation lines joined
 set lines {}
-foreach line [split [slurp $env(SIGNOFF_NETLIST)] "\n"] {
+foreach line [split [deck::slurp $env(SIGNOFF_NETLIST)] "\n"] {
     if {[string match +* $line] && [llength $lines] > 0} {
         lset lines end "[lindex $lines end] [string range $line 1 end]"
     } else {
@@ -89,35 +83,17 @@ puts $channel [join $body "\n"]
 puts $channel ".ends column_amp_probe"
 close $channel
 
-# the deck with the header, the cells and the copy in front
-set text [split [slurp $deck] "\n"]
-set channel [open [file join $dir run.sp] w]
-puts $channel [lindex $text 0]
-puts $channel ".include $env(SIGNOFF_HEADER)"
-puts $channel ".include $env(SIGNOFF_NETLIST)"
-puts $channel ".include [file join $dir probe.spice]"
-foreach line [lrange $text 1 end] {
-    if {[regexp {^\.include\s+\$ROOT/spice/column_amp\.spice} $line]} {
-        continue
-    }
-    puts $channel [string map [list {$ROOT} $root] $line]
+# the deck with the header, the cells and the copy in front, simulated
+if {[catch {
+    deck::assemble [deck::slurp $deck] $dir $root [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
+                                              [file join $dir probe.spice]]
+    deck::run $dir
+} message]} {
+    puts stderr "probe: $message"
+    exit 1
 }
-close $channel
 
-# simulate, then measure
-file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-set env(PDK) ihp-sg13g2
-cd $dir
-if {[catch {exec ngspice -b run.sp > run.log 2>@1} message]} {
-    puts stderr "probe: ngspice failed: $message"
-    exit 1
-}
-set errors [lsearch -all -inline -regexp [split [slurp run.log] "\n"] {^Error|[Ee]rror:}]
-if {[llength $errors] > 0} {
-    puts stderr "probe: ngspice reported [lindex $errors 0]"
-    exit 1
-}
-cd $root
+# measure
 if {[catch {exec tclsh $post 2>@1} output]} {
     puts stderr "probe: $post failed: $output"
     exit 1

@@ -9,6 +9,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [pwd]
 source [file join $root benches measure.tcl]
+source [file join $root benches deck.tcl]
 source [file join $here fit.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
@@ -22,57 +23,20 @@ set dir $env(SIGNOFF_DIR)
 # FD level while RST is on, as the decks set vrst
 set vrst 1.5
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # -----------------------------------------------------------------------------
 # Block runs
 # -----------------------------------------------------------------------------
 
-# The deck with the header and the cells in front, column_amp.spice left out
-# because the simulated column_amp is among the cells. ngspice runs in the
-# deck's folder, so its files land there.
-proc run_deck {name} {
-    global env root dir
-    set folder [file join $dir $name]
-    file mkdir $folder
-    set text [split [slurp [file join $root benches $name.sp]] "\n"]
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [lindex $text 0]
-    puts $channel ".include $env(SIGNOFF_HEADER)"
-    puts $channel ".include $env(SIGNOFF_NETLIST)"
-    foreach line [lrange $text 1 end] {
-        if {[regexp {^\.include\s+\$ROOT/spice/column_amp\.spice} $line]} {
-            continue
-        }
-        puts $channel [string map [list {$ROOT} $root] $line]
-    }
-    close $channel
-
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set env(PDK) ihp-sg13g2
-    cd $folder
-    set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    cd $root
-    if {$failed} {
-        puts stderr "model: ngspice failed on $name: $message"
-        exit 1
-    }
-    set errors [lsearch -all -inline -regexp [split [slurp [file join $folder run.log]] "\n"] \
-                    {^Error|[Ee]rror:}]
-    if {[llength $errors] > 0} {
-        puts stderr "model: ngspice reported on $name: [lindex $errors 0]"
-        exit 1
-    }
-    return $folder
-}
-
 foreach deck {model_pixel model_follower model_amp charge_nl} {
-    run_deck $deck
+    set folder [file join $dir $deck]
+    if {[catch {
+        deck::assemble [deck::slurp [file join $root benches $deck.sp]] $folder $root \
+            [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+        deck::run $folder
+    } message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
 }
 
 # -----------------------------------------------------------------------------

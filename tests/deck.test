@@ -1,0 +1,39 @@
+# =============================================================================
+# deck.test  assembly and runs of the command benches' decks
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches deck.tcl]
+
+set cases [file join $here cases]
+set scratch [file join [makeDirectory deck_runs] [pid]]
+
+test assemble-1 {title first, includes next, column_amp.spice dropped, ROOT set} -body {
+    set folder [file join $scratch assemble]
+    deck::assemble [deck::slurp [file join $cases deck_good.sp]] $folder /project \
+        {/corner/header.spice /corner/cells.spice}
+    set lines [split [deck::slurp [file join $folder run.sp]] "\n"]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] \
+         [llength [lsearch -all $lines *column_amp*]]
+} -result {{divider of known answer} {.include /corner/header.spice} {.include /corner/cells.spice} 0}
+
+test run-1 {a good deck runs in its folder and gives its answer} -body {
+    set folder [file join $scratch good]
+    deck::assemble [deck::slurp [file join $cases deck_good.sp]] $folder /project {}
+    deck::run $folder
+    string trim [deck::slurp [file join $folder mid.txt]]
+} -result {mid = 1}
+
+test run-2 {a deck that ngspice refuses fails} -body {
+    set folder [file join $scratch broken]
+    deck::assemble [deck::slurp [file join $cases deck_broken.sp]] $folder /project {}
+    deck::run $folder
+} -returnCodes error -match glob -result {deck: ngspice*}
+
+test run-3 {a missing folder fails} -body {
+    deck::run [file join $scratch no_such_folder]
+} -returnCodes error -match glob -result {*}
+
+cleanupTests
