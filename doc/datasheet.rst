@@ -14,7 +14,7 @@ from sg13_hv devices at 3.3 V on IHP SG13G2. The floating diffusion (FD) is
 read by a PMOS source follower in its own n-well with the bulk tied to its
 source, so the follower has no body effect and its gain stays flat over the
 0.8 V FD swing. The charge nonlinearity at gain 1 is 0.071 % of full scale at
-typical, against a limit of 1.5 %.
+typical, against a limit of 1.5 % (run R1 of section 5.1).
 
 The follower drives the column line, which is loaded by a cascoded PMOS
 current source of 2 uA. A folded-cascode OTA with cap_cmim units performs
@@ -150,7 +150,7 @@ Reset (rst_n)                rst, tx and amp_rst high (pd held in reset),
 tx rises within 2.3 to 28 ns and falls at 9.0 to 11.2 V/us through
 tx_driver. It is below 50 mV 0.37 to 0.44 us after the fall command, so at
 least 1.0 us before shs, at every corner and every row load from 20 fF to
-2 pF.
+2 pF (charge_nl bench, run R1 of section 5.1).
 
 4.2 Gain code
 -------------
@@ -366,13 +366,13 @@ The rst, tx and sel lines of a row carry one small gate for each pixel. The
 figures of section 5 hold for 20 fF (one pixel) to 2 pF (1,000 pixels) on
 each line. tx_driver ramps tx down through a 97 fF cap_cmim from its
 pull-down gate to the line, charged by its own 1 uA mirror branch, so the
-slope stays between 9.0 and 11.2 V/us over that range. The slope is slow
+slope stays between 9.0 and 11.2 V/us over that range (R1). The slope is slow
 enough that TX channel charge does not spill back into pd, and the line is
 low at least 1.0 us before shs. A line of more than 2 pF was not run. At
 larger loads the rise lengthens first (28 ns at 2 pF, ss_cold), and the fall
-ends later by about 0.03 us for each 2 pF, so the margin to shs allows
-several times the load, but the charge-nonlinearity and reset-level rows were
-met only up to 2 pF.
+ends later by about 0.03 us for each 2 pF. By that rate the margin to shs
+would allow several times the load, but the charge-nonlinearity and
+reset-level rows were run only up to 2 pF.
 
 7.2 vrst and vref
 -----------------

@@ -187,3 +187,12 @@ the settling and ota_loop benches at the corners named.
    5.4 fF), which is more than the difference. The charge left on pd when
    the slow TX fall ends was not simulated apart, so the term was not kept,
    and the gain difference is stated in the datasheet.
+
+6.4 Sweep stopped on the parameter file's comment
+   The first full run of ``make sweep`` (on commit 4fb2e87) read each
+   corner's parameter file with the strict 'name = number' reader of the
+   benches, which refuses the file's first line, a comment. Every corner
+   was recorded as failed; the transistor part ran and gave 0.0743 %
+   against 0.0730 % for the model. Fix: a parameter-file reader in the
+   model's fit code skips comment lines and refuses a garbled or repeated
+   name, with tests.

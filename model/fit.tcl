@@ -267,6 +267,34 @@ proc fit::amplifier {settings cols outs} {
 }
 
 # -----------------------------------------------------------------------------
+# Parameter file
+# -----------------------------------------------------------------------------
+
+# Reads a parameter file as the model bench writes it: comment lines that
+# start with '#', then 'name = number' lines, each name once.
+proc fit::read_parameters {path} {
+    set parameters [dict create]
+    set row 0
+    foreach line [measure::read_lines $path "parameter file"] {
+        incr row
+        if {[string match "#*" [string trim $line]]} {
+            continue
+        }
+        if {![regexp "^\\s*(\\w+)\\s*=\\s*(${measure::number})\\s*\$" $line -> name value]} {
+            error "fit: $path line $row is not 'name = number': $line"
+        }
+        if {[dict exists $parameters $name]} {
+            error "fit: $path gives $name twice"
+        }
+        dict set parameters $name $value
+    }
+    if {[dict size $parameters] == 0} {
+        error "fit: $path holds no parameter"
+    }
+    return $parameters
+}
+
+# -----------------------------------------------------------------------------
 # Nonlinearity curves
 # -----------------------------------------------------------------------------
 

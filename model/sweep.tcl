@@ -83,11 +83,10 @@ foreach corner $corners {
         set full_scale [lindex [measure::column $transistors charge] end]
         set charges [lmap fraction [fractions] {expr {$full_scale * $fraction}}]
         set swings [run_model $run $params $charges]
-        set parameters [measure::read_values $params "model parameters"]
-        set fd_reset [lindex [dict get $parameters fd_reset] 0]
-        set flat [dict map {name values} $parameters {lindex $values 0}]
+        set parameters [fit::read_parameters $params]
+        set fd_reset [dict get $parameters fd_reset]
         lappend rows [list $corner [format %.3f [expr {1e15 * $full_scale}]] \
-            [format %.3f [expr {1e15 * [fit::c_fd $flat $fd_reset]}]] \
+            [format %.3f [expr {1e15 * [fit::c_fd $parameters $fd_reset]}]] \
             [format %.4f [lindex $swings end]] \
             [format %.4f [measure::nonlinearity_pct $charges $swings]]]
     } message]} {

@@ -266,6 +266,40 @@ test agreement-6 {unequal lists fail} -body {
 } -returnCodes error -result {fit: agreement lists differ in length}
 
 # -----------------------------------------------------------------------------
+# Parameter file
+# -----------------------------------------------------------------------------
+
+test parameters-1 {comments are skipped and values read} -body {
+    set parameters [fit::read_parameters [file join $cases params_good.txt]]
+    list [dict size $parameters] [dict get $parameters fd_reset] [dict get $parameters c_const]
+} -result {3 1.4276 4.6e-15}
+
+test parameters-2 {a garbled value fails} -body {
+    fit::read_parameters [file join $cases params_garbled.txt]
+} -returnCodes error -match glob -result {fit: * line 3 is not 'name = number'*}
+
+test parameters-3 {a name given twice fails} -body {
+    fit::read_parameters [file join $cases params_twice.txt]
+} -returnCodes error -match glob -result {fit: * gives fd_reset twice}
+
+test parameters-4 {a missing file fails} -body {
+    fit::read_parameters [file join $cases no_such_params.txt]
+} -returnCodes error -match glob -result {measure: no parameter file at *}
+
+test parameters-5 {the typical file holds every name the model reads} -body {
+    set names [regexp -all -inline {parameter_value\("(\w+)"\)} \
+                   [measure::read_lines [file join $here .. model saslin_column.sv] model]]
+    set parameters [fit::read_parameters [file join $here .. model typical.params]]
+    set missing {}
+    foreach {-> name} $names {
+        if {![dict exists $parameters $name]} {
+            lappend missing $name
+        }
+    }
+    list [expr {[llength $names] / 2}] $missing
+} -result {23 {}}
+
+# -----------------------------------------------------------------------------
 # Block-run files
 # -----------------------------------------------------------------------------
 
