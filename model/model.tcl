@@ -100,13 +100,15 @@ if {[catch {exec vvp -n $binary +saslin_column=$params_path +grid=$grid_path \
     exit 1
 }
 set model [measure::read_table $results_path]
-if {[measure::column $model charge] ne $charges} {
-    set model_charges [measure::column $model charge]
-    foreach a $charges b $model_charges {
-        if {$b eq "" || abs($a - $b) > 1e-6 * abs([lindex $charges end])} {
-            puts stderr "model: the model ran another grid"
-            exit 1
-        }
+set model_charges [measure::column $model charge]
+if {[llength $model_charges] != [llength $charges]} {
+    puts stderr "model: the model ran [llength $model_charges] charges, the transistors [llength $charges]"
+    exit 1
+}
+foreach transistor_charge $charges model_charge $model_charges {
+    if {abs($transistor_charge - $model_charge) > 1e-6 * abs([lindex $charges end])} {
+        puts stderr "model: the model ran $model_charge C where the transistors ran $transistor_charge C"
+        exit 1
     }
 }
 
