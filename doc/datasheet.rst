@@ -192,7 +192,7 @@ R2   ``signoff sim signoff/saslin.toml model --corner C`` at each corner, on
 R3   ``signoff sim`` of the sequencer and sequencer_flow benches on commit
      5e15a86
 R4   ``make datasheet`` on commit 5b36539 (the curves of section 6)
-R5   ``make sweep`` (doc/model_sweep.md names its commit)
+R5   ``make sweep`` on commit 5a1d07d (doc/model_sweep.md)
 ==== =======================================================================
 
 5.2 Charge path
@@ -302,7 +302,10 @@ while the two nonlinearity curves agree within 0.014 % of full scale. Part
 of the signal charge stays on the pd node and in the TX channel when the
 slow TX fall ends, and the model does not carry it. The full linearity of
 101 charges through the model at every corner, with the transistors at tt,
-is recorded in doc/model_sweep.md (R5).
+is recorded in doc/model_sweep.md (R5). Over those 101 charges at tt the
+transistors give 0.074 %, the model 0.073 %, and the two curves differ by at
+most 0.012 % of full scale. The model gives 0.065 to 0.084 % over the
+corners.
 
 5.6 Sequencer
 -------------
