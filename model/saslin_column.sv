@@ -96,15 +96,28 @@ module saslin_column (
         return c_const + c_bottom + c_side + c_sf_gate * (1.0 - follower_gain(v_fd));
     endfunction
 
-    // Charge that takes FD from v_high down to v_low, Simpson's rule.
-    function automatic real fd_charge(input real v_low, input real v_high);
+    // -------------------------------------------------------------------------
+    // Integrals over FD, Simpson's rule
+    // -------------------------------------------------------------------------
+    typedef enum {CAPACITANCE, FOLLOWER_GAIN} integrand_t;
+
+    function automatic real integrand(input integrand_t which, input real v_fd);
+        return which == CAPACITANCE ? c_fd(v_fd) : follower_gain(v_fd);
+    endfunction
+
+    function automatic real integral(input integrand_t which, input real v_low, input real v_high);
         localparam int STEPS = 64;
         real step, sum;
         step = (v_high - v_low) / STEPS;
-        sum  = c_fd(v_low) + c_fd(v_high);
+        sum  = integrand(which, v_low) + integrand(which, v_high);
         for (int k = 1; k < STEPS; k++)
-            sum += (k % 2 ? 4.0 : 2.0) * c_fd(v_low + k * step);
+            sum += (k % 2 ? 4.0 : 2.0) * integrand(which, v_low + k * step);
         return sum * step / 3.0;
+    endfunction
+
+    // Charge that takes FD from v_high down to v_low.
+    function automatic real fd_charge(input real v_low, input real v_high);
+        return integral(CAPACITANCE, v_low, v_high);
     endfunction
 
     // FD after a charge q arrives at level v_start, by Newton steps.
@@ -120,13 +133,7 @@ module saslin_column (
     // Column, the integral of the follower gain from the reset level
     // -------------------------------------------------------------------------
     function automatic real follower(input real v_fd);
-        localparam int STEPS = 32;
-        real step, sum;
-        step = (fd_reset - v_fd) / STEPS;
-        sum  = follower_gain(v_fd) + follower_gain(fd_reset);
-        for (int k = 1; k < STEPS; k++)
-            sum += (k % 2 ? 4.0 : 2.0) * follower_gain(v_fd + k * step);
-        return col_reset - sum * step / 3.0;
+        return col_reset - integral(FOLLOWER_GAIN, v_fd, fd_reset);
     endfunction
 
     // -------------------------------------------------------------------------
