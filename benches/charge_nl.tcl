@@ -42,16 +42,13 @@ puts [format "nonlinearity_pct = %.4f" [measure::nonlinearity_pct $charges $swin
 
 # transfer and residual tables for the datasheet
 lassign [measure::fit_line $charges $swings] slope intercept
-set span [expr {abs($slope * ([tcl::mathfunc::max {*}$charges] - [tcl::mathfunc::min {*}$charges]))}]
 set charges_fc {}
 set fits {}
-set residuals {}
-foreach charge $charges swing $swings {
-    set fit [expr {$slope * $charge + $intercept}]
+foreach charge $charges {
     lappend charges_fc [expr {$charge * 1e15}]
-    lappend fits $fit
-    lappend residuals [expr {100.0 * ($swing - $fit) / $span}]
+    lappend fits [expr {$slope * $charge + $intercept}]
 }
+set residuals [measure::residuals_pct $charges $swings]
 measure::write_table [file join $env(SIGNOFF_DIR) charge_nl_curve.txt] \
     [list charge_fc $charges_fc swing_v $swings fit_v $fits]
 measure::write_table [file join $env(SIGNOFF_DIR) charge_nl_residual.txt] \

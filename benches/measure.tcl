@@ -121,8 +121,9 @@ proc measure::fit_line {xs ys} {
     return [list $slope $intercept]
 }
 
-# Largest residual from the least-squares line, in % of the fitted span.
-proc measure::nonlinearity_pct {xs ys} {
+# Residual of each point from the least-squares line, in % of the span of
+# the line over the xs.
+proc measure::residuals_pct {xs ys} {
     lassign [fit_line $xs $ys] slope intercept
     set xmin [tcl::mathfunc::min {*}$xs]
     set xmax [tcl::mathfunc::max {*}$xs]
@@ -130,14 +131,22 @@ proc measure::nonlinearity_pct {xs ys} {
     if {$span == 0} {
         error "measure: the fitted line has no span"
     }
-    set worst 0.0
+    set residuals {}
     foreach x $xs y $ys {
-        set residual [expr {abs($y - ($slope * $x + $intercept))}]
-        if {$residual > $worst} {
-            set worst $residual
+        lappend residuals [expr {100.0 * ($y - ($slope * $x + $intercept)) / $span}]
+    }
+    return $residuals
+}
+
+# Largest residual from the least-squares line, in % of the fitted span.
+proc measure::nonlinearity_pct {xs ys} {
+    set worst 0.0
+    foreach residual [residuals_pct $xs $ys] {
+        if {abs($residual) > $worst} {
+            set worst [expr {abs($residual)}]
         }
     }
-    return [expr {100.0 * $worst / $span}]
+    return $worst
 }
 
 # -----------------------------------------------------------------------------

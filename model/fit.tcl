@@ -158,21 +158,6 @@ proc fit::follower_gain {parameters v_fd} {
     }
 }
 
-# Column at an FD level, linearly interpolated in the sweep.
-proc fit::interpolate {xs ys x} {
-    set count [check_lengths interpolation $xs $ys]
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set x1 [lindex $xs $i]
-        set x2 [lindex $xs [expr {$i + 1}]]
-        if {$x >= $x1 && $x <= $x2 && $x2 > $x1} {
-            set y1 [lindex $ys $i]
-            set y2 [lindex $ys [expr {$i + 1}]]
-            return [expr {$y1 + ($y2 - $y1) * ($x - $x1) / ($x2 - $x1)}]
-        }
-    }
-    error "fit: $x lies outside the sweep"
-}
-
 # -----------------------------------------------------------------------------
 # FD capacitance
 # -----------------------------------------------------------------------------
@@ -298,27 +283,12 @@ proc fit::read_parameters {path} {
 # Nonlinearity curves
 # -----------------------------------------------------------------------------
 
-# Residual of each point from the least-squares line, in % of the span of
-# the line over the charges.
-proc fit::residuals_pct {charges swings} {
-    lassign [measure::fit_line $charges $swings] slope intercept
-    set span [expr {abs($slope * ([tcl::mathfunc::max {*}$charges] - [tcl::mathfunc::min {*}$charges]))}]
-    if {$span == 0} {
-        error "fit: the fitted line has no span"
-    }
-    set residuals {}
-    foreach charge $charges swing $swings {
-        lappend residuals [expr {100.0 * ($swing - ($slope * $charge + $intercept)) / $span}]
-    }
-    return $residuals
-}
-
 # Largest difference of two nonlinearity curves on one charge grid.
 proc fit::agreement_pct {charges model_swings transistor_swings} {
     check_lengths agreement $charges $model_swings $transistor_swings
     set worst 0.0
-    foreach model [residuals_pct $charges $model_swings] \
-            transistor [residuals_pct $charges $transistor_swings] {
+    foreach model [measure::residuals_pct $charges $model_swings] \
+            transistor [measure::residuals_pct $charges $transistor_swings] {
         set difference [expr {abs($model - $transistor)}]
         if {$difference > $worst} {
             set worst $difference

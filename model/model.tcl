@@ -65,7 +65,7 @@ set parameters [dict merge $parameters [fit::amplifier \
     [measure::column $a_table out]]]
 dict set parameters vrst $vrst
 dict set parameters fd_reset $fd_reset
-dict set parameters col_reset [fit::interpolate $fds $cols $fd_reset]
+dict set parameters col_reset [measure::value_at $fds $cols $fd_reset]
 dict set parameters col_deselected $col_deselected
 
 set params_path [file join $dir saslin_column.params]

@@ -138,8 +138,8 @@ if {[catch {
 
     # residual curves for the datasheet
     set curve [list "charge_fc model_pct transistor_pct"]
-    foreach charge $charges model [fit::residuals_pct $charges $model_swings] \
-            transistor [fit::residuals_pct $charges $transistor_swings] {
+    foreach charge $charges model [measure::residuals_pct $charges $model_swings] \
+            transistor [measure::residuals_pct $charges $transistor_swings] {
         lappend curve [format "%.5f %.5f %.5f" [expr {1e15 * $charge}] $model $transistor]
     }
     write_lines [file join $out curves_tt.txt] $curve

@@ -82,6 +82,16 @@ test nonlinearity-3 {a straight line has none} -body {
     expr {[measure::nonlinearity_pct $xs $ys] < 1e-9}
 } -result 1
 
+# y = x^2 on 11 points over [0, 1]: the best line has slope 1 and
+# intercept -0.15, so the residual is +15 % at both ends and -10 % mid-way.
+test residuals-1 {signed residuals of a known bow} -body {
+    set xs [linspace 0.0 1.0 11]
+    set ys {}
+    foreach x $xs { lappend ys [expr {$x * $x}] }
+    set residuals [measure::residuals_pct $xs $ys]
+    lmap index {0 5 10} { format %.4f [lindex $residuals $index] }
+} -result {15.0000 -10.0000 15.0000}
+
 test nonlinearity-4 {too few points fail} -body {
     measure::nonlinearity_pct {0 1} {0 1}
 } -returnCodes error -match glob -result {*at least 3 points*}

@@ -114,14 +114,6 @@ test follower-6 {unequal lists fail} -body {
     fit::follower $fds [lrange $cols 1 end] $drains
 } -returnCodes error -result {fit: follower lists differ in length}
 
-test interpolate-1 {a level between samples is interpolated} -body {
-    format %.4f [fit::interpolate {1.0 1.1 1.2} {2.0 2.1 2.3} 1.15]
-} -result 2.2000
-
-test interpolate-2 {a level past the sweep fails} -body {
-    fit::interpolate {1.0 1.1 1.2} {2.0 2.1 2.3} 1.25
-} -returnCodes error -result {fit: 1.25 lies outside the sweep}
-
 # -----------------------------------------------------------------------------
 # FD capacitance
 # -----------------------------------------------------------------------------
@@ -259,7 +251,7 @@ test agreement-4 {the same curve at another gain agrees exactly} -body {
 test agreement-5 {a flat curve fails} -body {
     set charges [linspace 0.0 1.0 11]
     fit::agreement_pct $charges [lrepeat 11 0.5] [bowed 0.01]
-} -returnCodes error -result {fit: the fitted line has no span}
+} -returnCodes error -result {measure: the fitted line has no span}
 
 test agreement-6 {unequal lists fail} -body {
     fit::agreement_pct {0 1 2} {0 1 2} {0 1}
