@@ -12,6 +12,17 @@ charge nonlinearity of the column at gain 1
 .include $ROOT/spice/column_amp.spice
 .include $ROOT/spice/saslin_column.spice
 
+* Leaf netlists for the configurations that draw one block alone; signoff
+* drops each one that its configuration lists as a cell.
+.include $ROOT/build/xschem/sim/pixel.spice
+.include $ROOT/build/xschem/sim/column_source.spice
+.include $ROOT/build/xschem/sim/bias_tree.spice
+.include $ROOT/build/xschem/sim/level_shifter.spice
+.include $ROOT/build/xschem/sim/tx_driver.spice
+.include $ROOT/build/xschem/sim/ota.spice
+.include $ROOT/build/xschem/sim/cap_array.spice
+.include $ROOT/build/xschem/sim/amp_switches.spice
+
 .param qsig = 0
 .param row_load = 100f
 
