@@ -28,14 +28,17 @@ xamp   col out vref amp_rst amp_rst_b en_g2 en_g2_b en_g4 en_g4_b
 +      vbp vbpc vbn vbnc vdd vss column_amp
 
 * level shifters, vddl to vdd
-xlrst  rst_l     rst     rst_b     vddl vdd vss level_shifter
+xlrst  rst_l     rst_h   rst_b     vddl vdd vss level_shifter
 xltx   tx_l      tx_h    tx_b      vddl vdd vss level_shifter
 xlsel  sel_l     sel     sel_b     vddl vdd vss level_shifter
 xlamp  amp_rst_l amp_rst amp_rst_b vddl vdd vss level_shifter
 xlg2   en_g2_l   en_g2   en_g2_b   vddl vdd vss level_shifter
 xlg4   en_g4_l   en_g4   en_g4_b   vddl vdd vss level_shifter
 
-* transfer line with its slow fall
-xtxd   tx_h tx vbn vdd vss tx_driver
+* transfer and reset lines with their slow falls
+* RST also falls through a ramp: a fast edge leaves more of its channel
+* charge on FD and lowers the post-reset level.
+xtxd   tx_h  tx  vbn vdd vss tx_driver
+xrstd  rst_h rst vbn vdd vss tx_driver
 
 .ends saslin_column
