@@ -5,9 +5,8 @@ charge nonlinearity of the column at gain 1
 * One row per charge. The full-scale charge is found first at this corner,
 * as the one that moves FD by 0.8 V from its post-reset level; then eleven
 * rows run from zero to full scale. A failed meas leaves -999 behind, which
-* the post script refuses. The tx edges of the last row are printed, timed
-* from the bench edges at 5 us and 6 us, so they include the shifter and
-* driver delays.
+* the post script refuses. The tx edges of the last row are timed from the
+* bench's command edges, so they include the shifter and driver delays.
 
 .include $ROOT/spice/column_amp.spice
 .include $ROOT/spice/saslin_column.spice
@@ -64,7 +63,7 @@ cout    out      vss  1p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out) v(xdut.xpix.fd) v(xdut.tx)
+save v(out) v(xdut.xpix.fd) v(xdut.tx) v(tx_s) v(vddl)
 
 * full-scale charge, three passes from 0.8 V times 5.5 fF
 set charge = 4.4e-15
@@ -101,12 +100,17 @@ foreach fraction 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   meas tran out_sig find v(out) at=7.45u
   echo "$charge $&fd_ref $&fd_sig $&out_ref $&out_sig" >> charge_nl.txt
 
-  * tx edges
+  * tx edges; the file keeps those of the last row
+  let half_command = v(vddl)[0] / 2
+  let command_rise = -999
+  let command_fall = -999
   let tx_high = -999
   let tx_rise90 = -999
   let tx_fall90 = -999
   let tx_fall10 = -999
   let tx_low = -999
+  meas tran command_rise when v(tx_s)=half_command rise=1
+  meas tran command_fall when v(tx_s)=half_command fall=2
   meas tran tx_high find v(xdut.tx) at=5.95u
   let tx_90 = 0.9 * tx_high
   let tx_10 = 0.1 * tx_high
@@ -114,18 +118,8 @@ foreach fraction 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   meas tran tx_fall90 when v(xdut.tx)=tx_90 fall=1 from=6u
   meas tran tx_fall10 when v(xdut.tx)=tx_10 fall=1 from=6u
   meas tran tx_low when v(xdut.tx)=0.05 fall=1 from=6u
-  let rise_ns = (tx_rise90 - 5u) * 1e9
-  let slope = 0.8 * tx_high / (tx_fall10 - tx_fall90) * 1e-6
-  let off_us = (tx_low - 6u) * 1e6
-  set tx_rise_ns = "$&rise_ns"
-  set tx_slope = "$&slope"
-  set tx_off_us = "$&off_us"
+  print command_rise command_fall tx_high tx_rise90 tx_fall90 tx_fall10 tx_low > charge_nl_tx.txt
   destroy all
 end
-
-* tx edges of the full-scale row
-echo "tx_rise_ns = $tx_rise_ns"
-echo "tx_fall_slope_v_per_us = $tx_slope"
-echo "tx_off_us = $tx_off_us"
 .endc
 .end

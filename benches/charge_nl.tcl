@@ -40,6 +40,19 @@ puts [format "fd_reset_v = %.4f" [lindex $fd_ref 0]]
 puts [format "cfd_ff = %.3f" [expr {$cfd * 1e15}]]
 puts [format "nonlinearity_pct = %.4f" [measure::nonlinearity_pct $charges $swings]]
 
+# tx edges of the full-scale row, from the command edges
+set tx [measure::read_figures [file join $env(SIGNOFF_DIR) charge_nl_tx.txt] \
+    {command_rise command_fall tx_high tx_rise90 tx_fall90 tx_fall10 tx_low}]
+dict with tx {
+    if {$tx_rise90 <= $command_rise || $tx_fall90 <= $command_fall
+        || $tx_fall10 <= $tx_fall90 || $tx_low <= $tx_fall10} {
+        error "charge_nl: the tx edges do not follow the command"
+    }
+    puts [format "tx_rise_ns = %.3f" [expr {1e9 * ($tx_rise90 - $command_rise)}]]
+    puts [format "tx_fall_slope_v_per_us = %.3f" [expr {1e-6 * 0.8 * $tx_high / ($tx_fall10 - $tx_fall90)}]]
+    puts [format "tx_off_us = %.4f" [expr {1e6 * ($tx_low - $command_fall)}]]
+}
+
 # transfer and residual tables for the datasheet
 lassign [measure::fit_line $charges $swings] slope intercept
 set charges_fc {}

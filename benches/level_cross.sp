@@ -23,22 +23,17 @@ set num_threads=1
 save v(in) v(out) v(out_b) v(vdd) v(vddl)
 tran 5p 230n
 
-* delays on the second cycle, 50 % in to 50 % out
+* edges of the second cycle, 50 % in to 50 % out
 let half_in = v(vddl)[0] / 2
 let half_out = v(vdd)[0] / 2
-let rise_out = -1
-let fall_outb = -1
-let fall_out = -1
-let rise_outb = -1
+let rise_out = -999
+let fall_outb = -999
+let fall_out = -999
+let rise_outb = -999
 meas tran rise_out  trig v(in) val=$&half_in rise=2 targ v(out)   val=$&half_out rise=2
 meas tran fall_outb trig v(in) val=$&half_in rise=2 targ v(out_b) val=$&half_out fall=2
 meas tran fall_out  trig v(in) val=$&half_in fall=2 targ v(out)   val=$&half_out fall=2
 meas tran rise_outb trig v(in) val=$&half_in fall=2 targ v(out_b) val=$&half_out rise=2
-if min(min(rise_out, fall_outb), min(fall_out, rise_outb)) <= 0
-  echo "error: an output of the shifter never crossed"
-  quit 1
-end
-let delay_ns = 1e9 * max(max(rise_out, fall_outb), max(fall_out, rise_outb))
-print delay_ns
+print rise_out fall_outb fall_out rise_outb > level_cross.txt
 .endc
 .end

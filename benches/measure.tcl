@@ -9,6 +9,9 @@ namespace eval measure {
 
     # a plain decimal or exponent, never nan or inf
     variable number {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
+
+    # what the decks preset before each meas, so a failed one leaves it
+    variable failed -999
 }
 
 # -----------------------------------------------------------------------------
@@ -362,6 +365,28 @@ proc measure::read_values {path what} {
         dict lappend values $name $value
     }
     return $values
+}
+
+# Reads the figures a deck printed to a file, one 'name = number' line each.
+# Returns a dict of the names asked for. A name that is missing, given twice
+# or still at the preset failure value fails.
+proc measure::read_figures {path names} {
+    set values [read_values $path "figure record"]
+    set figures [dict create]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "measure: $path holds no $name"
+        }
+        set found [dict get $values $name]
+        if {[llength $found] != 1} {
+            error "measure: $path holds $name [llength $found] times"
+        }
+        if {[lindex $found 0] == $measure::failed} {
+            error "measure: the measurement of $name failed ($path)"
+        }
+        dict set figures $name [lindex $found 0]
+    }
+    return $figures
 }
 
 # Reads an ngspice 'print all' dump of an integrated-noise plot. The MOS

@@ -78,7 +78,6 @@ let follower_out = abs(v(col_a) / v(xa.xpix.fd))
 set gain_col = "$&gain_col_out"
 set gain_fd = "$&gain_fd_out"
 print gain_col_out gain_fd_out follower_out
-print gain_fd_out > noise_gain.txt
 alterparam inv_beta = $inv_beta
 alterparam gain_col = $gain_col
 reset
@@ -95,13 +94,11 @@ noise v(out_a) vvref dec 20 1k 10g 1
 set amplify_total = "$&onoise_total"
 print all > noise_amplify_parts.txt
 
-let inv_beta_gain4 = $inv_beta
-let reset_uv = 1e6 * $reset_total / $gain_fd
-let amplify_uv = 1e6 * $amplify_total / $gain_fd
-let fd_noise_uv = sqrt(reset_uv^2 + amplify_uv^2)
-let dynamic_range_db = 20 * log10(0.8 / (1e-6 * fd_noise_uv))
 echo "note: .noise estimate of two frozen configurations, not a periodic noise analysis"
-print inv_beta_gain4 reset_uv amplify_uv fd_noise_uv dynamic_range_db
+echo "inv_beta = $inv_beta" > noise_values.txt
+echo "gain_fd = $gain_fd" >> noise_values.txt
+echo "reset_total = $reset_total" >> noise_values.txt
+echo "amplify_total = $amplify_total" >> noise_values.txt
 
 * both densities referred to FD for the datasheet, from the spectrum plots
 setplot previous

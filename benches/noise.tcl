@@ -1,21 +1,29 @@
 #!/usr/bin/env tclsh
 # =============================================================================
-# noise.tcl  noise terms split between amplifier and column
+# noise.tcl  FD-referred noise, dynamic range and their split
 # =============================================================================
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-# FD-to-output gain printed by the deck
-set record [measure::read_values [file join $env(SIGNOFF_DIR) noise_gain.txt] "gain record"]
-if {![dict exists $record gain_fd_out]} {
-    puts stderr "noise: no gain_fd_out in the gain record"
-    exit 1
+# totals and gains the deck wrote
+set values [measure::read_figures [file join $env(SIGNOFF_DIR) noise_values.txt] \
+    {inv_beta gain_fd reset_total amplify_total}]
+dict with values {}
+foreach name {inv_beta gain_fd reset_total amplify_total} {
+    if {[set $name] <= 0} {
+        error "noise: $name is [set $name], not positive"
+    }
 }
-set gain_fd [lindex [dict get $record gain_fd_out] 0]
-if {$gain_fd <= 0} {
-    puts stderr "noise: FD-to-output gain $gain_fd is not positive"
-    exit 1
-}
+
+set reset_uv [expr {1e6 * $reset_total / $gain_fd}]
+set amplify_uv [expr {1e6 * $amplify_total / $gain_fd}]
+set fd_noise_uv [expr {hypot($reset_uv, $amplify_uv)}]
+puts [format "inv_beta_gain4 = %.4f" $inv_beta]
+puts [format "gain_fd_out = %.5f" $gain_fd]
+puts [format "reset_uv = %.2f" $reset_uv]
+puts [format "amplify_uv = %.2f" $amplify_uv]
+puts [format "fd_noise_uv = %.2f" $fd_noise_uv]
+puts [format "dynamic_range_db = %.3f" [expr {20 * log10(0.8 / (1e-6 * $fd_noise_uv))}]]
 
 # amplifier sources against the column, its bias and the rest
 foreach term {reset amplify} {

@@ -31,28 +31,30 @@ cline   line     vss  {row_load}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(line) v(vdd)
+save v(line) v(cmd) v(vdd) v(vddl)
 tran 0.2n 8u 0 0.2n
 
-* peak over both cycles, against the supply
+* peak over both cycles, edges of the second, against the command's
+let supply = v(vdd)[0]
+let half_command = v(vddl)[0] / 2
 let peak = -999
 let line_high = -999
+let command_rise = -999
+let command_fall = -999
 let rise90 = -999
 let fall90 = -999
 let fall10 = -999
 let line_off = -999
 meas tran peak max v(line) from=1u to=8u
 meas tran line_high find v(line) at=5.95u
+meas tran command_rise when v(cmd)=half_command rise=2
+meas tran command_fall when v(cmd)=half_command fall=2
 let level90 = 0.9 * line_high
 let level10 = 0.1 * line_high
 meas tran rise90 when v(line)=level90 rise=1 from=5u
 meas tran fall90 when v(line)=level90 fall=1 from=6u
 meas tran fall10 when v(line)=level10 fall=1 from=6u
 meas tran line_off when v(line)=0.05 fall=1 from=6u
-let overshoot_v = peak - v(vdd)[0]
-let rise_ns = (rise90 - 5u) * 1e9
-let fall_slope_v_per_us = 0.8 * line_high / (fall10 - fall90) * 1e-6
-let off_us = (line_off - 6u) * 1e6
-print overshoot_v rise_ns fall_slope_v_per_us off_us
+print supply peak line_high command_rise command_fall rise90 fall90 fall10 line_off > row_driver.txt
 .endc
 .end

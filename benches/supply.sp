@@ -53,12 +53,10 @@ cout    out      vss  1p
 set num_threads=1
 save i(vdd) i(vddl) i(vvrst) i(vvref)
 tran 2n 17.2u 0 10n
-let column_ua = -999
-let vddl_ua = -999
+let vdd_mean = -999
+let vddl_mean = -999
 meas tran vdd_mean avg i(vdd) from=9u to=17u
 meas tran vddl_mean avg i(vddl) from=9u to=17u
-let column_ua = -1e6 * vdd_mean
-let vddl_ua = -1e6 * vddl_mean
-print column_ua vddl_ua
+print vdd_mean vddl_mean > supply.txt
 .endc
 .end
