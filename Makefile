@@ -48,7 +48,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 AMP_LVS := $(patsubst %,build/xschem/lvs/%.spice,ota cap_array amp_switches)
 
-layout: build/layout/column_amp.gds build/layout/column_amp.spice
+layout: build/layout/column_amp.gds build/layout/column_amp.spice build/layout/column_source.gds
 
 build/layout/column_amp.gds: layout/column_amp.tcl
 	@mkdir -p build/layout
@@ -56,12 +56,20 @@ build/layout/column_amp.gds: layout/column_amp.tcl
 	cd build/layout && $(MAGIC) ../../layout/column_amp.tcl </dev/null >magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
+build/layout/column_source.gds: layout/column_source.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/column_source.tcl </dev/null >column_source.log 2>&1
+	@test -s $@ || { tail -20 build/layout/column_source.log; exit 1; }
+	@grep '^column_source width' build/layout/column_source.log
+
 build/layout/column_amp.spice: $(AMP_LVS) spice/column_amp.spice
 	@mkdir -p build/layout
 	cat $^ > $@
 
-layout-plot: build/layout/column_amp.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/column_amp_layout.png
+layout-plot: build/layout/column_amp.gds build/layout/column_source.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/column_amp.gds doc/column_amp_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/column_source.gds doc/column_source_layout.png
 
 # sequencer through the stock OpenROAD flow, into build/flow
 flow:
