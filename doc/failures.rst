@@ -35,6 +35,29 @@ Each entry gives what failed, its cause and the fix now in the design.
    Fix: 1.5 um, which still leaves the pull-downs 10.6 times stronger at
    vddl 1.08 V and vdd 3.6 V, ss, -20 C.
 
+1.5 Row line above vdd at the start of each fall
+   The tx line rose 0.43 V above vdd at tt with 20 fF of row line and
+   0.33 V at ff_hot (row_driver bench, 1 ns steps). The ramp device's gate
+   was held at 0 V while the line was high, and jumped to its threshold
+   through the 97 fF Miller capacitor as soon as the pull-up let go. First
+   attempt: MHOLD holds the gate at a diode replica of MPD (twice its
+   width) fed by MPSRC, so the ramp starts without a step. That left
+   0.10 V at 20 fF, a 1 ns spike from MUP's own channel and overlap
+   charge, because the input inverter turned MUP off in 0.2 ns. Fix: the
+   inverter's pull-up is starved to 1 uA by MPLIM, so MUP turns off over
+   about 15 ns while MPD already sinks its hold current. The peak is now
+   under 5 mV above vdd at every corner and load, the fall slope is
+   unchanged (9.0 to 11.1 V/us), and the driver's hold current adds about
+   3.5 uA to the column.
+
+1.6 Post-reset level after a fast rst edge
+   With rst falling in a few ns, the reset switch left 70 to 90 mV of its
+   channel charge on FD, and the post-reset level came to 1.409 V at
+   ff_hot with 20 fF of row line against the 1.42 V that a drawn pixel
+   needs. Fix: rst falls through its own tx_driver, and the level is
+   1.450 to 1.455 V at every sign-off corner and both row loads, with the
+   schematic pixel.
+
 2 Benches
 =========
 
@@ -65,6 +88,19 @@ Each entry gives what failed, its cause and the fix now in the design.
    Tcl takes "nan" for a double, so the table reader passed a failed sample.
    Fix: fields must match a plain decimal or exponent pattern. Caught by its
    own test.
+
+2.6 Overshoot read from a coarse time step
+   The first row_driver deck ran with 1 ns steps and read 0.43 V of
+   overshoot where 0.2 ns steps read 0.28 V for the same driver. The
+   deck now steps at 0.2 ns, which resolves the inverter's 0.2 ns edge.
+
+2.7 A failed measurement that passed its row
+   The supply deck preset column_ua to -999 uA so that a failed meas
+   could be seen, but -999 uA lies under the 120 uA maximum and passed.
+   Fix: every deck writes its raw measurements to a file, still preset to
+   -999, and a post script computes each figure and refuses a failed,
+   missing or repeated one, whichever side the row's limit is on.
+   tests/benches.test feeds every post script a failed record.
 
 3 Noise and dynamic range
 =========================
