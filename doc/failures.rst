@@ -51,10 +51,10 @@ Each entry gives what failed, its cause and the fix now in the design.
    3.5 uA to the column.
 
 1.6 Post-reset level after a fast rst edge
-   With rst falling in a few ns, the reset switch left 70 to 90 mV of its
-   channel charge on FD, and the post-reset level came to 1.409 V at
-   ff_hot with 20 fF of row line against the 1.42 V that a drawn pixel
-   needs. Fix: rst falls through its own tx_driver, and the level is
+   With rst falling in a few ns, FD settled 72 to 91 mV below the 1.5 V
+   reset level, because the reset switch's channel charge and overlap
+   step both land on FD. The level came to 1.409 V at ff_hot with 20 fF
+   of row line, against the 1.42 V that a drawn pixel needs. Fix: rst falls through its own tx_driver, and the level is
    1.450 to 1.455 V at every sign-off corner and both row loads, with the
    schematic pixel.
 
