@@ -156,4 +156,16 @@ foreach {script table} {
     } -result 1
 }
 
+# -----------------------------------------------------------------------------
+# Sequencer bench
+# -----------------------------------------------------------------------------
+
+test sequencer-1 {without its parameter file the sequencer bench prints no figure} -body {
+    set env(SIGNOFF_DIR) [makeDirectory sequencer_run]
+    set status [catch {exec bash [file join $root tb run.sh] [file join $cases no_such.params] \
+                           2>/dev/null} output]
+    removeDirectory sequencer_run
+    list $status [regexp {failures =} $output]
+} -result {1 0}
+
 cleanupTests
