@@ -1,16 +1,21 @@
-gain and offset of the column amplifier for the model
+gain, offset, lag and output limits of the column amplifier for the model
 * =============================================================================
-* model_amp.sp  column staircase at gains 1, 2 and 4
+* model_amp.sp  column staircase at gains 1, 2 and 4, then overdrive
 * =============================================================================
 * Released from reset at 1 us, the column falls in four equal steps of a
 * quarter of the full-scale input at that gain, one each microsecond. out is
-* read before each step and at the end.
+* read before each step and at the end, and each record is kept for the
+* amplifier's lag. A last run at gain 4 drives out into both of its limits:
+* the column rises 0.4 V at 1.5 us and falls to 0.9 V below its start at
+* 2.5 us.
 
 .include $ROOT/spice/column_amp.spice
 
 .param g2 = 0
 .param g4 = 0
 .param step = 0.2
+.param rise = 0
+.param fall = 0
 
 * supplies and bench levels
 vdd     vdd      0    {vdd}
@@ -34,11 +39,12 @@ rg2b    g2b_src  en_g2_b   500
 rg4     g4_src   en_g4     500
 rg4b    g4b_src  en_g4_b   500
 
-* column staircase through 20 kOhm into 2 pF
-vcol    col_src  vss  pwl(0 2.3 1.5u 2.3 1.501u {2.3 - step} 2.5u {2.3 - step}
+* column staircase and overdrive in series, through 20 kOhm into 2 pF
+vcol    stair    vss  pwl(0 2.3 1.5u 2.3 1.501u {2.3 - step} 2.5u {2.3 - step}
 +                         2.501u {2.3 - 2 * step} 3.5u {2.3 - 2 * step}
 +                         3.501u {2.3 - 3 * step} 4.5u {2.3 - 3 * step}
 +                         4.501u {2.3 - 4 * step})
+vover   col_src  stair pwl(0 0 1.5u 0 1.501u {rise} 2.5u {rise} 2.501u {-fall})
 rcol    col_src  col  20k
 ccol    col      vss  2p
 
@@ -51,6 +57,8 @@ cload   out      vss  1p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(col) v(out)
 echo "gain col out" > model_amp.txt
 foreach setting 1 2 4
@@ -78,7 +86,24 @@ foreach setting 1 2 4
     meas tran out_at find v(out) at=$time
     echo "$setting $&col_at $&out_at" >> model_amp.txt
   end
+  set file = model_amp_{$setting}.txt
+  wrdata $file v(col) v(out)
   destroy all
 end
+
+* output limits at gain 4
+alterparam g2 = 1
+alterparam g4 = 1
+alterparam step = 0
+alterparam rise = 0.4
+alterparam fall = 0.9
+reset
+tran 2n 3.5u 0 10n
+let out_low = -999
+let out_high = -999
+meas tran out_low find v(out) at=2.45u
+meas tran out_high find v(out) at=3.45u
+echo "out_low = $&out_low" > model_amp_limits.txt
+echo "out_high = $&out_high" >> model_amp_limits.txt
 .endc
 .end

@@ -1,20 +1,18 @@
-FD capacitance and post-reset level of the pixel for the model
+FD capacitance of the pixel for the model
 * =============================================================================
-* model_pixel.sp  C_FD against FD level, and FD after reset release
+* model_pixel.sp  C_FD against FD level
 * =============================================================================
 * FD is held at each level through a 1 GH choke, a DC short that is open at
 * 10 kHz, and driven there by a 1 A AC current, so C_FD = Im(1/v(fd)) / w.
 * Pixel a follows with its column on the cascoded source. Pixel b is the same
 * with its column held at a's DC level but quiet at AC, so the difference
 * of the two readings is the follower's gate-source capacitance times its
-* gain. Pixel c is released from reset by its level shifter, as in the row.
+* gain.
 
 .param vfd = 1.4
-.param row_load = 100f
 
 * supplies and bias
 vdd     vdd      0    {vdd}
-vddl    vddl     0    {vddl}
 vss     vss      0    0
 iref    iref     vss  5u
 xbias   iref vbp vbpc vbn vbnc vdd vss bias_tree
@@ -42,29 +40,9 @@ vsetb   setb     vss  {vfd}
 lsetb   setb     xpb.fd 1G
 iacb    vss      xpb.fd dc 0 ac 1
 
-* pixel c, released by its level shifter at 1 us, read 1.5 us later
-vrstc   rstc_s   vss  pwl(0 {vddl} 1u {vddl} 1.001u 0)
-rrstc   rstc_s   rstc_l 2k
-xlrst   rstc_l rstc rstc_b vddl vdd vss level_shifter
-cwrst   rstc     vss  {row_load}
-vrsrc   vrst_src vss  1.5
-rvrst   vrst_src vrstc 1k
-cvrst   vrstc    vss  10p
-xpc     pdc off rstc sel vrstc colc vss pixel
-xsrcc   colc vbp vbpc vdd column_source
-ccolc   colc     vss  2p
-
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(xpc.fd)
-
-* post-reset level
-tran 2n 2.5u 0 10n
-let fd_reset = -999
-meas tran fd_reset find v(xpc.fd) at=2.5u
-echo "fd_reset = $&fd_reset" > model_pixel.txt
-destroy all
 
 * C_FD at each level, 10 kHz
 save v(xpa.fd) v(xpb.fd) v(cola)

@@ -252,6 +252,203 @@ proc fit::amplifier {settings cols outs} {
 }
 
 # -----------------------------------------------------------------------------
+# Block-run files
+# -----------------------------------------------------------------------------
+
+# A deck leaves -999 where its meas failed, and -999 is a number to the
+# readers in measure.tcl, so every block-run file goes through these two.
+proc fit::refuse_failed {path values} {
+    foreach value $values {
+        if {$value == -999} {
+            error "fit: $path holds a failed measurement"
+        }
+    }
+}
+
+proc fit::run_table {path} {
+    set table [measure::read_table $path]
+    dict for {name values} $table {
+        refuse_failed $path $values
+    }
+    return $table
+}
+
+proc fit::run_values {path what} {
+    set values [measure::read_values $path $what]
+    dict for {name list} $values {
+        refuse_failed $path $list
+    }
+    return $values
+}
+
+# The single value of name in a run_values dict.
+proc fit::run_value {values name path} {
+    if {![dict exists $values $name]} {
+        error "fit: $path holds no $name"
+    }
+    set list [dict get $values $name]
+    if {[llength $list] != 1} {
+        error "fit: $path gives $name [llength $list] times"
+    }
+    return [lindex $list 0]
+}
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+# Mean delay of the response to a step at t_step: the area between the
+# record and its value at t_end, over the size of the step. A first-order
+# response gives its time constant; delays of stages in cascade add.
+proc fit::mean_delay {ts ys t_step t_end} {
+    check_lengths "settling record" $ts $ys
+    if {$t_end <= $t_step} {
+        error "fit: settling window ends at $t_end, before its step at $t_step"
+    }
+    set start [measure::value_at $ts $ys $t_step]
+    set final [measure::value_at $ts $ys $t_end]
+    set size [expr {$final - $start}]
+    if {$size == 0} {
+        error "fit: no step at $t_step"
+    }
+    set area 0.0
+    set previous_t $t_step
+    set previous_y $start
+    foreach t $ts y $ys {
+        if {$t <= $t_step} {
+            continue
+        }
+        if {$t >= $t_end} {
+            set t $t_end
+            set y $final
+        }
+        set area [expr {$area + 0.5 * ($t - $previous_t)
+                        * (2.0 * $final - $y - $previous_y)}]
+        set previous_t $t
+        set previous_y $y
+        if {$t == $t_end} {
+            break
+        }
+    }
+    return [expr {$area / $size}]
+}
+
+# The amplifier's first-order lag: for each column step, the mean delay of
+# out less that of the column, which takes out the bench's 20 kOhm source.
+# records holds one table per gain; every step starts at one of steps and
+# is settled window later. The slowest step sets the lag.
+proc fit::amplifier_lag {records steps window} {
+    if {[llength $records] == 0 || [llength $steps] == 0} {
+        error "fit: amplifier lag needs records and steps"
+    }
+    set worst {}
+    foreach record $records {
+        set ts [measure::column $record time]
+        set cols [measure::column $record v(col)]
+        set outs [measure::column $record v(out)]
+        foreach step $steps {
+            set t_end [expr {$step + $window}]
+            set lag [expr {[mean_delay $ts $outs $step $t_end]
+                           - [mean_delay $ts $cols $step $t_end]}]
+            if {$lag <= 0} {
+                error "fit: out leads the column at the step at $step"
+            }
+            if {$worst eq {} || $lag > $worst} {
+                set worst $lag
+            }
+        }
+    }
+    return $worst
+}
+
+# -----------------------------------------------------------------------------
+# Row timing and overexposure
+# -----------------------------------------------------------------------------
+
+# Row lines count as off below this level.
+namespace eval fit {
+    variable line_off 0.05
+}
+
+# Time of a command edge: the first crossing of half the record's highest
+# level, in the given direction, after start.
+proc fit::command_edge {ts levels direction {start -1e99}} {
+    set half [expr {0.5 * [tcl::mathfunc::max {*}$levels]}]
+    return [measure::cross_time $ts $levels $half $direction $start]
+}
+
+# From the row run: rows with no charge (dark), about full scale (full) and
+# far beyond it (over), each a table with the commands v(rst_l), v(tx_l) and
+# v(amp_rst_l), the row lines v(xdut.rst) and v(xdut.tx), v(xdut.xpix.fd)
+# and v(col). The records end long after the column has settled. Every
+# time is counted from its command:
+#   rst_off, tx_off    row line below line_off after its fall command
+#   fd_reset           FD when amp_rst falls
+#   rst_lag            column at rst_off less its level when amp_rst falls
+#   tx_lag             column at tx_off less its final level, no charge
+#   tx_lag_slope       change of tx_lag per volt of column swing
+#   tau_column         mean delay of the column after tx_off, slower row
+#   fd_floor,
+#   col_floor          FD and column of the overexposed row, sample_delay
+#                      after the tx fall command
+proc fit::row_timing {dark full over sample_delay} {
+    variable line_off
+    set result [dict create]
+    set lags {}
+    set finals {}
+    set taus {}
+    foreach name {dark full over} {
+        set table [set $name]
+        set ts [measure::column $table time]
+        set cols [measure::column $table v(col)]
+        set fds [measure::column $table v(xdut.xpix.fd)]
+        set tx_commands [measure::column $table v(tx_l)]
+        set transfer [command_edge $ts $tx_commands rise]
+        set tx_command [command_edge $ts $tx_commands fall $transfer]
+        set tx_line_off [measure::cross_time $ts [measure::column $table v(xdut.tx)]                              $line_off fall $tx_command]
+        set t_end [lindex $ts end-1]
+
+        if {$name eq "dark"} {
+            set rst_command [command_edge $ts [measure::column $table v(rst_l)] fall]
+            set rst_line_off [measure::cross_time $ts [measure::column $table v(xdut.rst)]                                   $line_off fall $rst_command]
+            set release [command_edge $ts [measure::column $table v(amp_rst_l)] fall]
+            if {$release <= $rst_line_off} {
+                error "fit: amp_rst falls before the rst line is off in the row run"
+            }
+            dict set result rst_off [expr {$rst_line_off - $rst_command}]
+            dict set result fd_reset [measure::value_at $ts $fds $release]
+            dict set result rst_lag [expr {[measure::value_at $ts $cols $rst_line_off]
+                                           - [measure::value_at $ts $cols $release]}]
+            dict set result tx_off [expr {$tx_line_off - $tx_command}]
+        }
+        if {$name eq "over"} {
+            set sample [expr {$tx_command + $sample_delay}]
+            dict set result fd_floor [measure::value_at $ts $fds $sample]
+            dict set result col_floor [measure::value_at $ts $cols $sample]
+            continue
+        }
+        set final [measure::value_at $ts $cols $t_end]
+        lappend lags [expr {[measure::value_at $ts $cols $tx_line_off] - $final}]
+        lappend finals $final
+        lappend taus [mean_delay $ts $cols $tx_line_off $t_end]
+    }
+
+    lassign $lags dark_lag full_lag
+    lassign $finals dark_final full_final
+    set swing [expr {$dark_final - $full_final}]
+    if {$swing <= 0} {
+        error "fit: the full row's column does not fall below the dark row's"
+    }
+    if {[dict get $result col_floor] >= $full_final} {
+        error "fit: the overexposed row's column does not fall below the full row's"
+    }
+    dict set result tx_lag $dark_lag
+    dict set result tx_lag_slope [expr {($full_lag - $dark_lag) / $swing}]
+    dict set result tau_column [tcl::mathfunc::max {*}$taus]
+    return $result
+}
+
+# -----------------------------------------------------------------------------
 # Parameter file
 # -----------------------------------------------------------------------------
 

@@ -20,14 +20,22 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
 }
 set dir $env(SIGNOFF_DIR)
 
-# FD level while RST is on, as the decks set vrst
+# bench levels of vrst and vref in every deck
 set vrst 1.5
+set vref 1.0
+
+# model_amp's column steps and the time each is given to settle
+set amp_steps {1.5e-6 2.5e-6 3.5e-6 4.5e-6}
+set amp_window 0.95e-6
+
+# shs after the tx fall command, in charge_nl and in the sequencer's row
+set sample_delay 1.45e-6
 
 # -----------------------------------------------------------------------------
 # Block runs
 # -----------------------------------------------------------------------------
 
-foreach deck {model_pixel model_follower model_amp charge_nl} {
+foreach deck {model_pixel model_follower model_amp model_row charge_nl} {
     set folder [file join $dir $deck]
     if {[catch {
         deck::assemble [deck::slurp [file join $root benches $deck.sp]] $folder $root \
@@ -42,31 +50,55 @@ foreach deck {model_pixel model_follower model_amp charge_nl} {
 # -----------------------------------------------------------------------------
 # Fit
 # -----------------------------------------------------------------------------
+# Every file a deck wrote is read through fit::run_table or fit::run_values,
+# which refuse a failed measurement, and any error ends the bench with exit
+# status 1 before agreement_pct is printed.
 
-set pixel_dir    [file join $dir model_pixel]
-set follower_dir [file join $dir model_follower]
-set amp_dir      [file join $dir model_amp]
+proc run_file {deck name} {
+    return [file join $::dir $deck $name]
+}
 
-set fd_reset [dict get [measure::read_values [file join $pixel_dir model_pixel.txt] "reset level"] fd_reset]
-set c_table [measure::read_table [file join $pixel_dir model_cfd.txt]]
-set f_table [measure::read_table [file join $follower_dir model_follower.txt]]
-set col_deselected [dict get [measure::read_values \
-    [file join $follower_dir model_deselected.txt] "deselected column"] col_deselected]
-set a_table [measure::read_table [file join $amp_dir model_amp.txt]]
+if {[catch {
+    set c_table [fit::run_table [run_file model_pixel model_cfd.txt]]
+    set f_table [fit::run_table [run_file model_follower model_follower.txt]]
+    set deselected_path [run_file model_follower model_deselected.txt]
+    set col_deselected [fit::run_value \
+        [fit::run_values $deselected_path "deselected column"] col_deselected $deselected_path]
+    set a_table [fit::run_table [run_file model_amp model_amp.txt]]
+    set a_records {}
+    foreach setting {1 2 4} {
+        lappend a_records [fit::run_table [run_file model_amp model_amp_$setting.txt]]
+    }
+    set limits_path [run_file model_amp model_amp_limits.txt]
+    set limits [fit::run_values $limits_path "output limits"]
+    set rows {}
+    foreach row {0 1 2} {
+        lappend rows [fit::run_table [run_file model_row model_row_$row.txt]]
+    }
 
-set fds [measure::column $f_table v(xpix.fd)]
-set cols [measure::column $f_table v(col)]
-set parameters [fit::follower $fds $cols [measure::column $f_table v(xpix.drain)]]
-set parameters [dict merge $parameters [fit::capacitance \
-    [measure::column $c_table fd] [measure::column $c_table c_follow] \
-    [measure::column $c_table c_held] [measure::column $c_table gain_ac]]]
-set parameters [dict merge $parameters [fit::amplifier \
-    [measure::column $a_table gain] [measure::column $a_table col] \
-    [measure::column $a_table out]]]
-dict set parameters vrst $vrst
-dict set parameters fd_reset $fd_reset
-dict set parameters col_reset [measure::value_at $fds $cols $fd_reset]
-dict set parameters col_deselected $col_deselected
+    set fds [measure::column $f_table v(xpix.fd)]
+    set cols [measure::column $f_table v(col)]
+    set parameters [fit::follower $fds $cols [measure::column $f_table v(xpix.drain)]]
+    set parameters [dict merge $parameters [fit::capacitance \
+        [measure::column $c_table fd] [measure::column $c_table c_follow] \
+        [measure::column $c_table c_held] [measure::column $c_table gain_ac]]]
+    set parameters [dict merge $parameters [fit::amplifier \
+        [measure::column $a_table gain] [measure::column $a_table col] \
+        [measure::column $a_table out]]]
+    set parameters [dict merge $parameters [fit::row_timing {*}$rows $sample_delay]]
+    dict set parameters tau_amp [fit::amplifier_lag $a_records $amp_steps $amp_window]
+    foreach name {out_low out_high} {
+        dict set parameters $name [fit::run_value $limits $name $limits_path]
+    }
+    dict set parameters vrst $vrst
+    dict set parameters vref $vref
+    dict set parameters col_reset [measure::value_at $fds $cols [dict get $parameters fd_reset]]
+    dict set parameters col_deselected $col_deselected
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+set fd_reset [dict get $parameters fd_reset]
 
 set params_path [file join $dir saslin_column.params]
 set channel [open $params_path w]
@@ -80,8 +112,13 @@ close $channel
 # Model on the transistors' charge grid
 # -----------------------------------------------------------------------------
 
-set transistors [measure::read_table [file join $dir charge_nl charge_nl.txt]]
-set charges [measure::column $transistors charge]
+if {[catch {
+    set transistors [fit::run_table [run_file charge_nl charge_nl.txt]]
+    set charges [measure::column $transistors charge]
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
 set grid_path [file join $dir model_grid.txt]
 set channel [open $grid_path w]
 puts $channel [join $charges "\n"]
@@ -99,8 +136,13 @@ if {[catch {exec vvp -n $binary +saslin_column=$params_path +grid=$grid_path \
     puts stderr "model: the model run failed: $message"
     exit 1
 }
-set model [measure::read_table $results_path]
+set model [fit::run_table $results_path]
 set model_charges [measure::column $model charge]
+set log [deck::slurp [file join $dir model_tb.log]]
+if {![regexp {model reports = (\d+)} $log -> reports]} {
+    puts stderr "model: the model run printed no report count"
+    exit 1
+}
 if {[llength $model_charges] != [llength $charges]} {
     puts stderr "model: the model ran [llength $model_charges] charges, the transistors [llength $charges]"
     exit 1
@@ -119,9 +161,6 @@ foreach transistor_charge $charges model_charge $model_charges {
 proc swings {table} {
     set result {}
     foreach reference [measure::column $table out_ref] signal [measure::column $table out_sig] {
-        if {$reference == -999 || $signal == -999} {
-            error "model: a measurement failed"
-        }
         lappend result [expr {$signal - $reference}]
     }
     return $result
@@ -132,6 +171,12 @@ set transistor_swings [swings $transistors]
 puts [format "model_cfd_top_ff = %.4f" [expr {1e15 * [fit::c_fd $parameters $fd_reset]}]]
 puts [format "model_follower_gain = %.5f" [fit::follower_gain $parameters $fd_reset]]
 puts [format "model_gain1 = %.5f" [dict get $parameters gain1]]
+puts [format "model_tx_off_ns = %.1f" [expr {1e9 * [dict get $parameters tx_off]}]]
+puts [format "model_tau_column_ns = %.1f" [expr {1e9 * [dict get $parameters tau_column]}]]
+puts [format "model_tau_amp_ns = %.1f" [expr {1e9 * [dict get $parameters tau_amp]}]]
+puts [format "model_fd_floor_v = %.4f" [dict get $parameters fd_floor]]
+puts [format "model_out_high_v = %.4f" [dict get $parameters out_high]]
+puts "model_reports = $reports"
 puts [format "model_full_scale_v = %.4f" [lindex $model_swings end]]
 puts [format "transistor_full_scale_v = %.4f" [lindex $transistor_swings end]]
 puts [format "model_nonlinearity_pct = %.4f" [measure::nonlinearity_pct $charges $model_swings]]

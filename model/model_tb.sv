@@ -3,8 +3,9 @@
 // model_tb.sv   charge grid through the real-number model
 // =============================================================================
 // Each row follows the charge_nl bench: photodiode held in reset to 1 us,
-// exposure from 1.5 to 2.5 us, FD reset released at 3 us, amp_rst at 4.5 us,
-// reference at 4.95 us, transfer 5 to 6 us, signal at 7.45 us.
+// row selected at 1 us, exposure from 1.5 to 2.5 us, FD reset released at
+// 3 us, amp_rst at 4.5 us, reference at 4.95 us, transfer 5 to 6 us, shs at
+// 7.45 us.
 
 module model_tb;
 
@@ -33,23 +34,25 @@ module model_tb;
 
         while ($fscanf(grid_file, "%f", charge) == 1) begin
             rst = 1'b1; tx = 1'b1; sel = 1'b0; amp_rst = 1'b1;
-            #1000 tx = 1'b0;
+            #1000 tx = 1'b0; sel = 1'b1;
             #500  photo_current = charge / 1e-6;
             #1000 photo_current = 0.0;
-            #500  rst = 1'b0; sel = 1'b1;
+            #500  rst = 1'b0;
             #1500 amp_rst = 1'b0;
             #450  fd_reference = fd; out_reference = out;
             #50   tx = 1'b1;
             #1000 tx = 1'b0;
-            #1450 $fdisplay(results_file, "%.6e %.9f %.9f %.9f %.9f",
-                            charge, fd_reference, fd, out_reference, out);
-            #50   count++;
+            #1450 shs = 1'b1;
+            #1    $fdisplay(results_file, "%.6e %.9f %.9f %.9f %.9f",
+                            charge, fd_reference, fd, out_reference, sample);
+            #49   shs = 1'b0; count++;
         end
 
         $fclose(grid_file);
         $fclose(results_file);
         if (count == 0)
             $fatal(1, "model_tb: %s holds no charge", grid);
+        $display("model reports = %0d", column.reports);
         $finish;
     end
 

@@ -8,6 +8,12 @@
 // coefficient is read from a parameter file written by the model bench from
 // block runs at one corner, named by the plusarg +saslin_column=FILE
 // (saslin_column.params by default).
+//
+// The column and the amplifier settle as first-order lags, and FD, the column
+// and the output stop at the levels that the block runs reach when the pixel
+// is overexposed. A sample taken before the row has settled, and a gain enable
+// that moves while the summing node holds its charge, are reported with
+// $error and counted in reports.
 
 module saslin_column (
     input  logic rst,
@@ -28,8 +34,8 @@ module saslin_column (
     // Parameters of the corner
     // -------------------------------------------------------------------------
     function automatic real parameter_value(input string name);
-        integer file;
-        string path, line, key;
+        integer file, fields;
+        string path, line, key, rest;
         real value, result;
         bit found;
 
@@ -39,11 +45,18 @@ module saslin_column (
         if (file == 0)
             $fatal(1, "saslin_column: cannot open %s", path);
         found = 0;
-        while ($fgets(line, file) > 0)
-            if ($sscanf(line, "%s = %f", key, value) == 2 && key == name) begin
+        while ($fgets(line, file) > 0) begin
+            key = "";
+            fields = $sscanf(line, "%s = %f%s", key, value, rest);
+            if (key == name) begin
+                if (fields != 2)
+                    $fatal(1, "saslin_column: %s gives %s as '%s'", path, name, line);
+                if (found)
+                    $fatal(1, "saslin_column: %s gives %s twice", path, name);
                 result = value;
                 found  = 1;
             end
+        end
         $fclose(file);
         if (!found)
             $fatal(1, "saslin_column: %s holds no %s", path, name);
@@ -51,7 +64,9 @@ module saslin_column (
     endfunction
 
     real vrst           = parameter_value("vrst");
+    real vref           = parameter_value("vref");
     real fd_reset       = parameter_value("fd_reset");
+    real fd_floor       = parameter_value("fd_floor");
     real c_const        = parameter_value("c_const");
     real c_sf_gate      = parameter_value("c_sf_gate");
     real cj_bottom      = parameter_value("cj_bottom");
@@ -66,13 +81,31 @@ module saslin_column (
     real sf_vsd1        = parameter_value("sf_vsd1");
     real col_reset      = parameter_value("col_reset");
     real col_deselected = parameter_value("col_deselected");
+    real col_floor      = parameter_value("col_floor");
+    real rst_lag        = parameter_value("rst_lag");
+    real tx_lag         = parameter_value("tx_lag");
+    real tx_lag_slope   = parameter_value("tx_lag_slope");
     real out_reset      = parameter_value("out_reset");
+    real out_low        = parameter_value("out_low");
+    real out_high       = parameter_value("out_high");
     real gain1          = parameter_value("gain1");
     real offset1        = parameter_value("offset1");
     real gain2          = parameter_value("gain2");
     real offset2        = parameter_value("offset2");
     real gain4          = parameter_value("gain4");
     real offset4        = parameter_value("offset4");
+
+    // times in ns, the unit of this module
+    real rst_off        = 1e9 * parameter_value("rst_off");
+    real tx_off         = 1e9 * parameter_value("tx_off");
+    real tau_column     = 1e9 * parameter_value("tau_column");
+    real tau_amp        = 1e9 * parameter_value("tau_amp");
+
+    // A sample further than this from its settled level, referred to the
+    // column through the gain, is reported: 0.1 % of the 0.8 V FD swing. The
+    // column's lag at shs is the same at every gain, so a band at the output
+    // would report the planned row timing at gain 4 and ss_hot.
+    localparam real SAMPLE_BAND = 0.8e-3;
 
     // -------------------------------------------------------------------------
     // Follower gain, equation 14 without the body term
@@ -120,13 +153,20 @@ module saslin_column (
         return integral(CAPACITANCE, v_low, v_high);
     endfunction
 
-    // FD after a charge q arrives at level v_start, by Newton steps.
+    // FD after a charge q arrives at level v_start, by Newton steps. FD stops
+    // at fd_floor, where the photodiode and FD stop taking charge; the junction
+    // terms are never evaluated below it.
     function automatic real fd_after(input real v_start, input real q);
         real v;
+        if (q >= fd_charge(fd_floor, v_start))
+            return fd_floor;
         v = v_start - q / c_fd(v_start);
-        for (int k = 0; k < 20; k++)
+        for (int k = 0; k < 20; k++) begin
+            if (v < fd_floor)
+                v = fd_floor;
             v = v + (fd_charge(v, v_start) - q) / c_fd(v);
-        return v;
+        end
+        return v < fd_floor ? fd_floor : v;
     endfunction
 
     // -------------------------------------------------------------------------
@@ -134,6 +174,57 @@ module saslin_column (
     // -------------------------------------------------------------------------
     function automatic real follower(input real v_fd);
         return col_reset - integral(FOLLOWER_GAIN, v_fd, fd_reset);
+    endfunction
+
+    function automatic real column_level(input real v_fd);
+        real level;
+        level = follower(v_fd);
+        return level < col_floor ? col_floor : level;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Amplifier input units
+    // -------------------------------------------------------------------------
+    // Unit 0 (in1) is always on the column, unit 1 (in2) with en_g2 and unit 2
+    // (the two in4) with en_g4; a unit that is off is parked on vref.
+    function automatic real unit_gain(input int unit);
+        case (unit)
+            0:       return gain1;
+            1:       return gain2 - gain1;
+            default: return gain4 - gain2;
+        endcase
+    endfunction
+
+    function automatic bit unit_on(input int unit, input logic g2, input logic g4);
+        case (unit)
+            0:       return 1'b1;
+            1:       return g2 === 1'b1;
+            default: return g4 === 1'b1;
+        endcase
+    endfunction
+
+    function automatic real setting_offset(input logic g2, input logic g4);
+        return g4 === 1'b1 ? offset4 : g2 === 1'b1 ? offset2 : offset1;
+    endfunction
+
+    function automatic real clip(input real v, input real low, input real high);
+        return v < low ? low : v > high ? high : v;
+    endfunction
+
+    function automatic real magnitude(input real v);
+        return v < 0.0 ? -v : v;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Reports
+    // -------------------------------------------------------------------------
+    int    reports = 0;
+    string last_report = "";
+
+    function automatic void report(input string message);
+        reports++;
+        last_report = message;
+        $error("saslin_column: %s", message);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -146,62 +237,320 @@ module saslin_column (
     realtime last_time = 0;
 
     function automatic void integrate();
-        pd_charge    += held_current * ($realtime - last_time) * 1e-9;
-        last_time     = $realtime;
-        held_current  = photo_current;
+        pd_charge += held_current * ($realtime - last_time) * 1e-9;
+        last_time  = $realtime;
+        if (photo_current == photo_current && photo_current > -1e3 && photo_current < 1e3)
+            held_current = photo_current;
+        else begin
+            held_current = 0.0;
+            report($sformatf("photo_current %g is not a current, taken as 0", photo_current));
+        end
     endfunction
 
     // -------------------------------------------------------------------------
-    // Floating diffusion and column
+    // Column and amplifier state
     // -------------------------------------------------------------------------
-    logic rst_before = 1'b1;
-    logic tx_before  = 1'b0;
+    // Both are first-order lags, evaluated in closed form from the instant
+    // since. The column moves from col_level towards col_target with
+    // tau_column. The output moves from out_level towards the drive with
+    // tau_amp, and the drive follows the column:
+    //   drive(t) = drive_level + drive_decay exp(-(t - since) / tau_column)
+    realtime since       = 0;
+    real     col_level   = 0.0;
+    real     col_target  = 0.0;
+    real     out_level   = 0.0;
+    real     drive_level = 0.0;
+    real     drive_decay = 0.0;
 
-    always @(rst or tx or photo_current) begin
+    function automatic real decay(input real tau, input realtime t);
+        return $exp(-(t - since) / tau);
+    endfunction
+
+    function automatic real column_at(input realtime t);
+        return col_target + (col_level - col_target) * decay(tau_column, t);
+    endfunction
+
+    function automatic real output_at(input realtime t);
+        real share;
+        share = drive_decay * tau_column / (tau_column - tau_amp);
+        return drive_level + share * decay(tau_column, t)
+               + (out_level - drive_level - share) * decay(tau_amp, t);
+    endfunction
+
+    function automatic void move_to(input realtime t);
+        real column_now, out_now, fall;
+        column_now  = column_at(t);
+        out_now     = output_at(t);
+        fall        = decay(tau_column, t);
+        col_level   = column_now;
+        out_level   = out_now;
+        drive_decay = drive_decay * fall;
+        since       = t;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Row lines
+    // -------------------------------------------------------------------------
+    // From its fall command until the line is off (rst_off, tx_off), and for
+    // tx while it is high, the column is held above its level by the lag that
+    // the row run measures when the line goes off. It then settles from there.
+    bit      rst_falling = 1'b0;
+    bit      tx_falling  = 1'b0;
+    int      rst_falls   = 0;
+    int      tx_falls    = 0;
+    realtime rst_fall    = 0;
+    realtime tx_fall     = 0;
+
+    function automatic real column_target();
+        real level;
+        if (sel !== 1'b1)
+            return col_deselected;
+        level = column_level(fd);
+        if (rst_falling)
+            level += rst_lag;
+        if (tx === 1'b1 || tx_falling)
+            level += tx_lag + tx_lag_slope * (col_reset - column_level(fd));
+        return level;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Summing node
+    // -------------------------------------------------------------------------
+    // When amp_rst falls each input unit keeps the plate level it had, so an
+    // enable that moves later puts its unit's C (col - vref) onto the summing
+    // node, as the switches do.
+    bit      amplifying = 1'b0;
+    logic    held_g2, held_g4;
+    real     held_offset;
+    real     held_plate [3];
+    real     settled_plate [3];
+    realtime release_time = 0;
+
+    function automatic real settled_column();
+        return sel === 1'b1 ? column_level(fd) : col_deselected;
+    endfunction
+
+    function automatic real drive_for(input real column);
+        real level;
+        if (!amplifying)
+            return out_reset;
+        level = out_reset + held_offset;
+        for (int unit = 0; unit < 3; unit++)
+            level += unit_gain(unit)
+                     * (held_plate[unit] - (unit_on(unit, en_g2, en_g4) ? column : vref));
+        return level;
+    endfunction
+
+    function automatic void retarget();
+        col_target  = column_target();
+        drive_level = drive_for(col_target);
+        drive_decay = drive_for(col_level) - drive_level;
+    endfunction
+
+    function automatic real held_gain();
+        real total;
+        total = 0.0;
+        for (int unit = 0; unit < 3; unit++)
+            if (unit_on(unit, held_g2, held_g4))
+                total += unit_gain(unit);
+        return total;
+    endfunction
+
+    function automatic void hold();
+        amplifying   = 1'b1;
+        release_time = $realtime;
+        held_g2      = en_g2;
+        held_g4      = en_g4;
+        held_offset  = setting_offset(en_g2, en_g4);
+        for (int unit = 0; unit < 3; unit++) begin
+            held_plate[unit]    = unit_on(unit, en_g2, en_g4) ? col_level : vref;
+            settled_plate[unit] = unit_on(unit, en_g2, en_g4) ? settled_column() : vref;
+        end
+
+        if (rst_falling)
+            report($sformatf("amp_rst fell %0.1f ns after the rst fall command, before the rst line is off (%0.1f ns)",
+                             $realtime - rst_fall, rst_off));
+        else if (sel === 1'b1 && magnitude(col_level - col_target) > SAMPLE_BAND)
+            report($sformatf("amp_rst fell with the column %0.3f mV from its level",
+                             1e3 * (col_level - col_target)));
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Ports
+    // -------------------------------------------------------------------------
+    bit  settling = 1'b0;
+    real refresh;
+
+    function automatic void drive_ports();
+        col = col_level;
+        out = clip(out_level, out_low, out_high);
+        settling = rst_falling || tx_falling
+                   || magnitude(col_level - col_target) > 1e-7
+                   || magnitude(out_level - drive_level) > 1e-7;
+    endfunction
+
+    // What the sample would be had every step of the row settled, the
+    // reference included.
+    real sample_settled = 0.0;
+
+    function automatic real settled_output();
+        real level, column;
+        if (!amplifying)
+            return out_reset;
+        column = settled_column();
+        level  = out_reset + held_offset;
+        for (int unit = 0; unit < 3; unit++)
+            level += unit_gain(unit)
+                     * (settled_plate[unit] - (unit_on(unit, en_g2, en_g4) ? column : vref));
+        return clip(level, out_low, out_high);
+    endfunction
+
+    function automatic void take_sample();
+        real distance;
+        sample         = clip(out_level, out_low, out_high);
+        sample_settled = settled_output();
+        distance       = sample - sample_settled;
+        if (!amplifying)
+            report("sample taken with amp_rst high");
+        else if (tx === 1'b1)
+            report("sample taken with tx high");
+        else if (tx_falling)
+            report($sformatf("sample taken %0.1f ns after the tx fall command, before the tx line is off (%0.1f ns)",
+                             $realtime - tx_fall, tx_off));
+        else if (magnitude(distance) > SAMPLE_BAND * held_gain())
+            report($sformatf("sample %0.3f mV from its settled level, %0.1f ns after the tx fall command and %0.1f ns after amp_rst fell",
+                             1e3 * distance, $realtime - tx_fall, $realtime - release_time));
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Events
+    // -------------------------------------------------------------------------
+    bit         ready = 1'b0;
+    logic       rst_before, tx_before, amp_rst_before, shs_before;
+    logic [1:0] enables_before;
+
+    task automatic update();
+        real drive_before;
+
         integrate();
+        move_to($realtime);
+        drive_before = drive_level;
 
-        if (rst)
+        // FD and photodiode
+        if (rst === 1'b1 && rst_before !== 1'b1) begin
             fd = vrst;
-        else if (rst_before)
+            rst_falling = 1'b0;
+        end else if (rst === 1'b0 && rst_before === 1'b1) begin
             fd = fd_reset;
+            rst_falling = 1'b1;
+            rst_fall = $realtime;
+            rst_falls++;
+            fork line_off(1'b0, rst_falls); join_none
+        end
 
-        if (tx || tx_before) begin
-            if (!rst)
+        if (tx === 1'b1 || tx_before === 1'b1) begin
+            if (rst === 1'b0)
                 fd = fd_after(fd, pd_charge);
             pd_charge = 0.0;
         end
+        if (tx === 1'b1)
+            tx_falling = 1'b0;
+        else if (tx === 1'b0 && tx_before === 1'b1) begin
+            tx_falling = 1'b1;
+            tx_fall = $realtime;
+            tx_falls++;
+            fork line_off(1'b1, tx_falls); join_none
+        end
 
-        rst_before = rst;
-        tx_before  = tx;
+        // amplifier
+        if (amp_rst === 1'b1)
+            amplifying = 1'b0;
+        else if (amp_rst === 1'b0 && amp_rst_before !== 1'b0)
+            hold();
+
+        retarget();
+        if (amplifying && amp_rst_before === 1'b0 && {en_g2, en_g4} !== enables_before)
+            fork enables_moved({en_g2, en_g4}, drive_level - drive_before); join_none
+
+        if (shs === 1'b1 && shs_before === 1'b0)
+            take_sample();
+        drive_ports();
+
+        rst_before     = rst;
+        tx_before      = tx;
+        amp_rst_before = amp_rst;
+        shs_before     = shs;
+        enables_before = {en_g2, en_g4};
+    endtask
+
+    // The row line goes off, unless a later command has taken its place.
+    task automatic line_off(input bit is_tx, input int count);
+        #(is_tx ? tx_off : rst_off);
+        if (is_tx ? count == tx_falls && tx_falling : count == rst_falls && rst_falling) begin
+            move_to($realtime);
+            if (is_tx)
+                tx_falling = 1'b0;
+            else
+                rst_falling = 1'b0;
+            retarget();
+            drive_ports();
+        end
+    endtask
+
+    // The sequencer moves the enables and amp_rst on one clock edge; an
+    // enable reported only if amp_rst is still low 1 ps later.
+    task automatic enables_moved(input logic [1:0] enables, input real shift);
+        #0.001;
+        if (amp_rst === 1'b0)
+            report($sformatf("en_g2 en_g4 moved to %b%b with amp_rst low, out moves by %0.4f V",
+                             enables[1], enables[0], shift));
+    endtask
+
+    always @(rst or tx or sel or amp_rst or shs or en_g2 or en_g4 or photo_current)
+        if (ready)
+            update();
+
+    always begin
+        wait (settling);
+        #(refresh);
+        move_to($realtime);
+        drive_ports();
     end
 
-    always @(fd or sel)
-        col = sel ? follower(fd) : col_deselected;
-
     // -------------------------------------------------------------------------
-    // CDS amplifier
+    // Start
     // -------------------------------------------------------------------------
-    // The column level at amp_rst release is the reference. The gain follows
-    // the enables as they stand, as the switched input units would.
-    real col_reference = 0.0;
+    initial begin
+        if (!(fd_floor > -phi_bottom && fd_floor > -phi_side && fd_floor < fd_reset))
+            $fatal(1, "saslin_column: fd_floor %g V lies outside the junction model", fd_floor);
+        if (!(follower_gain(fd_floor) > 0.0 && follower_gain(vrst) <= 1.0))
+            $fatal(1, "saslin_column: the follower gain is not defined from fd_floor to vrst");
+        if (!(tau_column > 0.0 && tau_amp > 0.0 && rst_off >= 0.0 && tx_off >= 0.0))
+            $fatal(1, "saslin_column: the lags and row line times must be positive");
+        if (!(out_low < out_reset && out_reset < out_high && col_floor < col_reset))
+            $fatal(1, "saslin_column: the limits do not bracket the reset levels");
 
-    function automatic real gain();
-        return en_g4 ? gain4 : en_g2 ? gain2 : gain1;
-    endfunction
+        // The closed form divides by the difference of the two lags.
+        if ((tau_column - tau_amp) ** 2 < 1e-6 * tau_column ** 2)
+            tau_amp = 0.999 * tau_column;
+        refresh = (tau_amp < tau_column ? tau_amp : tau_column) / 8.0;
 
-    function automatic real offset();
-        return en_g4 ? offset4 : en_g2 ? offset2 : offset1;
-    endfunction
+        fd         = rst === 1'b0 ? fd_reset : vrst;
+        sample     = out_reset;
+        col_target = column_target();
+        col_level  = col_target;
+        if (amp_rst === 1'b0)
+            hold();
+        retarget();
+        out_level = drive_level;
+        drive_ports();
 
-    always @(negedge amp_rst)
-        col_reference = col;
-
-    always @(amp_rst or col or col_reference or en_g2 or en_g4)
-        out = amp_rst ? out_reset : out_reset + offset() + gain() * (col_reference - col);
-
-    initial sample = 0.0;
-
-    always @(posedge shs)
-        sample = out;
+        rst_before     = rst;
+        tx_before      = tx;
+        amp_rst_before = amp_rst;
+        shs_before     = shs;
+        enables_before = {en_g2, en_g4};
+        ready = 1'b1;
+    end
 
 endmodule

@@ -25,14 +25,18 @@ module sequencer_tb;
     localparam int ROW_CLOCKS      = RELEASE_START + RELEASE_CLOCKS;
     localparam int SHS_CLOCK       = RELEASE_START - 1;
 
-    // Clocks at which the per-row checks read the model
+    // Clocks at which the per-row checks read the model. FD is read once the
+    // model's tx line is off, whatever its fall time at the corner.
     localparam int RESET_READ_CLOCK     = 20;
     localparam int REFERENCE_READ_CLOCK = SAMPLE_START + 5;
-    localparam int FD_READ_CLOCK        = AMPLIFY_START + 10;
+    localparam int FD_READ_CLOCK        = SHS_CLOCK - 1;
 
     // -------------------------------------------------------------------------
     // Tolerances and sizes
     // -------------------------------------------------------------------------
+    // Levels that the model holds settled are checked to VOLTAGE_TOLERANCE.
+    // The reference and the sample carry the model's lags, so they are
+    // checked to its SAMPLE_BAND referred through the gain.
     localparam real VOLTAGE_TOLERANCE = 10e-6;
     localparam real RATIO_TOLERANCE   = 0.05;
     localparam int  MAX_ROWS          = 64;
@@ -393,7 +397,7 @@ module sequencer_tb;
             REFERENCE_READ_CLOCK: begin
                 reference_out = out;
                 expected      = column.out_reset + model_offset(row_code);
-                if (magnitude(out - expected) > VOLTAGE_TOLERANCE)
+                if (magnitude(out - expected) > column.SAMPLE_BAND * model_gain(row_code))
                     fail($sformatf("row %0d reference out %0.6f V, expected %0.6f V at code %b",
                                    row_index, out, expected, row_code));
             end
@@ -405,7 +409,11 @@ module sequencer_tb;
             SHS_CLOCK: begin
                 samples_checked++;
                 signal = sample - reference_out;
-                if (magnitude(sample - expected_sample) > VOLTAGE_TOLERANCE)
+                if (magnitude(column.sample_settled - expected_sample) > VOLTAGE_TOLERANCE)
+                    fail($sformatf("row %0d settled sample %0.6f V, expected %0.6f V for %0.4g C at code %b",
+                                   row_index, column.sample_settled, expected_sample,
+                                   transferred_charge, row_code));
+                if (magnitude(sample - expected_sample) > column.SAMPLE_BAND * model_gain(row_code))
                     fail($sformatf("row %0d sample %0.6f V, expected %0.6f V for %0.4g C at code %b",
                                    row_index, sample, expected_sample, transferred_charge, row_code));
                 if (transferred_charge > 0.0 && !(signal > 0.0))
@@ -427,6 +435,11 @@ module sequencer_tb;
             check_photodiode_reset();
             check_model();
         end
+
+    // every early sample or moved enable that the model reports
+    always @(column.reports)
+        if (checking)
+            fail($sformatf("column model in %s: %s", position(), column.last_report));
 
     // -------------------------------------------------------------------------
     // Monitors on pin events

@@ -289,18 +289,386 @@ test parameters-5 {the typical file holds every name the model reads} -body {
         }
     }
     list [expr {[llength $names] / 2}] $missing
-} -result {23 {}}
+} -result {35 {}}
 
 # -----------------------------------------------------------------------------
 # Block-run files
 # -----------------------------------------------------------------------------
 
-test files-1 {a garbled reset level fails} -body {
-    measure::read_values [file join $cases model_pixel_garbled.txt] "reset level"
-} -returnCodes error -match glob -result {measure: * line 1 is not 'name = number'*}
+test files-1 {a garbled value fails} -body {
+    fit::run_values [file join $cases model_limits_garbled.txt] "output limits"
+} -returnCodes error -match glob -result {measure: * line 2 is not 'name = number'*}
 
-test files-2 {a missing capacitance table fails} -body {
-    measure::read_table [file join $cases no_such_model_cfd.txt]
+test files-2 {a missing table fails} -body {
+    fit::run_table [file join $cases no_such_model_cfd.txt]
 } -returnCodes error -match glob -result {measure: no table at *}
+
+test files-3 {a table with a failed measurement fails} -body {
+    fit::run_table [file join $cases model_amp_failed.txt]
+} -returnCodes error -match glob -result {fit: *model_amp_failed.txt holds a failed measurement}
+
+test files-4 {a failed maximum fails, though -999 lies under any maximum} -body {
+    fit::run_values [file join $cases model_limits_failed.txt] "output limits"
+} -returnCodes error -match glob -result {fit: *model_limits_failed.txt holds a failed measurement}
+
+test files-5 {a good table is read whole} -body {
+    set table [fit::run_table [file join $cases table_good.txt]]
+    list [llength [dict get $table v(out)]] [lindex [dict get $table v(col)] end]
+} -result {3 2.200000e+00}
+
+test files-6 {a value that is missing fails} -body {
+    set path [file join $cases model_limits_short.txt]
+    fit::run_value [fit::run_values $path "output limits"] out_high $path
+} -returnCodes error -match glob -result {fit: * holds no out_high}
+
+test files-7 {a value given twice fails} -body {
+    set path [file join $cases model_limits_twice.txt]
+    fit::run_value [fit::run_values $path "output limits"] out_high $path
+} -returnCodes error -match glob -result {fit: * gives out_high 2 times}
+
+test files-8 {the model bench reads every block-run file through the refusing readers} -body {
+    set text [measure::read_lines [file join $here .. model model.tcl] "model bench"]
+    list [llength [lsearch -all -regexp $text {measure::read_(table|values)}]] \
+         [expr {[llength [lsearch -all -regexp $text {fit::run_(table|values)}]] >= 8}]
+} -result {0 1}
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+
+# A step of size at t_step on a 1 ns grid to 3 us, through one lag or two in
+# cascade.
+proc step_record {t_step size taus} {
+    set ts {}
+    set ys {}
+    lassign $taus first second
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        set s [expr {$t - $t_step}]
+        if {$s <= 0} {
+            set response 0.0
+        } elseif {$second eq {}} {
+            set response [expr {1.0 - exp(-$s / $first)}]
+        } else {
+            set response [expr {1.0 - ($first * exp(-$s / $first) - $second * exp(-$s / $second))
+                                / ($first - $second)}]
+        }
+        lappend ts $t
+        lappend ys [expr {1.5 + $size * $response}]
+    }
+    list $ts $ys
+}
+
+test settle-1 {a first-order step gives its time constant} -body {
+    lassign [step_record 1e-6 0.2 50e-9] ts ys
+    format %.2f [expr {1e9 * [fit::mean_delay $ts $ys 1e-6 1.95e-6]}]
+} -result 50.00
+
+test settle-2 {a falling step gives the same time constant} -body {
+    lassign [step_record 1e-6 -0.2 50e-9] ts ys
+    format %.2f [expr {1e9 * [fit::mean_delay $ts $ys 1e-6 1.95e-6]}]
+} -result 50.00
+
+test settle-3 {two lags in cascade add} -body {
+    lassign [step_record 1e-6 0.2 {40e-9 25e-9}] ts ys
+    format %.2f [expr {1e9 * [fit::mean_delay $ts $ys 1e-6 1.95e-6]}]
+} -result 65.00
+
+test settle-4 {a flat record fails} -body {
+    lassign [step_record 1e-6 0.0 50e-9] ts ys
+    fit::mean_delay $ts $ys 1e-6 1.95e-6
+} -returnCodes error -result {fit: no step at 1e-6}
+
+test settle-5 {a window that ends before its step fails} -body {
+    lassign [step_record 1e-6 0.2 50e-9] ts ys
+    fit::mean_delay $ts $ys 1e-6 0.5e-6
+} -returnCodes error -match glob -result {fit: settling window ends at 0.5e-6, before its step*}
+
+# A gain record as model_amp writes it: the column falls through a 40 ns
+# source, out rises through it and the amplifier's own lag.
+proc amplifier_record {lag} {
+    lassign [step_record 1e-6 -0.2 40e-9] ts cols
+    lassign [step_record 1e-6 0.2 [list 40e-9 $lag]] ts outs
+    dict create time $ts v(col) $cols v(out) $outs
+}
+
+test lag-1 {the amplifier's lag is out's mean delay less the column's} -body {
+    format %.2f [expr {1e9 * [fit::amplifier_lag [list [amplifier_record 26.7e-9]] 1e-6 0.95e-6]}]
+} -result 26.70
+
+test lag-2 {the slower gain sets the lag, in either order} -body {
+    set fast [amplifier_record 20e-9]
+    set slow [amplifier_record 30e-9]
+    list [format %.2f [expr {1e9 * [fit::amplifier_lag [list $fast $slow] 1e-6 0.95e-6]}]] \
+         [format %.2f [expr {1e9 * [fit::amplifier_lag [list $slow $fast] 1e-6 0.95e-6]}]]
+} -result {30.00 30.00}
+
+test lag-3 {an output that leads its column fails} -body {
+    set record [amplifier_record 26.7e-9]
+    dict set record v(col) [lindex [step_record 1e-6 -0.2 {40e-9 30e-9}] 1]
+    dict set record v(out) [lindex [step_record 1e-6 0.2 40e-9] 1]
+    fit::amplifier_lag [list $record] 1e-6 0.95e-6
+} -returnCodes error -result {fit: out leads the column at the step at 1e-6}
+
+test lag-4 {no records fail} -body {
+    fit::amplifier_lag {} 1e-6 0.95e-6
+} -returnCodes error -result {fit: amplifier lag needs records and steps}
+
+# -----------------------------------------------------------------------------
+# Row timing and overexposure
+# -----------------------------------------------------------------------------
+
+# A row run record on a 1 ns grid to 9 us, with the edges of model_row.sp:
+# rst falls at 3 us and its line reaches 0 V 100 ns later; amp_rst falls at
+# 4.5 us; tx is high from 5 to 6 us and its line falls from 6.1 to 6.4 us.
+# After each line is off the column settles with tau from final + lag. The
+# overexposed row recovers from below its final level.
+namespace eval row {
+    variable rst_off [expr {100e-9 * (1.0 - 0.05 / 3.3)}]
+    variable tx_off  [expr {0.4e-6 - 300e-9 * 0.05 / 3.3}]
+}
+
+proc row::command {t edges} {
+    set level 1.2
+    foreach {edge after} $edges {
+        if {$t >= $edge + 1e-9} {
+            set level $after
+        } elseif {$t > $edge - 1e-9} {
+            set level [expr {$level + ($after - $level) * ($t - $edge + 1e-9) / 2e-9}]
+        }
+    }
+    return $level
+}
+
+proc row::line {t high start end} {
+    if {$t <= $start} {
+        return $high
+    }
+    if {$t >= $end} {
+        return 0.0
+    }
+    expr {$high * ($end - $t) / ($end - $start)}
+}
+
+proc row::record {final lag tau {fd_end 1.43} {rst_ramp 100e-9}} {
+    variable tx_off
+    set rst_line_off [expr {3e-6 + $rst_ramp * (1.0 - 0.05 / 3.3)}]
+    set tx_line_off [expr {6e-6 + $tx_off}]
+    set columns {time v(rst_l) v(tx_l) v(amp_rst_l) v(xdut.rst) v(xdut.tx) v(xdut.xpix.fd) v(col)}
+    foreach name $columns {
+        set values($name) {}
+    }
+    for {set k 0} {$k <= 9000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        if {$t < 3e-6} {
+            set fd 1.5
+            set col 2.2577
+        } elseif {$t < $rst_line_off} {
+            set fd 1.43
+            set col 2.2577
+        } elseif {$t < 5e-6} {
+            set fd 1.43
+            set col [expr {2.18555 + 0.07215 * exp(-($t - $rst_line_off) / 150e-9)}]
+        } elseif {$t < $tx_line_off} {
+            set fd $fd_end
+            set col [expr {$final + $lag}]
+        } else {
+            set fd [expr {$fd_end < 0 ? $fd_end + 0.02 * (1.0 - exp(-($t - $tx_line_off) / 460e-9)) : $fd_end}]
+            set col [expr {$final + $lag * exp(-($t - $tx_line_off) / $tau)}]
+        }
+        lappend values(time) $t
+        lappend values(v(rst_l)) [command $t {3e-6 0}]
+        lappend values(v(tx_l)) [command $t {0.5e-6 0 5e-6 1.2 6e-6 0}]
+        lappend values(v(amp_rst_l)) [command $t {4.5e-6 0}]
+        lappend values(v(xdut.rst)) [line $t 3.3 3e-6 [expr {3e-6 + $rst_ramp}]]
+        lappend values(v(xdut.tx)) [expr {$t < 0.5e-6 || ($t >= 5e-6) ? [line $t 3.3 6.1e-6 6.4e-6] : 0.0}]
+        lappend values(v(xdut.xpix.fd)) $fd
+        lappend values(v(col)) $col
+    }
+    set table [dict create]
+    foreach name $columns {
+        dict set table $name $values($name)
+    }
+    return $table
+}
+
+proc row::known {{dark_tau 150e-9} {full_tau 170e-9}} {
+    list [record 2.18555 0.044 $dark_tau] [record 1.38875 0.0698 $full_tau 0.63] \
+         [record 0.534 -0.11 460e-9 -0.25]
+}
+
+# The record is sampled every 1 ns, so a lag read between two samples is off
+# by up to lag * 1 ns / tau; the tolerances below allow for that.
+test row-1 {edges, lags and levels of a known row run} -body {
+    set timing [fit::row_timing {*}[row::known] 1.45e-6]
+    set rst_lag [expr {0.07215 * (1.0 - exp(-(1.5e-6 - $row::rst_off) / 150e-9))}]
+    set sample_after [expr {1.45e-6 - $row::tx_off}]
+    list [near [dict get $timing rst_off] $row::rst_off 0.01e-9] \
+         [near [dict get $timing tx_off] $row::tx_off 0.01e-9] \
+         [format %.4f [dict get $timing fd_reset]] \
+         [near [dict get $timing rst_lag] $rst_lag 0.3e-3] \
+         [near [dict get $timing tx_lag] 0.044 0.2e-3] \
+         [near [dict get $timing tx_lag_slope] [expr {0.0258 / 0.7968}] 0.5e-3] \
+         [near [dict get $timing tau_column] 170e-9 1e-9] \
+         [near [dict get $timing fd_floor] [expr {-0.25 + 0.02 * (1.0 - exp(-$sample_after / 460e-9))}] 1e-6] \
+         [near [dict get $timing col_floor] [expr {0.534 - 0.11 * exp(-$sample_after / 460e-9)}] 1e-6]
+} -result {1 1 1.4300 1 1 1 1 1 1}
+
+test row-2 {the slower row sets the column's lag, in either order} -body {
+    set timing [fit::row_timing {*}[row::known 170e-9 150e-9] 1.45e-6]
+    near [dict get $timing tau_column] 170e-9 1e-9
+} -result 1
+
+test row-3 {dark and full rows swapped fail} -body {
+    lassign [row::known] dark full over
+    fit::row_timing $full $dark $over 1.45e-6
+} -returnCodes error -result {fit: the full row's column does not fall below the dark row's}
+
+test row-4 {an overexposed row that stays above full scale fails} -body {
+    lassign [row::known] dark full over
+    fit::row_timing $dark $full $full 1.45e-6
+} -returnCodes error -result {fit: the overexposed row's column does not fall below the full row's}
+
+test row-5 {a tx line that never goes off fails} -body {
+    lassign [row::known] dark full over
+    dict set full v(xdut.tx) [lmap level [dict get $full v(xdut.tx)] {expr {$level + 0.1}}]
+    fit::row_timing $dark $full $over 1.45e-6
+} -returnCodes error -result {measure: no fall crossing of 0.05}
+
+test row-6 {amp_rst falling before the rst line is off fails} -body {
+    lassign [row::known] dark full over
+    fit::row_timing [row::record 2.18555 0.044 150e-9 1.43 2e-6] $full $over 1.45e-6
+} -returnCodes error -result {fit: amp_rst falls before the rst line is off in the row run}
+
+# -----------------------------------------------------------------------------
+# Model in Icarus
+# -----------------------------------------------------------------------------
+# One row through model/row_tb.sv. model_known.params has 5 fF of linear
+# C_FD (full scale 4 fC), a follower of gain 1 from 2.2 V at FD 1.4 V,
+# gains of exactly 1, 2 and 4 with 20 mV of offset, tx_off 400 ns, a
+# column lag of 0.04 V at tx_off and tau_column 150 ns, tau_amp 25 ns.
+
+set model_dir [file join [makeDirectory model_runs] [pid]]
+file mkdir $model_dir
+set model_binary [file join $model_dir row_tb.vvp]
+set compiled [expr {![catch {exec iverilog -g2012 -o $model_binary \
+    [file join $here .. model row_tb.sv] [file join $here .. model saslin_column.sv] 2>@1} compile_log]}]
+
+# Runs the row and returns its printed levels as a dict, or fails.
+proc model_row {params args} {
+    if {!$::compiled} {
+        error "model: row_tb does not compile: $::compile_log"
+    }
+    set output [exec vvp -n $::model_binary +saslin_column=$params {*}$args 2>@1]
+    set levels [dict create]
+    foreach name {fd col out sample settled reports} {
+        if {![regexp "\n$name = (${measure::number})\n" "\n$output\n" -> value]} {
+            error "model: no number for $name in:\n$output"
+        }
+        dict set levels $name $value
+    }
+    regexp {last report: ([^\n]*)} $output -> message
+    dict set levels message $message
+    return $levels
+}
+
+set known [file join $cases model_known.params]
+set typical [file join $here .. model typical.params]
+
+test model-1 {a sample 300 ns after the tx line is off carries the two lags} -body {
+    set row [model_row $known +shs=6700]
+    # 0.04 V of column lag through 150 ns and 25 ns in cascade
+    set lag [expr {-0.04 * (150.0 * exp(-300.0 / 150.0) - 25.0 * exp(-300.0 / 25.0)) / 125.0}]
+    list [near [expr {[dict get $row sample] - [dict get $row settled]}] $lag 10e-6] \
+         [format %.6f [dict get $row settled]] [dict get $row reports]
+} -result {1 1.020000 1}
+
+test model-2 {the band is referred to the column: 2.4 mV at gain 4 is not reported} -body {
+    set row [model_row $known +gain=4 +shs=7057]
+    set lag [expr {-4 * 0.04 * 150.0 * exp(-657.0 / 150.0) / 125.0}]
+    list [near [expr {[dict get $row sample] - [dict get $row settled]}] $lag 20e-6] \
+         [dict get $row reports]
+} -result {1 0}
+
+test model-3 {a sample before the tx line is off is reported} -body {
+    set row [model_row $known +shs=6300]
+    list [dict get $row reports] [dict get $row message]
+} -result {1 {sample taken 300.0 ns after the tx fall command, before the tx line is off (400.0 ns)}}
+
+test model-4 {a sample at the row's own time is settled and not reported} -body {
+    set row [model_row $known +charge=2e-15]
+    list [format %.6f [dict get $row settled]] \
+         [expr {abs([dict get $row sample] - [dict get $row settled]) < 0.1e-3}] \
+         [dict get $row reports]
+} -result {1.420000 1 0}
+
+test model-5 {a sample 50 ns after amp_rst fell carries the offset's lag} -body {
+    set row [model_row $known +release=7400 +tx_rise=9000 +tx_fall=9500]
+    list [near [dict get $row sample] [expr {1.0 + 0.02 * (1.0 - exp(-50.0 / 25.0))}] 10e-6] \
+         [dict get $row reports] [string match "sample -2.707 mV from its settled level*" \
+                                       [dict get $row message]]
+} -result {1 1 1}
+
+test model-6 {three and nine times full scale stop at the floors} -body {
+    set rows [list [model_row $known +charge=12e-15] [model_row $known +charge=36e-15]]
+    lmap row $rows {
+        list [format %.4f [dict get $row fd]] [format %.3f [dict get $row col]] \
+             [format %.4f [dict get $row settled]] [dict get $row reports]
+    }
+} -result {{-0.2500 0.600 2.6200 0} {-0.2500 0.600 2.6200 0}}
+
+test model-7 {full scale at gain 4 stops at the output limit} -body {
+    set row [model_row $known +charge=4e-15 +gain=4]
+    list [format %.4f [dict get $row sample]] [format %.4f [dict get $row out]]
+} -result {3.3000 3.3000}
+
+test model-8 {overexposed rows at the typical corner are finite and clipped} -body {
+    set parameters [fit::read_parameters $typical]
+    set results {}
+    foreach charge {13.2e-15 39.6e-15} gain {1 4} {
+        set row [model_row $typical +charge=$charge +gain=$gain]
+        lappend results [expr {[dict get $row fd] == [format %.9f [dict get $parameters fd_floor]]}] \
+            [expr {[dict get $row sample] >= [dict get $parameters out_low]
+                   && [dict get $row sample] <= [dict get $parameters out_high]}]
+    }
+    set results
+} -result {1 1 1 1}
+
+test model-9 {full scale at gain 4 stays inside the rails at the typical corner} -body {
+    set parameters [fit::read_parameters $typical]
+    set row [model_row $typical +charge=4.4e-15 +gain=4]
+    list [expr {[dict get $row sample] == [format %.9f [dict get $parameters out_high]]}] \
+         [expr {[dict get $row sample] > 0.0 && [dict get $row sample] < 3.3 + 1e-3}]
+} -result {1 1}
+
+test model-10 {an enable that leaves in amplify moves out by C (col - vref) up} -body {
+    set row [model_row $known +gain=2 +move=6500 +moved_gain=1]
+    list [format %.4f [dict get $row settled]] [dict get $row reports] [dict get $row message]
+} -result {2.2200 1 {en_g2 en_g4 moved to 00 with amp_rst low, out moves by 1.2000 V}}
+
+test model-11 {an enable that joins in amplify moves out by C (vref - col) down} -body {
+    set row [model_row $known +charge=2.5e-15 +move=6500 +moved_gain=2]
+    list [format %.4f [dict get $row settled]] [dict get $row reports] [dict get $row message]
+} -result {0.8200 1 {en_g2 en_g4 moved to 10 with amp_rst low, out moves by -0.7000 V}}
+
+test model-12 {a photo current that is not a number is reported, levels stay finite} -body {
+    set row [model_row $known +nan_current]
+    list [format %.4f [dict get $row fd]] [dict get $row reports]
+} -result {1.4000 1}
+
+test model-13 {a missing parameter file fails} -body {
+    model_row [file join $cases no_such.params]
+} -returnCodes error -match glob -result {*cannot open*}
+
+foreach {name case fault} {
+    14 model_garbled.params {*gives fd_floor as*}
+    15 model_twice.params   {*gives tau_amp twice*}
+    16 model_missing.params {*holds no tau_amp*}
+    17 model_floor.params   {*fd_floor -0.8 V lies outside the junction model*}
+} {
+    test model-$name "a bad parameter file fails: $case" -body {
+        model_row [file join $cases $case]
+    } -returnCodes error -match glob -result $fault
+}
 
 cleanupTests

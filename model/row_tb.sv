@@ -1,0 +1,80 @@
+`timescale 1ns/1ps
+// =============================================================================
+// row_tb.sv   one readout row through the model, edges from plusargs
+// =============================================================================
+// The default edges are those of the charge_nl bench, in ns from the start;
+// each may be moved, in any order. The charge is collected from 1.5 to
+// 2.5 us, while the photodiode integrates. The levels are printed 1 ns after
+// the last edge.
+
+module row_tb;
+
+    logic rst = 1'b1, tx = 1'b1, sel = 1'b0, amp_rst = 1'b1, shs = 1'b0;
+    logic en_g2 = 1'b0, en_g4 = 1'b0;
+    real  photo_current = 0.0;
+    real  fd, col, out, sample;
+
+    saslin_column column (
+        .rst, .tx, .sel, .amp_rst, .shs, .en_g2, .en_g4,
+        .photo_current, .fd, .col, .out, .sample
+    );
+
+    // -------------------------------------------------------------------------
+    // Row from plusargs
+    // -------------------------------------------------------------------------
+    real    charge       = 0.0;
+    real    rst_fall     = 3000.0;
+    real    release_time = 4500.0;
+    real    tx_rise      = 5000.0;
+    real    tx_fall      = 6000.0;
+    real    shs_time     = 7450.0;
+    real    move_time    = -1.0;
+    integer gain         = 1;
+    integer moved_gain   = 1;
+
+    function automatic logic [1:0] enables(input integer setting);
+        case (setting)
+            1:       return 2'b00;
+            2:       return 2'b10;
+            4:       return 2'b11;
+            default: $fatal(1, "row_tb: gain %0d is not 1, 2 or 4", setting);
+        endcase
+    endfunction
+
+    initial begin
+        void'($value$plusargs("charge=%f", charge));
+        void'($value$plusargs("gain=%d", gain));
+        void'($value$plusargs("rst_fall=%f", rst_fall));
+        void'($value$plusargs("release=%f", release_time));
+        void'($value$plusargs("tx_rise=%f", tx_rise));
+        void'($value$plusargs("tx_fall=%f", tx_fall));
+        void'($value$plusargs("shs=%f", shs_time));
+        if ($value$plusargs("move=%f", move_time) && !$value$plusargs("moved_gain=%d", moved_gain))
+            $fatal(1, "row_tb: +move needs +moved_gain");
+        {en_g2, en_g4} = enables(gain);
+
+        fork
+            #1000.0        begin tx = 1'b0; sel = 1'b1; end
+            #1500.0        photo_current = $test$plusargs("nan_current") ? 0.0 / 0.0 : charge / 1e-6;
+            #2500.0        photo_current = 0.0;
+            #(rst_fall)     rst = 1'b0;
+            #(release_time) amp_rst = 1'b0;
+            #(tx_rise)      tx = 1'b1;
+            #(tx_fall)      tx = 1'b0;
+            #(shs_time)     shs = 1'b1;
+            if (move_time >= 0.0)
+                #(move_time) {en_g2, en_g4} = enables(moved_gain);
+        join
+
+        #1;
+        $display("fd = %.9f", fd);
+        $display("col = %.9f", col);
+        $display("out = %.9f", out);
+        $display("sample = %.9f", sample);
+        $display("settled = %.9f", column.sample_settled);
+        $display("reports = %0d", column.reports);
+        $display("last report: %s", column.last_report);
+        $finish;
+    end
+
+endmodule
