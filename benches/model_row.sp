@@ -4,7 +4,7 @@ row timing and overexposure of the column for the model
 * =============================================================================
 * The whole column at gain 1, so that the row lines are driven as the column
 * drives them. Rows with no charge, about full scale and about nine times
-* full scale, with the edges of the charge_nl bench; each row's record runs
+* full scale run with the edges of the charge_nl bench. Each record runs
 * 3 us past the tx fall command, long enough for the column to settle.
 
 .include $ROOT/spice/column_amp.spice

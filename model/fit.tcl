@@ -299,7 +299,7 @@ proc fit::run_value {values name path} {
 
 # Mean delay of the response to a step at t_step: the area between the
 # record and its value at t_end, over the size of the step. A first-order
-# response gives its time constant; delays of stages in cascade add.
+# response gives its time constant, and the delays of stages in cascade add.
 proc fit::mean_delay {ts ys t_step t_end} {
     check_lengths "settling record" $ts $ys
     if {$t_end <= $t_step} {
@@ -335,8 +335,8 @@ proc fit::mean_delay {ts ys t_step t_end} {
 
 # The amplifier's first-order lag: for each column step, the mean delay of
 # out less that of the column, which takes out the bench's 20 kOhm source.
-# records holds one table per gain; every step starts at one of steps and
-# is settled window later. The slowest step sets the lag.
+# records holds one table per gain. Every step starts at one of steps and
+# is settled window later, and the slowest step sets the lag.
 proc fit::amplifier_lag {records steps window} {
     if {[llength $records] == 0 || [llength $steps] == 0} {
         error "fit: amplifier lag needs records and steps"

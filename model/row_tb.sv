@@ -2,8 +2,8 @@
 // =============================================================================
 // row_tb.sv   one readout row through the model, edges from plusargs
 // =============================================================================
-// The default edges are those of the charge_nl bench, in ns from the start;
-// each may be moved, in any order. The charge is collected from 1.5 to
+// The default edges are those of the charge_nl bench, in ns from the start,
+// and each may be moved, in any order. The charge is collected from 1.5 to
 // 2.5 us, while the photodiode integrates. The levels are printed 1 ns after
 // the last edge.
 

@@ -154,8 +154,8 @@ module saslin_column (
     endfunction
 
     // FD after a charge q arrives at level v_start, by Newton steps. FD stops
-    // at fd_floor, where the photodiode and FD stop taking charge; the junction
-    // terms are never evaluated below it.
+    // at fd_floor, where the photodiode and FD stop taking charge, so the
+    // junction terms are never evaluated below it.
     function automatic real fd_after(input real v_start, input real q);
         real v;
         if (q >= fd_charge(fd_floor, v_start))
@@ -186,7 +186,7 @@ module saslin_column (
     // Amplifier input units
     // -------------------------------------------------------------------------
     // Unit 0 (in1) is always on the column, unit 1 (in2) with en_g2 and unit 2
-    // (the two in4) with en_g4; a unit that is off is parked on vref.
+    // (the two in4) with en_g4. A unit that is off is parked on vref.
     function automatic real unit_gain(input int unit);
         case (unit)
             0:       return gain1;
@@ -497,8 +497,8 @@ module saslin_column (
         end
     endtask
 
-    // The sequencer moves the enables and amp_rst on one clock edge; an
-    // enable reported only if amp_rst is still low 1 ps later.
+    // The sequencer moves the enables and amp_rst on one clock edge, so a move
+    // is reported only if amp_rst is still low 1 ps later.
     task automatic enables_moved(input logic [1:0] enables, input real shift);
         #0.001;
         if (amp_rst === 1'b0)
