@@ -44,11 +44,11 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# column_amp layout, its LVS netlist and its picture
+# column_amp and pixel layouts, their LVS netlists and their pictures
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 AMP_LVS := $(patsubst %,build/xschem/lvs/%.spice,ota cap_array amp_switches)
 
-layout: build/layout/column_amp.gds build/layout/column_amp.spice
+layout: build/layout/column_amp.gds build/layout/column_amp.spice build/layout/pixel.gds
 
 build/layout/column_amp.gds: layout/column_amp.tcl
 	@mkdir -p build/layout
@@ -60,8 +60,16 @@ build/layout/column_amp.spice: $(AMP_LVS) spice/column_amp.spice
 	@mkdir -p build/layout
 	cat $^ > $@
 
-layout-plot: build/layout/column_amp.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/column_amp_layout.png
+build/layout/pixel.gds: layout/pixel.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/pixel.tcl </dev/null >pixel.log 2>&1
+	@test -s $@ || { tail -20 build/layout/pixel.log; exit 1; }
+	@grep '^pixel pitch' build/layout/pixel.log
+
+layout-plot: build/layout/column_amp.gds build/layout/pixel.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/column_amp.gds doc/column_amp_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/pixel.gds doc/pixel_layout.png
 
 # sequencer through the stock OpenROAD flow, into build/flow
 flow:
