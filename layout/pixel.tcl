@@ -14,8 +14,7 @@ set column(vrst) 0.35
 set column(col)  3.58
 set column(vss)  5.2
 
-# metal3, edge to edge; the vss guard keeps FD's stack out of sight of the
-# rst line
+# metal3, edge to edge. The vss guard shields FD's stack from the rst line.
 set row(sel)   0.5
 set row(guard) 7.3
 set row(tx)    7.9
@@ -106,7 +105,9 @@ box values 0 0 0 0
 # Devices
 # -----------------------------------------------------------------------------
 
-# TX and RST share FD's strip; the follower's gate pad lies under it
+# TX and RST share FD's strip, with the follower's gate pad under it.
+# Contacts over 40 % of the follower's strips keep its source and drain
+# metal short beside the FD gate.
 set y_fd  6.35
 set x_fd  1.83
 set x_rst [expr {$x_fd - 0.415}]
@@ -169,8 +170,9 @@ square via4   $x_fd $y_stack 0.1
 square metal5 $x_fd $y_stack 0.31
 square via5   $x_fd $y_stack 0.31
 
-# capacitor under the stack, over the follower, top plate up to the stack
-# on metal6
+# Capacitor under the stack, over the follower, with its top plate up to
+# the stack on metal6. The generator's own 2 um minimum side is lowered to
+# the schematic's 1.65 um, which the kit's rules allow.
 set y_cap [expr {$y_stack - 2.335}]
 box values 0 0 0 0
 magic::gencell sg13g2::cap_cmim CFD \
