@@ -58,8 +58,9 @@ C {lab_pin.sym} 700 -160 0 1 {name=l11 lab=fd}
 N 700 -70 700 -40 {lab=vss}
 C {lab_pin.sym} 700 -40 0 1 {name=l12 lab=vss}
 
-T {fd is drawn as the minimum contacted drain of MTX and source of MRST,
-which the device subcircuits already count, so no extra junction is added} 480 40 0 0 0.2 0.2 {}
+T {fd is drawn as one contacted strip shared by MTX and MRST, smaller than
+the two minimum diffusions that the device subcircuits count, so no extra
+junction is added} 480 40 0 0 0.2 0.2 {}
 
 T {------ follower and row select ------} 960 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -200 0 0 {name=MSF l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
