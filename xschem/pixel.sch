@@ -51,8 +51,9 @@ C {lab_pin.sym} 520 -160 0 1 {name=l9 lab=fd}
 N 520 -70 520 -40 {lab=vss}
 C {lab_pin.sym} 520 -40 0 1 {name=l10 lab=vss}
 
-C {capa.sym} 700 -100 0 0 {name=CW1 value=0.3f lvs_ignore=open}
-T {fd wiring, estimate} 720 -60 0 0 0.2 0.2 {}
+C {capa.sym} 700 -100 0 0 {name=CW1 value=1.0f lvs_ignore=open}
+T {fd wiring of the drawn pixel, 1.36 fF extracted,
+less the 0.3 fF of cap fringe that CFD already counts} 720 -60 0 0 0.2 0.2 {}
 N 700 -130 700 -160 {lab=fd}
 C {lab_pin.sym} 700 -160 0 1 {name=l11 lab=fd}
 N 700 -70 700 -40 {lab=vss}
