@@ -114,6 +114,9 @@ proc device_row {row y_bottom x_left well {gate_mode top}} {
     foreach unit $row {
         lassign $unit name type w l nf drain source gate
         set params [list w $w l $l nf $nf viagate [expr {$gate_mode eq "split" ? 100 : 0}]]
+        if {$gate_mode eq "apart"} {
+            lappend params viasrc 0 viadrn 0 diffcov 30
+        }
         lassign [place $name sg13_hv_$type $params $x $y_bottom] cell_w cell_h
         set centre [expr {$x + $cell_w / 2.0}]
         set step [expr {$l + 0.38}]
@@ -142,6 +145,22 @@ proc device_row {row y_bottom x_left well {gate_mode top}} {
         }
         bus $net $y [lindex [dict get $strips $net] end] [dict get $strips $net]
         dict unset strips $net
+    }
+
+    # The reset switches across Cf get no via column and a short contact on
+    # each strip. Each terminal leaves in metal1 on its own side, so that out
+    # and sum face each other only across the gate, over the contact.
+    if {$gate_mode eq "apart"} {
+        foreach net [dict keys $strips] side {-1 1} {
+            set sx [dict get $strips $net]
+            set x [expr {$sx + $side * 1.0}]
+            rect metal1 $sx [expr {$yc - 0.13}] $x [expr {$yc + 0.13}]
+            square metal1 $x $yc 0.15
+            square via1 $x $yc 0.1
+            square metal2 $x $yc 0.21
+            bus $net $yc $x [list $x]
+        }
+        set strips [dict create]
     }
 
     # source and drain buses
@@ -289,7 +308,8 @@ foreach {name type w l drain source gate} $switches {
     set last $type
     set size($name) [list $w $l 1 1 1]
     set y [pair_rows $name $name $type $drain $source $gate \
-        [expr {$type eq "pmos" ? "vdd" : "vss"}] $y switch]
+        [expr {$type eq "pmos" ? "vdd" : "vss"}] $y \
+        [expr {$name in {MRP MRN} ? "apart" : "switch"}]]
 }
 
 # -----------------------------------------------------------------------------
