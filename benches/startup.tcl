@@ -6,7 +6,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # design currents at the end of the run, uA
-set design {column_ua 2.0 amplifier_ua 52.4}
+set design {column_ua 2.0 amplifier_ua 72.0}
 
 set table [measure::read_table [file join $env(SIGNOFF_DIR) startup.txt]]
 set times [measure::column $table time]

@@ -6,23 +6,23 @@
 # Sizes: finger width and length (um), fingers, cells, rows
 # -----------------------------------------------------------------------------
 
-set unit_cap 9.8
+set unit_cap 8.6
 
-set size(MT)   {8   2    12 4  2}
-set size(M12)  {10  0.5  8  4  1}
+set size(MT)   {13  2    12 4  2}
+set size(M12)  {10  0.5  16 8  1}
 set size(M78)  {6   0.4  2  2  1}
-set size(M910) {10  0.5  5  1  1}
-set size(M56)  {7   0.7  8  1  1}
-set size(M34)  {8   8    13 13 4}
+set size(M910) {5   0.5  5  1  1}
+set size(M56)  {10  0.8  3  1  1}
+set size(M34)  {8   8    18 18 6}
 
 # name type w l drain source gate, bottom up
 set switches {
-    MRP  pmos 2 0.4  out  sum amp_rst_b
+    MRP  pmos 4 0.4  out  sum amp_rst_b
     M2P  pmos 2 0.4  col  in2 en_g2_b
     M4P  pmos 2 0.4  col  in4 en_g4_b
     M2RP pmos 1 0.4  vref in2 en_g2
     M4RP pmos 1 0.4  vref in4 en_g4
-    MRN  nmos 2 0.45 out  sum amp_rst
+    MRN  nmos 4 0.45 out  sum amp_rst
     M2N  nmos 1 0.45 col  in2 en_g2
     M4N  nmos 1 0.45 col  in4 en_g4
     M2RN nmos 1 0.45 vref in2 en_g2_b
@@ -115,7 +115,9 @@ proc device_row {row y_bottom x_left well {gate_mode top}} {
         lassign $unit name type w l nf drain source gate
         set params [list w $w l $l nf $nf viagate [expr {$gate_mode eq "split" ? 100 : 0}]]
         if {$gate_mode eq "apart"} {
-            lappend params viasrc 0 viadrn 0 diffcov 30
+            lappend params viasrc 0 viadrn 0 diffcov [expr {56.0 / ($w - 0.14)}]
+        } elseif {$gate_mode eq "split"} {
+            lappend params viadrn -45 viasrc +45
         }
         lassign [place $name sg13_hv_$type $params $x $y_bottom] cell_w cell_h
         set centre [expr {$x + $cell_w / 2.0}]
@@ -165,14 +167,32 @@ proc device_row {row y_bottom x_left well {gate_mode top}} {
 
     # source and drain buses
     set names [dict keys $strips]
-    set high [expr {$w / 2.0 - ($gate_mode eq "split" ? 1.0 : 0.35)}]
-    set low  [expr {$gate_mode eq "split" ? -$high : -($w / 2.0 - 0.18)}]
-    set count [llength $names]
-    set index 0
-    foreach net $names {
-        set y [expr {$count == 1 ? $yc : $yc + $high - $index * ($high - $low) / ($count - 1)}]
-        bus $net $y [lindex [lsort -real [dict get $strips $net]] end] [dict get $strips $net]
-        incr index
+    if {$gate_mode eq "split"} {
+        # The pair's drain via columns cover the upper part of each strip and
+        # the tail's the lower part, so that no drain metal2 runs beside tail
+        # metal2. Drain buses run over the upper half, the tail's below.
+        set high [expr {$w / 2.0 - 1.0}]
+        set sources [lmap unit $row {lindex $unit 6}]
+        set y [expr {$yc + $high}]
+        foreach net $names {
+            set xs [dict get $strips $net]
+            if {$net in $sources} {
+                bus $net [expr {$yc - $high}] [lindex [lsort -real $xs] end] $xs
+            } else {
+                bus $net $y [lindex [lsort -real $xs] end] $xs
+                set y [expr {$y - $high / 2.0}]
+            }
+        }
+    } else {
+        set high [expr {$w / 2.0 - 0.35}]
+        set low  [expr {-($w / 2.0 - 0.18)}]
+        set count [llength $names]
+        set index 0
+        foreach net $names {
+            set y [expr {$count == 1 ? $yc : $yc + $high - $index * ($high - $low) / ($count - 1)}]
+            bus $net $y [lindex [lsort -real [dict get $strips $net]] end] [dict get $strips $net]
+            incr index
+        }
     }
 
     # gates
@@ -353,15 +373,17 @@ proc strap {layers i1 j1 i2 j2} {
     }
 }
 
-# Top-plate stub just past the unit's edge. With the stubs every active unit
-# has its top plate cross its bottom-plate rim four times, as Cf does, so
-# the rim coupling scales with each unit and leaves the gain ratio alone.
-proc stub {i j sides} {
+# Top-plate stub past the unit's edge. With the stubs every active unit has
+# its top plate cross its bottom-plate rim four times, as Cf does. A stub
+# reaches 2.2 um into the gap, as Cf's straps do, so that each input unit
+# sees as much of the summing node as Cf and the gain ratio stays at 4; the
+# top-metal spacing to the next plate allows no more.
+proc stub {i j sides {reach 2.2}} {
     global plate cap_size
     foreach side $sides {
         lassign [dict get {n {0 1} s {0 -1} e {1 0} w {-1 0}} $side] dx dy
         set near [expr {$plate - 0.5}]
-        set far  [expr {$cap_size / 2.0 + 0.5}]
+        set far  [expr {$cap_size / 2.0 + $reach}]
         set along [expr {$dx ? [cy $j] : [cx $i]}]
         set from  [expr {$dx ? [cx $i] + $dx * $near : [cy $j] + $dy * $near}]
         set to    [expr {$dx ? [cx $i] + $dx * $far : [cy $j] + $dy * $far}]
@@ -380,8 +402,11 @@ strap metal6 2 1 2 2
 strap metal6 2 2 2 3
 stub 1 2 {n s w}
 stub 3 2 {n s e}
-stub 2 3 {n e w}
+stub 2 3 {n e}
 stub 2 1 {s e}
+
+# short, beside the output wire
+stub 2 3 {w} 0.5
 
 # dummy ring and corners, both plates joined; the gap at (1,0)-(2,0) lets sum out
 foreach {i1 j1 i2 j2} {0 0 1 0  2 0 3 0  3 0 4 0  0 4 1 4  1 4 2 4  2 4 3 4  3 4 4 4

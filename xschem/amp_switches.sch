@@ -12,8 +12,8 @@ N 120 -30 120 -60 {lab=sum}
 N 120 30 120 60 {lab=out}
 N 80 0 40 0 {lab=amp_rst}
 N 120 0 160 0 {lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MRN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {about 2 kOhm, pole well above the reset-phase crossing} 170 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MRN l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4 um: its pole with the summing node stays clear of the 45 MHz reset-phase crossing} 170 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -60 0 0 {name=l1 lab=sum}
 C {lab_pin.sym} 120 60 0 0 {name=l2 lab=out}
 C {lab_pin.sym} 40 0 0 0 {name=l3 lab=amp_rst}
@@ -22,7 +22,7 @@ N 520 -30 520 -60 {lab=sum}
 N 520 30 520 60 {lab=out}
 N 480 0 440 0 {lab=amp_rst_b}
 N 520 0 560 0 {lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=MRP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=MRP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {opposite-sign injection against MRN} 570 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -60 0 0 {name=l5 lab=sum}
 C {lab_pin.sym} 520 60 0 0 {name=l6 lab=out}

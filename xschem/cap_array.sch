@@ -6,8 +6,8 @@ S {}
 E {}
 T {cap_array.sch  CDS input and feedback capacitor units} 0 -260 0 0 0.4 0.4 {}
 T {top plates on sum, so the bottom-plate parasitics sit on driven nodes} 0 -210 0 0 0.25 0.25 {}
-T {9.8 x 9.8 um units, about 146 fF, 0.1 % sigma each.
-The size is set by the reset-phase kT/C noise against the gain-4 column settling} 0 -180 0 0 0.25 0.25 {}
+T {8.6 x 8.6 um units, about 112 fF, 0.12 % sigma each. The column source drives
+2 pF and four units, so the size is set by the gain-4 settling against the reset-phase kT/C noise} 0 -180 0 0 0.25 0.25 {}
 N 100 -30 100 -80 {lab=sum}
 N 100 -80 200 -80 {lab=sum}
 N 200 -30 200 -80 {lab=sum}
@@ -27,14 +27,14 @@ N 500 30 500 100 {lab=out}
 N 500 100 640 100 {lab=out}
 N 600 -80 600 -30 {lab=sum}
 N 600 30 600 50 {lab=0}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1 model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1 model=cap_cmim w=8.6e-6 l=8.6e-6 m=1 spiceprefix=X}
 T {Cin unit, always on col} 30 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=8.6e-6 l=8.6e-6 m=1 spiceprefix=X}
 T {gain-2 unit} 170 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C4A model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C4B model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C4A model=cap_cmim w=8.6e-6 l=8.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C4B model=cap_cmim w=8.6e-6 l=8.6e-6 m=1 spiceprefix=X}
 T {gain-4 pair, own instances for own mismatch draws} 270 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CF model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CF model=cap_cmim w=8.6e-6 l=8.6e-6 m=1 spiceprefix=X}
 T {Cf, one fixed unit} 470 140 0 0 0.2 0.2 {}
 C {capa.sym} 600 0 0 0 {name=CW1 value=15f lvs_ignore=open}
 C {gnd.sym} 600 50 0 0 {name=l1 lab=0}

@@ -48,29 +48,29 @@ N 1500 -260 1500 -230 {lab=fb}
 N 1500 -170 1500 -140 {lab=vss}
 N 1600 -260 1600 -230 {lab=out}
 N 1600 -170 1600 -140 {lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -560 0 0 {name=MT l=2u w=96u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {32 vbp units, 32 uA,
-no cascode (1.3 V to spare)} 580 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak inversion: gm above 200 uS at ss_hot
-with about 70 fF added to the summing node} 380 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -560 0 0 {name=MT l=2u w=156u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {52 vbp units, 52 uA, for gain-4 settling.
+No cascode (1.2 V to spare)} 580 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M1 l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M2 l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gm about 390 uS at ss_hot. Wider adds Cgd
+from sum to fb, which moves with out (gain-4 error)} 380 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -560 0 0 {name=M7 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -560 0 0 {name=M8 l=0.4u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {short L, mirror pole
 near 300 MHz} 900 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -460 0 0 {name=M9 l=0.5u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -460 0 0 {name=M10 l=0.5u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {low density, leaves
-0.31 V on M7 and M8} 900 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -280 0 0 {name=M5 l=0.7u w=56u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -280 0 0 {name=M6 l=0.7u w=56u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {L trades A0 against the
-folding pole (above 300 MHz)} 900 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -180 0 0 {name=M3 l=8u w=104u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -180 0 0 {name=M4 l=8u w=104u ng=13 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {13 vbn units, 26 uA. Long L
-for rout, matching and flicker} 900 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -460 0 0 {name=M9 l=0.5u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -460 0 0 {name=M10 l=0.5u w=25u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {narrow, for less load on out and mg;
+leaves 0.25 V on M7 and M8 at ss_cold} 900 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -280 0 0 {name=M5 l=0.8u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -280 0 0 {name=M6 l=0.8u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {shorter lets fb follow out (gain-4 error),
+longer costs reset-phase margin} 900 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -180 0 0 {name=M3 l=8u w=144u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -180 0 0 {name=M4 l=8u w=144u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {18 vbn units, 36 uA: 26 for the pair, 10 for the
+branch. Long L for rout, matching and flicker} 900 -160 0 0 0.2 0.2 {}
 C {capa.sym} 1400 -200 0 0 {name=CWA value=10f lvs_ignore=open}
 C {capa.sym} 1500 -200 0 0 {name=CWB value=10f lvs_ignore=open}
 C {capa.sym} 1600 -200 0 0 {name=CWO value=10f lvs_ignore=open}
