@@ -149,9 +149,10 @@ proc device_row {row y_bottom x_left well {gate_mode top}} {
         dict unset strips $net
     }
 
-    # The reset switches across Cf get no via column and a short contact on
-    # each strip. Each terminal leaves in metal1 on its own side, so that out
-    # and sum face each other only across the gate, over the contact.
+    # The reset switches across Cf get no via column and two contacts
+    # (0.56 um) on each strip. Each terminal leaves in metal1 on its own side,
+    # so that out and sum face each other only across the gate, at the
+    # contacts.
     if {$gate_mode eq "apart"} {
         foreach net [dict keys $strips] side {-1 1} {
             set sx [dict get $strips $net]
@@ -376,8 +377,8 @@ proc strap {layers i1 j1 i2 j2} {
 # Top-plate stub past the unit's edge. With the stubs every active unit has
 # its top plate cross its bottom-plate rim four times, as Cf does. A stub
 # reaches 2.2 um into the gap, as Cf's straps do, so that each input unit
-# sees as much of the summing node as Cf and the gain ratio stays at 4; the
-# top-metal spacing to the next plate allows no more.
+# sees about as much of the summing node as Cf; at 0.5 um the input units
+# saw 0.22 fF less, a gain-4 error of -0.2 %.
 proc stub {i j sides {reach 2.2}} {
     global plate cap_size
     foreach side $sides {
