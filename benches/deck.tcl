@@ -36,20 +36,33 @@ proc deck::assemble {text folder root includes} {
     close $channel
 }
 
-# Runs folder/run.sp with the kit's start-up file, in the folder so that
-# its files land there. Fails on an exit status or an error in the log.
-proc deck::run {folder} {
+# Starts folder/run.sp in ngspice with the kit's start-up file, in the
+# folder so that its files land there. Returns the run's channel for
+# deck::finish; several runs may go at once, one thread each.
+proc deck::start {folder} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "deck: PDK_ROOT is not set"
+    }
+    if {![file isdirectory $folder]} {
+        error "deck: no folder $folder"
     }
     file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
     set env(PDK) ihp-sg13g2
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b run.sp > run.log 2>@1} message]
+    set failed [catch {open [list | sh -c {exec ngspice -b run.sp > run.log 2>&1}] r} channel]
     cd $here
     if {$failed} {
+        error "deck: ngspice did not start in $folder: $channel"
+    }
+    return $channel
+}
+
+# Waits for a run that deck::start began. Fails on an exit status or an
+# error in the log.
+proc deck::finish {folder channel} {
+    if {[catch {close $channel} message]} {
         error "deck: ngspice failed in $folder: $message"
     }
     set errors [lsearch -all -inline -regexp [split [slurp [file join $folder run.log]] "\n"] \
@@ -57,4 +70,8 @@ proc deck::run {folder} {
     if {[llength $errors] > 0} {
         error "deck: ngspice reported in $folder: [lindex $errors 0]"
     }
+}
+
+proc deck::run {folder} {
+    finish $folder [start $folder]
 }

@@ -35,16 +35,29 @@ set sample_delay 1.45e-6
 # Block runs
 # -----------------------------------------------------------------------------
 
-foreach deck {model_pixel model_follower model_amp model_row charge_nl} {
+# The decks run side by side, so that the bench takes about as long as
+# its transistor grid.
+set runs {}
+foreach deck {charge_nl model_row model_amp model_pixel model_follower} {
     set folder [file join $dir $deck]
     if {[catch {
         deck::assemble [deck::slurp [file join $root benches $deck.sp]] $folder $root \
             [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
-        deck::run $folder
+        lappend runs $folder [deck::start $folder]
     } message]} {
         puts stderr "model: $message"
         exit 1
     }
+}
+set failures {}
+foreach {folder channel} $runs {
+    if {[catch {deck::finish $folder $channel} message]} {
+        lappend failures $message
+    }
+}
+if {[llength $failures] > 0} {
+    puts stderr "model: [join $failures "\nmodel: "]"
+    exit 1
 }
 
 # -----------------------------------------------------------------------------

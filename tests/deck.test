@@ -36,4 +36,26 @@ test run-3 {a missing folder fails} -body {
     deck::run [file join $scratch no_such_folder]
 } -returnCodes error -match glob -result {*}
 
+test start-1 {two decks started together both finish with their answers} -body {
+    set runs {}
+    foreach name {first second} {
+        set folder [file join $scratch $name]
+        deck::assemble [deck::slurp [file join $cases deck_good.sp]] $folder /project {}
+        lappend runs $folder [deck::start $folder]
+    }
+    set answers {}
+    foreach {folder channel} $runs {
+        deck::finish $folder $channel
+        lappend answers [string trim [deck::slurp [file join $folder mid.txt]]]
+    }
+    set answers
+} -result {{mid = 1} {mid = 1}}
+
+test start-2 {a refused deck fails when it is finished, not when it starts} -body {
+    set folder [file join $scratch broken_started]
+    deck::assemble [deck::slurp [file join $cases deck_broken.sp]] $folder /project {}
+    set channel [deck::start $folder]
+    deck::finish $folder $channel
+} -returnCodes error -match glob -result {deck: ngspice*}
+
 cleanupTests
