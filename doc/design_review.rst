@@ -13,8 +13,9 @@ The plan was reviewed by reading and hand calculation before any design work.
 Every finding below came with a failing case, and the plan was changed before
 the circuits were drawn. The last column names the run or test that covers the
 finding now. Runs named ``signoff sim`` are single-bench runs; the full
-``signoff run`` covers every corner. Figures on the amplifier come from the
-extracted column_amp layout, all others from schematic netlists.
+``signoff run`` covers every corner. Figures quoted from run R1 (section 5)
+come from the extracted column amplifier, pixel and column source; the
+others name their own netlists.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +33,8 @@ extracted column_amp layout, all others from schematic netlists.
      - serious
      - Gain set on the input side with one fixed Cf unit, so the feedback
        factor stays near 0.17 at every gain.
-     - settling bench at every corner (461.6 ns worst, ss_hot, extracted);
-       noise bench prints 1/beta at gain 4.
+     - settling bench at every corner (396.0 ns worst, ss_hot, R1);
+       noise bench prints 1/beta at gain 4 (5.31 to 5.38).
    * - 2
      - Loop gain read with a single voltage injection at the high-impedance
        OTA output gives a wrong loop.
@@ -43,9 +44,9 @@ extracted column_amp layout, all others from schematic netlists.
      - ota_loop bench; tcltest margin-1 (known 60 degree two-pole record).
        On the drawn amplifier the probe sits in a copy of the extracted
        netlist with the OTA's inverting-input gates split from the summing
-       node. small_step bench: no overshoot, and the margins implied by its
-       rise times lie within 1.5 degrees of the loop gain at every corner run
-       (doc/crossings.rst, section 4).
+       node. small_step bench at the crossed corners: overshoot of a 10 mV
+       step at gain 1 and in the reset phase, printed against the 8.8 % of a
+       two-pole loop with a 60 degree margin (crossed-corner record).
    * - 3
      - Gain-4 error of an inverting stage computed with a rising reference
        read -200 % or drove the output below its floor.
@@ -60,20 +61,21 @@ extracted column_amp layout, all others from schematic netlists.
      - serious
      - Folding-node and switch poles at least four times the reset crossing;
        project row on the reset-phase margin.
-     - ota_loop reset_margin_deg at every corner (74.4 degrees worst,
-       ss_cold, extracted).
+     - ota_loop reset_margin_deg at every corner (63.8 degrees worst,
+       ss_cold, R1). The wider input pair of the settling margin lowered it
+       from 74.4 degrees (design failure log, 7.2).
    * - 5
      - Without added capacitance C_FD is 1 to 1.5 fF, so reset feedthrough
        reaches 0.3 V and the swing ends near 0.45 V.
      - serious
      - About 4 fF of cap_cmim on FD; feedthrough budget 100 mV; project row
        on the post-reset FD level.
-     - charge_nl prints fd_reset_v and cfd_ff at every corner (1.415 V and
-       5.04 fF at ff_hot). The model bench fits C_FD(V) from an AC run of
-       the pixel at every corner; its constant part (cap_cmim, wiring and
-       overlaps) is 4.66 fF of the 5.38 fF at the reset level at tt. The planted fault
-       fd_cap_on_column, with the cap_cmim's bottom plate on the column,
-       drops the model's C_FD to 1.06 fF and fails model_agreement.
+     - charge_nl prints fd_reset_v and cfd_ff at every corner (1.467 V and
+       5.18 fF at ff_hot, R1). The model bench fits C_FD(V) from an AC run
+       of the pixel at every corner (5.74 fF at the reset level at tt, R1).
+       The planted fault fd_cap_on_column, with the drawn cap_cmim's bottom
+       plate strapped to the column, drops the model's C_FD to about
+       1.1 fF and fails model_agreement.
    * - 6
      - Reference read 0.1 us after amp_rst falls catches the reset-switch
        transient.
@@ -96,10 +98,11 @@ extracted column_amp layout, all others from schematic netlists.
        with 49 um2 units and 70 dB of gain.
      - moderate
      - 64 um2 units and at least 74 dB of OTA gain at every corner. The units
-       are now 96 um2, set by the noise (doc/failures.rst, section 3).
-     - gain4 bench, 30 samples at each corner (3 sigma bound -0.89 % at
-       ff_hot, extracted; the drawn array adds about -0.36 % against the
-       schematic at tt).
+       are now 74 um2 (8.6 um), set by settling and noise together (design
+       failure log, sections 3 and 7).
+     - gain4 bench, 30 samples at each corner (3 sigma bound -0.679 % at
+       ff_hot in R1 of section 5, extracted). The reset switches, not the
+       array, held most of the drawn amplifier's error before S1.
    * - 9
      - Reset noise freezes on the whole summing node, not on Cin alone; the
        dynamic range fell to 68.7 dB.
@@ -107,15 +110,17 @@ extracted column_amp layout, all others from schematic netlists.
      - Input-side gain switching; budget 240 uV and 70.5 dB.
      - noise bench prints the reset and amplify terms apart at every corner,
        each split between the amplifier's own devices and the column. The
-       amplifier's frozen charge is 138.5 uV at ff_hot, within the 160 uV
-       budget, and the dynamic range is 71.0 dB or more at every corner
-       (both extracted).
+       amplifier's frozen charge is 152.1 uV at ff_hot, within the 160 uV
+       budget, and the dynamic range is 70.97 dB or more at every corner
+       (R1).
    * - 10
      - The NMOS twin reaches only 0.2 to 0.3 % nonlinearity, so a PMOS
        follower at 0.1 % would miss the ratio.
      - moderate
      - PMOS follower budget 0.07 %.
-     - sf_twin at tt (0.0027 % against 0.170 %, ratio 0.016).
+     - sf_twin at tt (0.0027 % against 0.170 %, ratio 0.016, R1). The
+       planted fault follower_bulk_on_vss, the follower's well tapped to
+       vss in the drawn pixel, fails it (680.6 at tt in a single run).
 
 2 Cases from the second reading
 ===============================
@@ -210,10 +215,10 @@ the amplifier was drawn, on schematic netlists.
        fall is about 10 V/us at any load from 20 fF to 2 pF. The row-line
        load is a parameter of saslin_column.
      - Project rows charge_nonlinearity_row_load and fd_reset_level_row_load
-       at 20 fF and 2 pF at every corner. In the sign-off run the
-       nonlinearity is 0.057 to 0.074 % and the FD level 1.409 to 1.448 V
-       (lowest at ff_hot, 20 fF). charge_nl prints the slope (9.0 to 11.2 V/us) and the
-       time to tx under 50 mV (0.37 to 0.50 us).
+       at 20 fF and 2 pF at every corner. In R1 of section 5 the
+       nonlinearity is 0.038 to 0.048 % and the FD level 1.467 to 1.471 V.
+       charge_nl prints the slope (9.0 to 11.1 V/us) and the time to tx
+       under 50 mV (0.32 to 0.37 us).
    * - T2
      - One test pixel (about 20 fF) falls in about 35 ns, faster than the
        slope at which TX spills charge. The pixel's note gave the slope
@@ -221,7 +226,7 @@ the amplifier was drawn, on schematic netlists.
      - moderate
      - Fix of T1. The pixel's note now states the slope limit (no faster
        than about 20 V/us).
-     - charge_nl at tt with 20 fF of row line (0.069 %).
+     - charge_nl at tt with 20 fF of row line (0.041 %, R1 of section 5).
    * - T3
      - Between about 0.8 and 1.3 pF tx is still moving at shs, so the dark
        level moves with supply and iref.
@@ -230,3 +235,83 @@ the amplifier was drawn, on schematic netlists.
      - chain at 1 pF, tt, vdd 3.0 and 3.6 V. The output step for one charge
        moves by 0.3 mV between the two supplies, against 14.3 mV with the
        first-cut driver in the same runs.
+
+5 Review of the built specification
+===================================
+
+Once every row of the specification was met, one further reading of the
+whole design found the cases below, each confirmed by a single run. Their
+fixes were then made, and the last column names the run that covers each
+one. R1 is ``signoff run signoff/saslin.toml`` on commit 3020313 and R2 the
+same command on signoff/column_amp.toml, pixel.toml and column_source.toml
+on commit ccef73b. P4 comes from the review of the layout plan for the
+pixel. Every figure is from the extracted column amplifier, pixel and
+column source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The drawn reset switches ran their out and sum strips side by side
+       and added 0.546 fF from sum to out, in parallel with Cf, which cost
+       about 0.37 % of gain-4 error. The records blamed the array.
+     - serious
+     - MRP and MRN drawn without via columns, out leaving on the left and
+       sum on the right (design failure log, 4.1 and 4.2).
+     - gain4 in R1: 3 sigma bound -0.679 % at ff_hot, within +/-0.8 % at
+       every corner. Extracted sum to out 1.395 fF, of which Cf's own
+       share is 1.252 fF and the switches 0.136 fF (0.546 fF before).
+   * - S2
+     - The real-number model gave NaN for an overexposed pixel, 4.23 V at
+       the output at gain 4, a settled sample 1 ns after tx fell, and only
+       a rescaled output for an enable moved in the amplify step.
+     - serious
+     - FD, column and output clipped at the levels of the block runs; the
+       sample settles from the measured tx turn-off, column and amplifier
+       time constants, and an early sample is reported; the summing node
+       keeps its charge from amp_rst falling, and a moved enable is
+       reported.
+     - tests/model.test; the planted fault sequencer_steps_halved, caught
+       by the sequencer bench in R1; model_agreement 0.0036 to 0.0086 %
+       in R1.
+   * - S3
+     - The tx line rose 0.43 V above vdd at the start of each fall (3.73 V
+       at tt with 20 fF).
+     - moderate
+     - The ramp gate waits at a replica of the pull-down's threshold, and
+       the pull-up turns off over about 15 ns (design failure log, 1.5). rst
+       falls through its own driver of the same cell.
+     - Project row row_line_peak in R1: at most 4.9 mV above vdd at every
+       corner, 20 fF and 2 pF. The planted fault ramp_hold_on_vss fails it.
+   * - S4
+     - supply.sp printed -999 uA when its meas failed, which passed the
+       120 uA maximum.
+     - moderate
+     - Every deck writes its raw measurements, preset to -999, and a post
+       script computes the figures and refuses a failed one.
+     - tests/benches.test feeds every post script a failed record.
+   * - S5
+     - crossings/run.py ran signoff sim and judged its output itself.
+     - moderate
+     - crossings/crossings.toml is a configuration that signoff runs as it
+       is; run.py is gone.
+     - ``make crossings``; the crossed-corner record quotes signoff's table.
+   * - S6
+     - The README and the datasheet named different commits for one run.
+     - minor
+     - Both name the runs R1 to R3 of this section and of the datasheet.
+     - Reading the two documents.
+   * - P4
+     - FD-to-rst wiring acts after RST cuts off; 0.1 fF would cost 40 mV
+       and break the post-reset level at ff_hot.
+     - serious
+     - FD kept 0.017 fF from rst by a vss guard; rst falls through a
+       ramp; the project's post-reset rows raised to 1.42 V.
+     - fd_reset_level rows in R1: 1.467 V or more at every corner and both
+       row loads, with the extracted pixel.
