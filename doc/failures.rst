@@ -169,9 +169,73 @@ the settling and ota_loop benches at the corners named.
    did, which adds to Cf alone. Top-plate stubs on the input units, so that
    each unit crosses its bottom-plate rim four times as Cf does, the summing
    node moved out of the routing channel, and source buses under the
-   switches brought it to -0.58 %. With 9.8 um units the extracted array
-   still adds about -0.36 % (sum to out 1.89 fF, sum to each input unit
-   1.2 to 1.3 fF); where the remaining imbalance sits was not found.
+   switches brought it to -0.58 %. This entry first put the remaining
+   -0.36 % on the array. It was mostly the reset switches (4.2), and the
+   rest was the stubs (4.3).
+
+4.2 Reset switches in parallel with Cf
+   The kit's generators draw a via column on every strip, so MRP and MRN
+   ran their out and sum strips side by side over the whole finger and
+   added 0.546 fF from sum to out. The extracted sum-to-out coupling was
+   1.888 fF, of which 1.334 fF is Cf's own share and 0.007 fF the rest.
+   Fix: the switches are drawn without via columns, with two contacts per
+   strip, out leaving on the left and sum on the right. With the 2 um
+   switches the coupling fell to 1.449 fF (switches 0.107 fF) and the
+   gain-4 error at tt moved from -0.519 to -0.224 %, its 3 sigma bound
+   from -0.840 to -0.546 %. In the final amplifier (4 um switches, 8.6 um
+   units) it is 1.395 fF: Cf 1.252 fF, switches 0.136 fF, rest 0.007 fF.
+   The shares were found by extracting the cell with each region erased.
+
+4.3 Input units short of Cf's coupling
+   After the settling changes of section 7 the gain-4 bound at ff_hot was
+   -0.802 %. Cf's straps span the gaps of the array, but the input units'
+   stubs stopped 0.5 um past their edge, so Cf's plate saw 1.198 fF of the
+   summing node against 1.044 fF for each input unit. Fix: the stubs reach
+   2.2 um into the gaps (the one beside the output wire stays at 0.5 um).
+   The difference fell to 0.097 fF and the bound to -0.679 %.
+
+4.4 Well ties and via enclosures of the drawn pixel and column source
+   The first DRC runs of both cells failed NW.e1 (an n-well tie inside thick
+   oxide needs 0.62 um of well around it), V1.c (a 0.2 um metal1 strap
+   under a via1) and, in the column source, LU.a (the top of the cascode
+   lay more than 20 um from the only tie). Fix: wider wells, a 0.3 um
+   metal1 square at every via1, and a tie at each end of the column
+   source's well.
+
+4.5 Follower drain open in the drawn pixel
+   After the follower's contact strips were shortened, the drain wire
+   stopped below the strip and extraction gave two drain nets. Fix: the
+   wire runs up to the strip's centre.
+
+4.6 Pixel nets not found under a layout fault
+   The model bench probes xpix.drain, and under a planted layout fault only
+   nets labelled in the top cell can be probed, so the run stopped with
+   "no such vector". Fix: fd and drain are labelled in the pixel.
+
+4.7 Schematic faults of the pixel no longer caught
+   Once saslin simulated the pixel extracted, the two planted faults in
+   pixel.sch changed nothing that ran (the follower ratio read 0.0158 with
+   the bulk on vss). Fix: both are patches of the layout script. The
+   follower's well tapped to vss gives a ratio of 680.6 at tt, and the FD
+   capacitor's bottom plate on the column an agreement of 0.351 % at tt.
+
+4.8 FD wiring of the drawn pixel (budget missed)
+   The plan allows 0.5 fF of extracted FD wiring; the drawn pixel has
+   1.364 fF, of which 0.017 fF goes to rst and 0.019 fF to tx, both within
+   their own budgets. About 0.36 fF is the capacitor's top-plate edge over
+   its own bottom-plate rim, which the cap_cmim model already counts
+   (40 aF/um, about 0.26 fF), 0.2 fF the top-plate strap (at least
+   1.64 um wide by rule), 0.32 fF the via stack to the top plate and
+   0.48 fF the follower's gate and the FD wire. Attempts, as total FD
+   wiring: first draft 1.470 fF; capacitor under the stack, narrower FD
+   wire, shorter follower strips and the rst wire leaving to the left,
+   1.429 fF; four gaps between the stack and the bottom plate, 1.378 to
+   1.437 fF; smaller metal2 to metal4 squares in the stack, 1.364 fF
+   (kept); separate TX and RST diffusions, 1.46 to 1.51 fF; the stack
+   beside the FD wire, 1.536 fF. The wiring is linear capacitance, mostly
+   to vss, so it lowers the conversion gain (C_FD 5.65 fF at tt against
+   5.15 fF on the schematic) but not the linearity. The schematic's
+   estimate CW1 was raised from 0.3 to 1.0 fF to match.
 
 5 Sequencer flow
 ================
@@ -232,3 +296,71 @@ the settling and ota_loop benches at the corners named.
    against 0.0730 % for the model. Fix: a parameter-file reader in the
    model's fit code skips comment lines and refuses a garbled or repeated
    name, with tests.
+
+6.5 Sequencer testbench against the timed model
+   The testbench checked the reference and the sample to 10 uV of a
+   settled model, and failed 29 times once the model carried its settling.
+   Fix: it checks the settled sample to 10 uV, the lagged reference and
+   sample to the model's band times the gain, and fails on every report of
+   the model.
+
+6.6 Early-sample band taken at the output
+   A band of 0.8 mV at the output would have reported the planned row at
+   gain 4 at ff_hot, where the column's own lag at shs, times 4, is 0.9 to
+   1.05 mV. Fix: the band is referred to the column through the gain (0.1 %
+   of the 0.8 V FD swing).
+
+6.7 Garbled parameter accepted
+   The model's parameter reader took "1.4x276" as 1.4. Fix: a line must
+   parse whole, and a repeated name stops the run.
+
+6.8 Post-reset level from the wrong reset path
+   model_pixel released its pixel through a bare level shifter, while the
+   column now lets rst fall through its own driver. Fix: the post-reset
+   level comes from a row run of the whole column.
+
+7 Margins
+=========
+
+The margins of 20 % on settling (400 ns) and on the gain-4 bound (0.8 %)
+were reached in three recorded attempts on the column amplifier, each
+judged with ``signoff sim`` at tt, ss_cold, ss_hot and ff_hot. Figures are
+given in that order.
+
+7.1 Settling floor of the bench
+   400 ns looked out of reach with OTA current alone. The bench's 20 kOhm
+   source drives 2 pF plus the four input units, a 52 to 54 ns pole, and an
+   ideal amplifier would still need about 357 ns at tt. With 9.8 um units
+   schematic runs reached 408 ns at ss_hot at the OTA's 75 uA limit. The
+   units were therefore cut to 8.6 um together with about 1.7 times the
+   input pair's gm (388 uS at ss_hot).
+   Attempt 1: tail 56 uA, input pair 200 um, cascode branches 8 uA, 60 um
+   by 1 um NMOS cascodes, 8.6 um units, 4 um reset switches. Settling 379.6,
+   383.5, 393.0 and 375.5 ns and gain-4 bound -0.640 to -0.677 %, both met,
+   but the reset-phase margin fell to 55.1 to 56.2 degrees (7.2).
+   Attempt 2: tail 52 uA, pair 160 um, 10 uA branches, 30 um by 0.8 um
+   cascodes, the pair's drain and tail metal apart. Settling 381.7 to
+   395.8 ns and the reset-phase margin 63.8 to 64.7 degrees, met, but the
+   gain-4 bound was -0.802 % at ff_hot (4.3).
+   Attempt 3: the stubs of 4.3. Every row met, settling 381.9, 385.9,
+   396.0 and 377.6 ns and the gain-4 bound -0.653, -0.637, -0.637 and
+   -0.679 %. The OTA now takes 72 uA, inside its 75 uA maximum, and the
+   column 91.3 uA at tt.
+
+7.2 Reset-phase margin at 55 degrees
+   The folding node fb carried 124 fF of wiring in attempt 1, 34 fF of it
+   from the pair's drain and tail strips facing each other over 10 um
+   fingers, and the 60 um cascode gate added more; the reset-phase loop
+   crossed at 45 MHz. Fix: drain and tail metal apart (fb 98 fF), shorter
+   cascodes, 10 uA branches, 4 um reset switches.
+
+7.3 Gain error from the cascode
+   fb follows the output by 1/(gm6 ro6), and the input pair's
+   gate-drain capacitance carries that onto the summing node. On the
+   schematic, widening the pair from 80 to 240 um with 0.7 um cascodes
+   cost -0.18 % of gain-4 error. The cascodes are 0.8 um long, as a
+   compromise against the reset-phase margin.
+
+7.4 Start-up bench without a figure
+   The start-up bench held its OTA design current at 52.4 uA and refused
+   the new 72 uA as more than 20 % off. Fix: 72.0 uA.
