@@ -197,7 +197,7 @@ R1   ``signoff run signoff/saslin.toml`` on commit 3020313, all four
 R2   ``signoff run`` of signoff/column_amp.toml, pixel.toml and
      column_source.toml on commit ccef73b: SIGNOFF PASS for each
 R3   ``make crossings`` on commit 888dd7c (the crossed-corner record)
-R4   ``make datasheet`` on commit RFOUR (the curves of section 6)
+R4   ``make datasheet`` on commit 3fb3c78 (the curves of section 6)
 R5   ``make sweep`` on commit RFIVE (doc/model_sweep.md)
 R6   ``signoff sim`` of the sequencer_flow bench on commit 5e15a86, whose
      log gives the cell count and core; rtl/ and flow/ are unchanged since
