@@ -198,7 +198,7 @@ R2   ``signoff run`` of signoff/column_amp.toml, pixel.toml and
      column_source.toml on commit ccef73b: SIGNOFF PASS for each
 R3   ``make crossings`` on commit 888dd7c (the crossed-corner record)
 R4   ``make datasheet`` on commit 3fb3c78 (the curves of section 6)
-R5   ``make sweep`` on commit RFIVE (doc/model_sweep.md)
+R5   ``make sweep`` on commit 58c5671 (doc/model_sweep.md)
 R6   ``signoff sim`` of the sequencer_flow bench on commit 5e15a86, whose
      log gives the cell count and core; rtl/ and flow/ are unchanged since
 ==== =======================================================================
@@ -334,7 +334,10 @@ corner, while the two nonlinearity curves agree within 0.009 % of full
 scale. Part of the signal charge stays on the pd node and in the TX channel
 when the slow TX fall ends, and the model does not carry it. The full
 linearity of 101 charges through the model at every corner, with the
-transistors at tt, is recorded in doc/model_sweep.md (R5).
+transistors at tt, is recorded in doc/model_sweep.md (R5). Over those 101
+charges at tt the transistors give 0.047 %, the model 0.047 %, and the two
+curves differ by at most 0.009 % of full scale. The model gives 0.042 to
+0.054 % over the corners.
 
 5.6 Sequencer
 -------------
