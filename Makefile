@@ -44,36 +44,24 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# column_amp and pixel layouts, their LVS netlists and their pictures
+# drawn cells, the amplifier's LVS netlist and the pictures
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 AMP_LVS := $(patsubst %,build/xschem/lvs/%.spice,ota cap_array amp_switches)
 
 layout: build/layout/column_amp.gds build/layout/column_amp.spice build/layout/column_source.gds \
         build/layout/pixel.gds
 
-build/layout/column_amp.gds: layout/column_amp.tcl
+# each drawn cell prints its size, which the log must hold
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	cd build/layout && $(MAGIC) ../../layout/column_amp.tcl </dev/null >magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
-
-build/layout/column_source.gds: layout/column_source.tcl
-	@mkdir -p build/layout
-	rm -f $@
-	cd build/layout && $(MAGIC) ../../layout/column_source.tcl </dev/null >column_source.log 2>&1
-	@test -s $@ || { tail -20 build/layout/column_source.log; exit 1; }
-	@grep '^column_source width' build/layout/column_source.log
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+	@grep '^$* ' build/layout/$*.log
 
 build/layout/column_amp.spice: $(AMP_LVS) spice/column_amp.spice
 	@mkdir -p build/layout
 	cat $^ > $@
-
-build/layout/pixel.gds: layout/pixel.tcl
-	@mkdir -p build/layout
-	rm -f $@
-	cd build/layout && $(MAGIC) ../../layout/pixel.tcl </dev/null >pixel.log 2>&1
-	@test -s $@ || { tail -20 build/layout/pixel.log; exit 1; }
-	@grep '^pixel pitch' build/layout/pixel.log
 
 layout-plot: build/layout/column_amp.gds build/layout/column_source.gds build/layout/pixel.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/column_amp.gds doc/column_amp_layout.png

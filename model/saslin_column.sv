@@ -476,12 +476,17 @@ module saslin_column (
             take_sample();
         drive_ports();
 
+        remember_inputs();
+    endtask
+
+    // Inputs as they stood, for the edges of the next event
+    function automatic void remember_inputs();
         rst_before     = rst;
         tx_before      = tx;
         amp_rst_before = amp_rst;
         shs_before     = shs;
         enables_before = {en_g2, en_g4};
-    endtask
+    endfunction
 
     // The row line goes off, unless a later command has taken its place.
     task automatic line_off(input bit is_tx, input int count);
@@ -545,11 +550,7 @@ module saslin_column (
         out_level = drive_level;
         drive_ports();
 
-        rst_before     = rst;
-        tx_before      = tx;
-        amp_rst_before = amp_rst;
-        shs_before     = shs;
-        enables_before = {en_g2, en_g4};
+        remember_inputs();
         ready = 1'b1;
     end
 
