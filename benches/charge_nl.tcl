@@ -13,7 +13,7 @@ set out_ref [measure::column $table out_ref]
 set out_sig [measure::column $table out_sig]
 
 foreach name {fd_ref fd_sig out_ref out_sig} {
-    if {-999 in [set $name]} {
+    if {$measure::failed in [set $name]} {
         error "charge_nl: a $name measurement failed"
     }
 }

@@ -259,7 +259,7 @@ proc fit::amplifier {settings cols outs} {
 # readers in measure.tcl, so every block-run file goes through these two.
 proc fit::refuse_failed {path values} {
     foreach value $values {
-        if {$value == -999} {
+        if {$value == $measure::failed} {
             error "fit: $path holds a failed measurement"
         }
     }

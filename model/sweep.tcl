@@ -126,7 +126,7 @@ if {[catch {
     }
     set transistor_swings {}
     foreach reference [measure::column $transistors out_ref] signal [measure::column $transistors out_sig] {
-        if {$reference == -999 || $signal == -999} {
+        if {$reference == $measure::failed || $signal == $measure::failed} {
             error "a transistor measurement failed"
         }
         lappend transistor_swings [expr {$signal - $reference}]
