@@ -219,7 +219,11 @@ proc measure::settle_time {ts ys t0 band} {
 # Value at a time, linearly interpolated between the samples either side.
 proc measure::value_at {ts ys time} {
     set index [lsearch -bisect -real $ts $time]
-    if {$index < 0 || $index >= [llength $ts] - 1} {
+    set last [expr {[llength $ts] - 1}]
+    if {$index == $last && $last > 0 && $time == [lindex $ts end]} {
+        return [lindex $ys end]
+    }
+    if {$index < 0 || $index >= $last} {
         error "measure: $time lies outside the record"
     }
     set t1 [lindex $ts $index]

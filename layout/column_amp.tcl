@@ -51,31 +51,7 @@ set well_gap    4.5
 # Drawing helpers
 # -----------------------------------------------------------------------------
 
-proc um {value} { return [format %.3fum [expr {round($value * 200) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-               [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-                [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# generate a device with the lower left of its bounding box at (x, y);
-# returns its width and height
-proc place {name device params x y} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$device $name \
-        {*}[dict merge [sg13g2::${device}_defaults] $params]
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [um $x] [um $y]
-    select clear
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # where a line meets its net's trunk: a metal3 line through via3, a metal1
 # line through a via stack, a metal4 line directly

@@ -25,31 +25,14 @@ set ports {col vbp vbpc vdd}
 # Drawing helpers
 # -----------------------------------------------------------------------------
 
-proc um {value} { return [format %.3fum [expr {round($value * 200) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-               [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-                [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Generates a device with the lower left of its well at (x, y). Returns
 # the x of its strips, left to right, and the y of its bottom and top gate
 # pads, all in cell coordinates.
-proc place {name w l nf x y} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_pmos $name \
-        {*}[dict merge [sg13g2::sg13_hv_pmos_defaults] [list w $w l $l nf $nf]]
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [um $x] [um $y]
-    select clear
-    set centre [expr {$x + ($x2 - $x1) / 2.0}]
+proc place_pmos {name w l nf x y} {
+    lassign [place $name sg13_hv_pmos [list w $w l $l nf $nf] $x $y] width height
+    set centre [expr {$x + $width / 2.0}]
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend strips [expr {$centre + ($k - $nf / 2.0) * ($l + 0.38)}]
@@ -58,7 +41,7 @@ proc place {name w l nf x y} {
     for {set k 0} {$k < $nf} {incr k} {
         lappend pads [expr {$centre + ($k - ($nf - 1) / 2.0) * ($l + 0.38)}]
     }
-    return [list $strips $pads [expr {$y + 0.4}] [expr {$y + $y2 - $y1 - 0.4}] [expr {$y + $y2 - $y1}]]
+    return [list $strips $pads [expr {$y + 0.4}] [expr {$y + $height - 0.4}] [expr {$y + $height}]]
 }
 
 # metal3 from x1 to x2 at y, with a via2 onto metal2 at each listed x
@@ -78,7 +61,7 @@ box values 0 0 0 0
 
 set y $y_source
 foreach {name w l nf} $devices {
-    lassign [place $name $w $l $nf $x_device $y] strips($name) pads($name) low($name) high($name) top
+    lassign [place_pmos $name $w $l $nf $x_device $y] strips($name) pads($name) low($name) high($name) top
     set y [expr {$top + $device_gap}]
 }
 set column(col) [expr {[lindex $strips(M2) end] + 1.5}]
@@ -144,12 +127,6 @@ foreach net {vdd col} {
     rect metal2 [expr {$column($net) - 0.15}] 0 [expr {$column($net) + 0.15}] $height
 }
 
-proc pin {net layer x y} {
-    global ports
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net c $layer
-    port make [expr {[lsearch $ports $net] + 1}]
-}
 pin vdd  metal2 $column(vdd) [expr {$height - 0.3}]
 pin col  metal2 $column(col) [expr {$height - 0.3}]
 pin vbp  metal3 0.2 $y_vbp

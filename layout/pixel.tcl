@@ -26,18 +26,7 @@ set ports {pd tx rst sel vrst col vss}
 # Drawing helpers
 # -----------------------------------------------------------------------------
 
-proc um {value} { return [format %.3fum [expr {round($value * 200) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-               [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-                [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Generate a device with its active centre at (x, y). An nmos cell is
 # bounded by its poly and a pmos cell by its well; a gate pad on one side
@@ -45,15 +34,9 @@ proc square {layer x y half} {
 proc device {name type w l pad x y {cover 100}} {
     set params [dict create w $w l $l nf 1 viasrc 0 viadrn 0 viagate 0 diffcov $cover \
         topc [expr {$pad eq "top"}] botc [expr {$pad eq "bottom"}]]
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_$type $name \
-        {*}[dict merge [sg13g2::sg13_hv_${type}_defaults] $params]
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
+    place $name sg13_hv_$type $params 0 0
     set shift [expr {$type eq "pmos" ? 0 : ($pad eq "top" ? -0.095 : 0.095)}]
-    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] \
-            [um [expr {$y - ($y2 - $y1) / 2.0 - $shift}]]
-    select clear
+    centre $name $x [expr {$y - $shift}]
 }
 
 # strip and gate pad positions of a single-finger device
@@ -71,16 +54,6 @@ proc tie {type net x1 y1 x2 y2} {
     rect metal1 [expr {($x1 + $x2) / 2.0}] [expr {$y - 0.15}] $column($net) [expr {$y + 0.15}]
     square metal1 $column($net) $y 0.15
     square via1   $column($net) $y 0.1
-}
-
-# label, and port where the net is one
-proc pin {net layer x y} {
-    global ports
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net c $layer
-    if {$net in $ports} {
-        port make [expr {[lsearch $ports $net] + 1}]
-    }
 }
 
 # via stack from metal1 up to metal3
@@ -174,13 +147,8 @@ square via5   $x_fd $y_stack 0.31
 # the stack on metal6. The generator's own 2 um minimum side is lowered to
 # the schematic's 1.65 um, which the kit's rules allow.
 set y_cap [expr {$y_stack - 2.335}]
-box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim CFD \
-    {*}[dict merge [sg13g2::cap_cmim_defaults] {w 1.65 l 1.65 wmin 1.65 lmin 1.65}]
-select cell CFD
-lassign [box values] x1 y1 x2 y2
-move to [um [expr {$x_fd - ($x2 - $x1) / 2.0}]] [um [expr {$y_cap - ($y2 - $y1) / 2.0}]]
-select clear
+place CFD cap_cmim {w 1.65 l 1.65 wmin 1.65 lmin 1.65} 0 0
+centre CFD $x_fd $y_cap
 rect metal6 [expr {$x_fd - 0.82}] $y_cap [expr {$x_fd + 0.82}] [expr {$y_stack + 0.63}]
 
 # bottom plate to the vss column

@@ -260,6 +260,14 @@ test value-2 {a time past the record fails} -body {
     measure::value_at {0 1 2} {0 10 30} 2.5
 } -returnCodes error -match glob -result {*outside the record*}
 
+test value-4 {the last sample is inside the record} -body {
+    measure::value_at {0 1 2} {0 10 30} 2
+} -result 30
+
+test value-5 {the first sample is inside the record} -body {
+    measure::value_at {0 1 2} {5 10 30} 0
+} -result 5
+
 test value-3 {a time before the record fails} -body {
     measure::value_at {0 1 2} {0 10 30} -0.5
 } -returnCodes error -match glob -result {*outside the record*}
