@@ -29,6 +29,9 @@ cvrst   vrst     vss  10p
 vvref   vref_src vss  pwl(0 0 1u 1.0)
 rvref   vref_src vref 1k
 cvref   vref     vss  10p
+vvdcg   vdcg_src vss  pwl(0 0 1u 3.0)
+rvdcg   vdcg_src vdcg 1k
+cvdcg   vdcg     vss  10p
 
 * 1.2 V bench inputs through 1 kOhm, changing half a period from sampling
 vclk    clk_s    vss  pulse(0 {vddl} 0 1n 1n 24n 50n)
@@ -66,6 +69,7 @@ rsel    sel_c     sel_l     2k
 ramp    amp_rst_c amp_rst_l 2k
 rg2     en_g2_c   en_g2_l   2k
 rg4     en_g4_c   en_g4_l   2k
+rdcg    vddl      dcg_l     2k
 rshs    shs_c     shs_l     2k
 rbusy   busy_c    busy_l    2k
 cshs    shs_l     vss  20f
@@ -78,7 +82,7 @@ isig    pd       vss  pwl(0 0
 +       24350n 0 24360n {charge_fs / 3.16u} 25140n {charge_fs / 3.16u} 25150n 0
 +       32350n 0 32360n {charge_fs / 0.79u} 33140n {charge_fs / 0.79u} 33150n 0)
 
-xdut    pd col out rst_l tx_l sel_l amp_rst_l en_g2_l en_g4_l vrst vref iref vddl vdd vss
+xdut    pd col out rst_l tx_l sel_l dcg_l amp_rst_l en_g2_l en_g4_l vrst vref vdcg iref vddl vdd vss
 +       saslin_column row_load={row_load}
 ccol    col      vss  2p
 cout    out      vss  1p

@@ -20,12 +20,12 @@ rset    set      vrst 1k
 cset    vrst     vss  10p
 
 * selected pixel on its cascoded source
-xpix    pd off on on vrst col vss pixel
+xpix    pd off on on on vrst col vss pixel
 xsrc    col vbp vbpc vdd column_source
 ccol    col      vss  2p
 
 * deselected pixel
-xoff    pdd off on off vrst cold vss pixel
+xoff    pdd off on off on vrst cold vss pixel
 xsrcd   cold vbp vbpc vdd column_source
 ccold   cold     vss  2p
 

@@ -35,6 +35,9 @@ cvrst   vrst     vss  10p
 vvref   vref_src vss  1.0
 rvref   vref_src vref 1k
 cvref   vref     vss  10p
+vvdcg   vdcg_src vss  3.0
+rvdcg   vdcg_src vdcg 1k
+cvdcg   vdcg     vss  10p
 
 * row controls in the 1.2 V domain, 1 ns edges, 2 kOhm drivers
 * FD reset to 3 us, amp_rst to 4.5 us, transfer 5 to 6 us
@@ -48,11 +51,12 @@ rsel    sel_s    sel_l     2k
 ramp    amp_s    amp_rst_l 2k
 rg2     vss      en_g2_l   2k
 rg4     vss      en_g4_l   2k
+rdcg    vddl     dcg_l     2k
 
 * photodiode: sinks the row's charge inside the transfer pulse
 isig    pd       vss  pwl(0 0 5.1u 0 5.11u {qsig / 0.79u} 5.89u {qsig / 0.79u} 5.9u 0)
 
-xdut    pd col out rst_l tx_l sel_l amp_rst_l en_g2_l en_g4_l vrst vref iref vddl vdd vss
+xdut    pd col out rst_l tx_l sel_l dcg_l amp_rst_l en_g2_l en_g4_l vrst vref vdcg iref vddl vdd vss
 +       saslin_column row_load={row_load}
 ccol    col      vss  2p
 cout    out      vss  1p

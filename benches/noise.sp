@@ -35,11 +35,14 @@ cvrst   vrst     vss  10p
 vvref   vref_src vss  dc 1.0 ac 0
 rvref   vref_src vref 1k
 cvref   vref     vss  10p
+vvdcg   vdcg_src vss  3.0
+rvdcg   vdcg_src vdcg 1k
+cvdcg   vdcg     vss  10p
 iref_r  iref_r   vss  5u
 iref_a  iref_a   vss  5u
 
 * reset configuration
-xr      pd_r col_r out_r vss vss vddl vddl vddl vddl vrst vref iref_r vddl vdd vss
+xr      pd_r col_r out_r vss vss vddl vddl vddl vddl vddl vrst vref vdcg iref_r vddl vdd vss
 +       saslin_column row_load={row_load}
 ccol_r  col_r    vss  2p
 cout_r  out_r    vss  1p
@@ -48,7 +51,7 @@ lpd_r   pd_r     vrst 1e9
 bq      qn       vss  v = {inv_beta} * v(xr.xamp.sum) - {gain_col} / 4 * (v(col_r) + v(xr.xamp.in2) + 2 * v(xr.xamp.in4)) - v(out_r)
 
 * amplify configuration
-xa      pd_a col_a out_a vss vss vddl vss vddl vddl vrst vref iref_a vddl vdd vss
+xa      pd_a col_a out_a vss vss vddl vddl vss vddl vddl vrst vref vdcg iref_a vddl vdd vss
 +       saslin_column row_load={row_load}
 ccol_a  col_a    vss  2p
 cout_a  out_a    vss  1p

@@ -22,7 +22,7 @@ xbias   iref vbp vbpc vbn vbnc vdd vss bias_tree
 vsetp   setp     vss  {top_pmos}
 rsetp   setp     vrstp 1k
 csetp   vrstp    vss  10p
-xpix    pdp tx rst sel vrstp colp vss pixel
+xpix    pdp tx rst sel rst vrstp colp vss pixel
 xsrc    colp vbp vbpc vdd column_source
 ccolp   colp     vss  2p
 

@@ -22,7 +22,7 @@ cvref   vref     vss  10p
 * bias, column source and the pixel as its load, FD held at vrst
 xbias   iref vbp vbpc vbn vbnc vdd_bias vss bias_tree
 xsrc    col vbp vbpc vdd_src column_source
-xpix    pd vdd_pix vdd_pix vdd_pix vrst col vss pixel
+xpix    pd vdd_pix vdd_pix vdd_pix vdd_pix vrst col vss pixel
 ccol    col      vss  2p
 
 * amplifier held in reset at gain 1

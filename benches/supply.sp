@@ -19,6 +19,9 @@ cvrst   vrst     vss  10p
 vvref   vref_src vss  1.0
 rvref   vref_src vref 1k
 cvref   vref     vss  10p
+vvdcg   vdcg_src vss  3.0
+rvdcg   vdcg_src vdcg 1k
+cvdcg   vdcg     vss  10p
 
 * two rows at gain 2 from 1 us and 9 us, each as the sequencer runs it:
 * FD reset 2 us, column settles 1.5 us, reference 0.5 us, transfer 1 us,
@@ -38,12 +41,13 @@ rsel    sel_s    sel_l     2k
 ramp    amp_s    amp_rst_l 2k
 rg2     vddl     en_g2_l   2k
 rg4     vss      en_g4_l   2k
+rdcg    vddl     dcg_l     2k
 
 * photodiode: half of full scale in each transfer
 isig    pd       vss  pwl(0 0 5.1u 0 5.11u 2.8n 5.89u 2.8n 5.9u 0
 +                         13.1u 0 13.11u 2.8n 13.89u 2.8n 13.9u 0)
 
-xdut    pd col out rst_l tx_l sel_l amp_rst_l en_g2_l en_g4_l vrst vref iref vddl vdd vss
+xdut    pd col out rst_l tx_l sel_l dcg_l amp_rst_l en_g2_l en_g4_l vrst vref vdcg iref vddl vdd vss
 +       saslin_column row_load={row_load}
 ccol    col      vss  2p
 cout    out      vss  1p
