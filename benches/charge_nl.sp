@@ -1,10 +1,11 @@
 charge nonlinearity of the column at gain 1
 * =============================================================================
-* charge_nl.sp  output against injected charge over the 0.8 V FD swing
+* charge_nl.sp  output against injected charge over the FD swing of its mode
 * =============================================================================
 * One row per charge. The full-scale charge is found first at this corner,
-* as the one that moves FD by 0.8 V from its post-reset level; then eleven
-* rows run from zero to full scale. A failed meas leaves -999 behind, which
+* as the one that moves FD by the mode's swing from its post-reset level
+* (0.8 V in LCG, 0.6 V in HCG); then eleven rows run from zero to full scale.
+* In HCG (hcg = 1) dcg falls 0.1 us before rst, as the sequencer drives it. A failed meas leaves -999 behind, which
 * the post script refuses. The tx edges of the last row are timed from the
 * bench's command edges, so they include the shifter and driver delays.
 
@@ -24,6 +25,8 @@ charge nonlinearity of the column at gain 1
 
 .param qsig = 0
 .param row_load = 100f
+.param hcg = 0
+.csparam swing = {0.8 - 0.2 * hcg}
 
 * supplies and bench levels
 vdd     vdd      0    {vdd}
@@ -47,6 +50,7 @@ cvdcg   vdcg     vss  10p
 vrst    rst_s    vss  pwl(0 {vddl} 3u {vddl} 3.001u 0)
 vtx     tx_s     vss  pwl(0 {vddl} 0.5u {vddl} 0.501u 0 5u 0 5.001u {vddl} 6u {vddl} 6.001u 0)
 vsel    sel_s    vss  pwl(0 0 1u 0 1.001u {vddl})
+vdcg    dcg_s    vss  pwl(0 {vddl} 2.9u {vddl} 2.901u {vddl * (1 - hcg)})
 vamp    amp_s    vss  pwl(0 {vddl} 4.5u {vddl} 4.501u 0)
 rrst    rst_s    rst_l     2k
 rtx     tx_s     tx_l      2k
@@ -54,7 +58,7 @@ rsel    sel_s    sel_l     2k
 ramp    amp_s    amp_rst_l 2k
 rg2     vss      en_g2_l   2k
 rg4     vss      en_g4_l   2k
-rdcg    vddl     dcg_l     2k
+rdcg    dcg_s    dcg_l     2k
 
 * photodiode: sinks the row's charge inside the transfer pulse
 isig    pd       vss  pwl(0 0 5.1u 0 5.11u {qsig / 0.79u} 5.89u {qsig / 0.79u} 5.9u 0)
@@ -69,8 +73,11 @@ cout    out      vss  1p
 set num_threads=1
 save v(out) v(xdut.xpix.fd) v(xdut.tx) v(tx_s) v(vddl)
 
-* full-scale charge, three passes from 0.8 V times 5.5 fF
-set charge = 4.4e-15
+* full-scale charge, three passes from a first guess of C_FD (5.5 fF in
+* LCG, 1.25 fF in HCG)
+let guess = swing * (5.5e-15 - 4.25e-15 * (0.8 - swing) / 0.2)
+echo "swing_v = $&swing" > charge_nl_mode.txt
+set charge = "$&guess"
 repeat 3
   alterparam qsig = $charge
   reset
@@ -79,7 +86,7 @@ repeat 3
   let fd_sig = -999
   meas tran fd_ref find v(xdut.xpix.fd) at=4.95u
   meas tran fd_sig find v(xdut.xpix.fd) at=7.45u
-  let next = $charge * 0.8 / (fd_ref - fd_sig)
+  let next = $charge * swing / (fd_ref - fd_sig)
   echo "full-scale search: $charge C moves FD from $&fd_ref to $&fd_sig"
   set charge = "$&next"
   destroy all

@@ -25,9 +25,13 @@ set swings {}
 foreach reference $out_ref signal $out_sig {
     lappend swings [expr {$signal - $reference}]
 }
+set target [dict get [measure::read_figures [file join $env(SIGNOFF_DIR) charge_nl_mode.txt] swing_v] swing_v]
+if {$target != 0.8 && $target != 0.6} {
+    error "charge_nl: the deck asks for a $target V swing, neither LCG's 0.8 V nor HCG's 0.6 V"
+}
 set fd_swing [expr {[lindex $fd_ref end] - [lindex $fd_sig end]}]
-if {abs($fd_swing - 0.8) > 0.01} {
-    error "charge_nl: full scale moves FD by $fd_swing V, not 0.8 V"
+if {abs($fd_swing - $target) > 0.01} {
+    error "charge_nl: full scale moves FD by $fd_swing V, not $target V"
 }
 
 # C_FD at the top of the swing, from the first charge step

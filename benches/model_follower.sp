@@ -9,6 +9,7 @@ follower transfer of the pixel for the model
 * supplies and bias
 vdd     vdd      0    {vdd}
 vss     vss      0    0
+vvdcg   vdcg     vss  3.0
 iref    iref     vss  5u
 xbias   iref vbp vbpc vbn vbnc vdd vss bias_tree
 
@@ -20,12 +21,12 @@ rset    set      vrst 1k
 cset    vrst     vss  10p
 
 * selected pixel on its cascoded source
-xpix    pd off on on on vrst col vss pixel
+xpix    pd off on on on vdcg vrst col vss pixel
 xsrc    col vbp vbpc vdd column_source
 ccol    col      vss  2p
 
 * deselected pixel
-xoff    pdd off on off on vrst cold vss pixel
+xoff    pdd off on off on vdcg vrst cold vss pixel
 xsrcd   cold vbp vbpc vdd column_source
 ccold   cold     vss  2p
 

@@ -19,12 +19,13 @@ xbias   iref vbp vbpc vbn vbnc vdd vss bias_tree
 
 * row controls of pixels a and b: selected, reset and transfer off
 vvrst   vrst     vss  1.5
+vvdcg   vdcg     vss  3.0
 vpd     pd       vss  1.5
 vsel    sel      vss  {vdd}
 voff    off      vss  0
 
 * pixel a, following
-xpa     pd off off sel sel vrst cola vss pixel
+xpa     pd off off sel sel vdcg vrst cola vss pixel
 xsrca   cola vbp vbpc vdd column_source
 ccola   cola     vss  2p
 vseta   seta     vss  {vfd}
@@ -35,7 +36,7 @@ iaca    vss      xpa.fd dc 0 ac 1
 lcopy   cola     copy 1G
 ccopy   copy     vss  1
 ehold   colb     vss  copy vss 1
-xpb     pd off off sel sel vrst colb vss pixel
+xpb     pd off off sel sel vdcg vrst colb vss pixel
 vsetb   setb     vss  {vfd}
 lsetb   setb     xpb.fd 1G
 iacb    vss      xpb.fd dc 0 ac 1

@@ -12,6 +12,7 @@ follower nonlinearity, PMOS pixel against its NMOS twin
 * supplies and row controls, RST on so that vrst forces FD
 vdd     vdd      0    {vdd}
 vss     vss      0    0
+vvdcg   vdcg     vss  3.0
 vtx     tx       vss  0
 vrst    rst      vss  {vdd}
 vsel    sel      vss  {vdd}
@@ -22,7 +23,7 @@ xbias   iref vbp vbpc vbn vbnc vdd vss bias_tree
 vsetp   setp     vss  {top_pmos}
 rsetp   setp     vrstp 1k
 csetp   vrstp    vss  10p
-xpix    pdp tx rst sel rst vrstp colp vss pixel
+xpix    pdp tx rst sel rst vdcg vrstp colp vss pixel
 xsrc    colp vbp vbpc vdd column_source
 ccolp   colp     vss  2p
 

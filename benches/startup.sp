@@ -15,6 +15,9 @@ iref    iref     vss  pwl(0 0 10u 5u)
 vvrst   vrst_src vss  pwl(0 0 10u 1.5)
 rvrst   vrst_src vrst 1k
 cvrst   vrst     vss  10p
+vvdcg   vdcg_src vss  pwl(0 0 10u 3.0)
+rvdcg   vdcg_src vdcg 1k
+cvdcg   vdcg     vss  10p
 vvref   vref_src vss  pwl(0 0 10u 1.0)
 rvref   vref_src vref 1k
 cvref   vref     vss  10p
@@ -22,7 +25,7 @@ cvref   vref     vss  10p
 * bias, column source and the pixel as its load, FD held at vrst
 xbias   iref vbp vbpc vbn vbnc vdd_bias vss bias_tree
 xsrc    col vbp vbpc vdd_src column_source
-xpix    pd vdd_pix vdd_pix vdd_pix vdd_pix vrst col vss pixel
+xpix    pd vdd_pix vdd_pix vdd_pix vdd_pix vdcg vrst col vss pixel
 ccol    col      vss  2p
 
 * amplifier held in reset at gain 1

@@ -7,7 +7,7 @@
 + params: row_load=100f
 
 * pixel and column load
-xpix   pd tx rst sel dcg vrst col vss pixel
+xpix   pd tx rst sel dcg vdcg vrst col vss pixel
 xsrc   col vbp vbpc vdd column_source
 
 * wiring estimate of the column from pixel to amplifier

@@ -118,7 +118,7 @@ test noise-post-3 {a gain of zero fails} -body {
 
 test charge-1 {a bow of 0.2 % of full scale reads 0.12 %, with C_FD and tx edges} -body {
     set output [lindex [post charge_nl.tcl {charge_nl_bowed.txt charge_nl.txt
-        charge_nl_tx_good.txt charge_nl_tx.txt}] 1]
+        charge_nl_tx_good.txt charge_nl_tx.txt charge_nl_mode_lcg.txt charge_nl_mode.txt}] 1]
     lmap name {nonlinearity_pct cfd_ff fd_reset_v tx_rise_ns tx_fall_slope_v_per_us tx_off_us} {
         figure $output $name
     }
@@ -126,14 +126,31 @@ test charge-1 {a bow of 0.2 % of full scale reads 0.12 %, with C_FD and tx edges
 
 test charge-2 {a failed FD meas prints no nonlinearity} -body {
     lassign [post charge_nl.tcl {charge_nl_failed.txt charge_nl.txt
-        charge_nl_tx_good.txt charge_nl_tx.txt}] status output
+        charge_nl_tx_good.txt charge_nl_tx.txt charge_nl_mode_lcg.txt charge_nl_mode.txt}] status output
     list $status [regexp {nonlinearity_pct =} $output]
 } -result {1 0}
 
 test charge-3 {a failed tx meas fails the bench} -body {
     lindex [post charge_nl.tcl {charge_nl_bowed.txt charge_nl.txt
-        charge_nl_tx_failed.txt charge_nl_tx.txt}] 0
+        charge_nl_tx_failed.txt charge_nl_tx.txt charge_nl_mode_lcg.txt charge_nl_mode.txt}] 0
 } -result 1
+
+test charge-4 {an LCG record read as HCG fails its 0.6 V swing} -body {
+    lassign [post charge_nl.tcl {charge_nl_bowed.txt charge_nl.txt
+        charge_nl_tx_good.txt charge_nl_tx.txt charge_nl_mode_hcg.txt charge_nl_mode.txt}] status output
+    list $status [string match "*not 0.6 V*" $output]
+} -result {1 1}
+
+test charge-5 {a record without its mode fails} -body {
+    lindex [post charge_nl.tcl {charge_nl_bowed.txt charge_nl.txt
+        charge_nl_tx_good.txt charge_nl_tx.txt}] 0
+} -result 1
+
+test charge-6 {a swing of neither mode fails} -body {
+    lassign [post charge_nl.tcl {charge_nl_bowed.txt charge_nl.txt
+        charge_nl_tx_good.txt charge_nl_tx.txt charge_nl_mode_odd.txt charge_nl_mode.txt}] status output
+    list $status [string match "*neither*" $output]
+} -result {1 1}
 
 # -----------------------------------------------------------------------------
 # Benches that read tables: a failed run leaves none, or a broken one

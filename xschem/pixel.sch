@@ -14,9 +14,10 @@ C {ipin.sym} -60 -240 0 0 {name=p2 lab=tx}
 C {ipin.sym} -60 -200 0 0 {name=p3 lab=rst}
 C {ipin.sym} -60 -160 0 0 {name=p4 lab=sel}
 C {ipin.sym} -60 -120 0 0 {name=p8 lab=dcg}
-C {iopin.sym} -60 -80 0 1 {name=p5 lab=vrst}
-C {iopin.sym} -60 -40 0 1 {name=p6 lab=col}
-C {iopin.sym} -60 0 0 1 {name=p7 lab=vss}
+C {iopin.sym} -60 -80 0 1 {name=p9 lab=vdcg}
+C {iopin.sym} -60 -40 0 1 {name=p5 lab=vrst}
+C {iopin.sym} -60 0 0 1 {name=p6 lab=col}
+C {iopin.sym} -60 40 0 1 {name=p7 lab=vss}
 
 T {------ reset and conversion gain switch ------} 120 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MRST l=0.45u w=0.3u ng=1 m=1 model="sg13_hv_nmos ad=0.102p pd=1.28u as=57f ps=0.68u" spiceprefix=X}
@@ -30,7 +31,7 @@ C {lab_pin.sym} 220 -140 0 1 {name=l3 lab=fdx}
 N 220 -200 260 -200 {lab=vss}
 C {lab_pin.sym} 260 -200 0 1 {name=l4 lab=vss}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -40 0 0 {name=MDG l=0.45u w=0.3u ng=1 m=1 model="sg13_hv_nmos ad=57f pd=0.68u as=57f ps=0.68u" spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -40 0 0 {name=MDG l=0.45u w=0.15u ng=1 m=1 model="sg13_hv_nmos ad=57f pd=0.68u as=57f ps=0.68u" spiceprefix=X}
 T {minimum size: its channel charge and overlap set the HCG reset feedthrough} 270 -20 0 0 0.2 0.2 {}
 N 220 -70 220 -100 {lab=fdx}
 C {lab_pin.sym} 220 -100 0 1 {name=l21 lab=fdx}
@@ -81,14 +82,15 @@ N 600 30 600 0 {lab=fd}
 C {lab_pin.sym} 600 0 0 1 {name=l11 lab=fd}
 N 600 90 600 120 {lab=vss}
 C {lab_pin.sym} 600 120 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/dpantenna.sym} 800 60 0 0 {name=DCOR model=dpantenna l=0.35u w=0.35u spiceprefix=X}
-T {p+ on fd in an n-well on vrst. Its capacitance rises with fd where the n+
-junctions' falls: 0.35 x 0.35 um gives 0.034 fF/V at 0.4 V reverse bias against
-the -0.033 fF/V of the HCG C_FD(V) fit without it (tt). Act.d sets the floor.} 820 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/dpantenna.sym} 800 60 0 0 {name=DCOR model=dpantenna l=0.6u w=0.6u spiceprefix=X}
+T {p+ on fd in an n-well on vdcg. Its capacitance rises with fd where the n+
+junctions' falls: 0.6 x 0.6 um adds +0.028 fF/V over the HCG swing against the
+-0.029 fF/V of the HCG C_FD(V) sweep without it (tt). The well is on vdcg, not vrst:
+fd rises 0.5 V above vrst while TX is open in an HCG row.} 820 100 0 0 0.2 0.2 {}
 N 800 90 800 120 {lab=fd}
 C {lab_pin.sym} 800 120 0 1 {name=l27 lab=fd}
-N 800 30 800 0 {lab=vrst}
-C {lab_pin.sym} 800 0 0 1 {name=l28 lab=vrst}
+N 800 30 800 0 {lab=vdcg}
+C {lab_pin.sym} 800 0 0 1 {name=l28 lab=vdcg}
 
 T {fd and fdx are each one contacted strip shared by two devices, smaller than
 the two minimum diffusions that the device subcircuits count, so the shared

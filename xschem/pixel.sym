@@ -12,6 +12,7 @@ B 5 -82.5 -32.5 -77.5 -27.5 {name=tx dir=in}
 B 5 -82.5 -2.5 -77.5 2.5 {name=rst dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=sel dir=in}
 B 5 -82.5 57.5 -77.5 62.5 {name=dcg dir=in}
+B 5 37.5 -102.5 42.5 -97.5 {name=vdcg dir=inout}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vrst dir=inout}
 B 5 77.5 -2.5 82.5 2.5 {name=col dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
@@ -22,6 +23,7 @@ L 4 -80 0 -60 0 {}
 L 4 -80 30 -60 30 {}
 L 4 -80 60 -60 60 {}
 L 4 0 -100 0 -80 {}
+L 4 40 -100 40 -80 {}
 L 4 60 0 80 0 {}
 L 4 0 80 0 100 {}
 T {pd} -55 -66 0 0 0.15 0.15 {}
@@ -30,6 +32,7 @@ T {rst} -55 -6 0 0 0.15 0.15 {}
 T {sel} -55 24 0 0 0.15 0.15 {}
 T {dcg} -55 54 0 0 0.15 0.15 {}
 T {vrst} -12 -76 0 0 0.15 0.15 {}
+T {vdcg} 28 -76 0 0 0.15 0.15 {}
 T {col} 55 -6 0 1 0.15 0.15 {}
 T {vss} -10 64 0 0 0.15 0.15 {}
 T {@symname} -25 -12 0 0 0.2 0.2 {}
