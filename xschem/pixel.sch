@@ -20,7 +20,7 @@ C {iopin.sym} -60 0 0 1 {name=p6 lab=col}
 C {iopin.sym} -60 40 0 1 {name=p7 lab=vss}
 
 T {------ reset and conversion gain switch ------} 120 -340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MRST l=0.45u w=0.3u ng=1 m=1 model="sg13_hv_nmos ad=0.102p pd=1.28u as=57f ps=0.68u" spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MRST l=0.45u w=0.3u ng=1 m=1 model="sg13_hv_nmos ad=0.102p pd=1.28u as=56.25f ps=0.71u" spiceprefix=X}
 T {minimum size, reset feedthrough} 270 -180 0 0 0.2 0.2 {}
 N 220 -230 220 -260 {lab=vrst}
 C {lab_pin.sym} 220 -260 0 1 {name=l1 lab=vrst}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 220 -140 0 1 {name=l3 lab=fdx}
 N 220 -200 260 -200 {lab=vss}
 C {lab_pin.sym} 260 -200 0 1 {name=l4 lab=vss}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -40 0 0 {name=MDG l=0.45u w=0.15u ng=1 m=1 model="sg13_hv_nmos ad=57f pd=0.68u as=57f ps=0.68u" spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -40 0 0 {name=MDG l=0.45u w=0.15u ng=1 m=1 model="sg13_hv_nmos ad=56.25f pd=0.71u as=56.25f ps=0.71u" spiceprefix=X}
 T {minimum size: its channel charge and overlap set the HCG reset feedthrough} 270 -20 0 0 0.2 0.2 {}
 N 220 -70 220 -100 {lab=fdx}
 C {lab_pin.sym} 220 -100 0 1 {name=l21 lab=fdx}
@@ -46,7 +46,7 @@ falls two clocks before rst, while RST still holds fdx at vrst, so that DG's
 channel charge leaves through fdx and FD keeps only the overlap share.} 120 60 0 0 0.2 0.2 {}
 
 T {------ transfer ------} 120 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 260 0 0 {name=MTX l=0.45u w=0.3u ng=1 m=1 model="sg13_hv_nmos ad=57f pd=0.68u as=0.102p ps=1.28u" spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 260 0 0 {name=MTX l=0.45u w=0.3u ng=1 m=1 model="sg13_hv_nmos ad=56.25f pd=0.71u as=0.102p ps=1.28u" spiceprefix=X}
 T {minimum size, channel charge} 270 280 0 0 0.2 0.2 {}
 T {tx must fall no faster than about 20 V/us. A faster fall pumps channel
 charge into pd and raises the charge nonlinearity to about 1 %.} 120 360 0 0 0.2 0.2 {}
@@ -67,17 +67,18 @@ C {lab_pin.sym} 600 -260 0 1 {name=l9 lab=fdx}
 N 600 -170 600 -140 {lab=vss}
 C {lab_pin.sym} 600 -140 0 1 {name=l10 lab=vss}
 
-C {capa.sym} 800 -200 0 0 {name=CW2 value=0.55f lvs_ignore=open}
-T {fdx wiring: the capacitor's rim, strap and via stack,
-less the 0.36 fF of fringe that CFD already counts} 820 -160 0 0 0.2 0.2 {}
+C {capa.sym} 800 -200 0 0 {name=CW2 value=0.9f lvs_ignore=open}
+T {fdx wiring of the drawn pixel, 1.31 fF extracted, less the 0.36 fF
+of capacitor fringe that CFD already counts and 0.03 fF to col} 820 -160 0 0 0.2 0.2 {}
 N 800 -230 800 -260 {lab=fdx}
 C {lab_pin.sym} 800 -260 0 1 {name=l25 lab=fdx}
 N 800 -170 800 -140 {lab=vss}
 C {lab_pin.sym} 800 -140 0 1 {name=l26 lab=vss}
 
 T {------ floating diffusion ------} 560 -60 0 0 0.25 0.25 {}
-C {capa.sym} 600 60 0 0 {name=CW1 value=0.45f lvs_ignore=open}
-T {fd wiring: the strip to the follower gate} 620 100 0 0 0.2 0.2 {}
+C {capa.sym} 600 60 0 0 {name=CW1 value=0.57f lvs_ignore=open}
+T {fd wiring of the drawn pixel to quiet nets, 0.57 fF extracted:
+one metal1 strip from the row down past DCOR to the follower gate} 620 100 0 0 0.2 0.2 {}
 N 600 30 600 0 {lab=fd}
 C {lab_pin.sym} 600 0 0 1 {name=l11 lab=fd}
 N 600 90 600 120 {lab=vss}
@@ -91,6 +92,14 @@ N 800 90 800 120 {lab=fd}
 C {lab_pin.sym} 800 120 0 1 {name=l27 lab=fd}
 N 800 30 800 0 {lab=vdcg}
 C {lab_pin.sym} 800 0 0 1 {name=l28 lab=vdcg}
+
+C {capa.sym} 400 60 0 0 {name=CW3 value=0.23f lvs_ignore=open}
+T {fd to col, 0.23 fF extracted,
+bootstrapped by the follower} 260 100 0 0 0.2 0.2 {}
+N 400 30 400 0 {lab=fd}
+C {lab_pin.sym} 400 0 0 1 {name=l29 lab=fd}
+N 400 90 400 120 {lab=col}
+C {lab_pin.sym} 400 120 0 1 {name=l30 lab=col}
 
 T {fd and fdx are each one contacted strip shared by two devices, smaller than
 the two minimum diffusions that the device subcircuits count, so the shared
