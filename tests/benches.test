@@ -153,6 +153,45 @@ test charge-6 {a swing of neither mode fails} -body {
 } -result {1 1}
 
 # -----------------------------------------------------------------------------
+# pixel_wiring
+# -----------------------------------------------------------------------------
+
+# Runs the pixel wiring bench on a case netlist.
+proc wiring {case} {
+    global root cases env
+    set env(SIGNOFF_NETLIST) [file join $cases $case]
+    set status [catch {exec tclsh [file join $root benches pixel_wiring.tcl] 2>@1} output]
+    unset env(SIGNOFF_NETLIST)
+    return [list $status $output]
+}
+
+test wiring-1 {couplings in either net order, continued lines and other cells} -body {
+    lassign [wiring pixel_wiring_known.spice] status output
+    concat $status [lmap name {fd_rst_ff fd_dcg_ff fd_sel_ff fd_col_ff fd_wiring_ff
+                               fdx_sel_ff fdx_wiring_ff lcg_sel_ff} {
+        figure $output $name
+    }]
+} -result {0 0.0100 0.0200 0.0040 0.2000 0.7840 0.0040 1.0540 0.0080}
+
+test wiring-2 {a capacitor that is not a number fails} -body {
+    lassign [wiring pixel_wiring_garbled.spice] status output
+    list $status [regexp {fd_rst_ff =} $output]
+} -result {1 0}
+
+test wiring-3 {a netlist without the pixel fails} -body {
+    lindex [wiring pixel_wiring_no_pixel.spice] 0
+} -result 1
+
+test wiring-4 {a pixel without fdx fails} -body {
+    lassign [wiring pixel_wiring_no_fdx.spice] status output
+    list $status [string match "*no wiring on fdx*" $output]
+} -result {1 1}
+
+test wiring-5 {a missing netlist fails} -body {
+    lindex [wiring pixel_wiring_absent.spice] 0
+} -result 1
+
+# -----------------------------------------------------------------------------
 # Benches that read tables: a failed run leaves none, or a broken one
 # -----------------------------------------------------------------------------
 
