@@ -364,3 +364,69 @@ given in that order.
 7.4 Start-up bench without a figure
    The start-up bench held its OTA design current at 52.4 uA and refused
    the new 72 uA as more than 20 % off. Fix: 72.0 uA.
+
+8 Conversion gain modes
+=======================
+
+The figures below come from ``signoff sim signoff/saslin.toml charge_nl
+--at hcg=1`` on the schematic pixel at the corner named, unless an entry
+names the drawn pixel.
+
+8.1 HCG post-reset level with a 0.3 um DCG switch
+   With DG drawn as wide as RST and TX, FD settled at 1.186 V after reset at
+   tt, against the 1.3 V row. DG's gate-to-FD capacitance when off is about
+   0.1 fF a side, and dcg still falls about 2.2 V after DG has opened, on a
+   C_FD near 1 fF; RST holding fdx removes only the channel charge. Fix: DG
+   at 0.15 um, a dogbone whose contacts it shares with RST and TX, which
+   halves the overlap and gives 1.34 to 1.38 V at tt and ff_hot.
+
+8.2 Correction junction forward-biased through the transfer
+   The junction's n-well was first tied to vrst, as planned, with a 0.35 by
+   0.35 um p+ diffusion sized for that bias. In an HCG row TX's gate lifts
+   FD 0.5 to 0.6 V above vrst while TX is open, because C_FD is only about
+   1 fF, and the junction then conducts. At ff it carried 0.16 fC at 27 C
+   and 0.34 fC at 85 C through each transfer, the dark level fell 0.38 V
+   and the nonlinearity came to 26 %. Without the junction the dark level
+   moved 38 mV. Fix: the well on vdcg (3.0 V), which stays at least 0.9 V
+   above FD in every phase, and the diffusion re-sized from the same HCG
+   sweep to 0.6 by 0.6 um for its reverse bias of 1.6 to 2.3 V. The dark
+   level then moves 12 to 13 mV at tt and ff_hot. vdcg's own ripple now
+   reaches FD in HCG as well.
+
+8.3 A smaller follower while 8.2 was open (not kept)
+   Before the junction was found conducting, the follower was cut to 1 by
+   0.4 um to lower its bootstrapped gate capacitance against the HCG C_FD.
+   The dark level moved further (0.72 V at ff_hot), because the smaller
+   C_FD let TX lift FD higher into the junction. The 2 by 0.5 um follower
+   was kept.
+
+8.4 FD coupling in the drawn pixel
+   The first drawings put RST, DG and TX in one row just above the
+   follower's well and the junction above them, so that FD climbed past
+   the gate pads. Extracted couplings, as FD to dcg, tx and sel, against
+   0.02, 0.1 and 0.008 fF:
+
+   - FD on metal2 between the DG and TX pads, tx line below vdcg: 0.057,
+     0.137 and 0.016 fF.
+   - Row lines above vdcg: 0.045, 0.070 and 0.017 fF.
+   - A vdcg metal2 shield beside FD's riser: dcg 0.034 fF, but FD to vdcg
+     rose to 0.44 fF.
+   - TX's pad below the row and FD on metal1 beside DG's pad: 0.149, 0.145
+     and 0.017 fF.
+
+   Most of the dcg and tx coupling was the risers running beside FD, and
+   most of the sel coupling RS's gate under the follower's. Fix: the gate
+   row at the top of the cell with every gate climbing from its pad, FD one
+   metal1 strip down from the row past the junction to the follower, RS
+   moved right of the follower, and the capacitor raised from 3.0 to 5.6 um
+   (fdx to sel 0.012 to 0.005 fF). FD to dcg is 0.008 fF, to rst below
+   Magic's threshold, to tx 0.012 fF and to sel 0.005 fF. The pixel is
+   11.8 um high.
+
+8.5 FD wiring of the redrawn pixel (budget missed)
+   FD's wiring is now FD's alone: 0.805 fF, of which 0.235 fF is to col and
+   bootstrapped by the follower and 0.35 fF to vss. The strip must run
+   4.3 um from the gate row to the follower, because the junction's well
+   stands 1.8 um above the follower's (NW.b1) and 0.62 um below the row's
+   n+ (NW.d1). The same strip on metal2 gave 0.945 fF. The schematic
+   carries 0.57 fF to vss and 0.23 fF to col, and fdx 0.9 fF.
