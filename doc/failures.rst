@@ -430,3 +430,16 @@ names the drawn pixel.
    stands 1.8 um above the follower's (NW.b1) and 0.62 um below the row's
    n+ (NW.d1). The same strip on metal2 gave 0.945 fF. The schematic
    carries 0.57 fF to vss and 0.23 fF to col, and fdx 0.9 fF.
+
+8.6 Noise from the correction junction's gmin
+   With the drawn pixel the noise bench gave 1224 uV at tt and 1300 uV at
+   ff_hot, against 197 and 226 uV before. Without the junction it gave
+   197 uV. ngspice puts its gmin (1e-12 S) across every diode and counts
+   the current through it as diode current, so each of the dpantenna's
+   three diodes carried 1.5 pA into FD, with its shot noise. In the noise
+   bench that current drives FD's 1 GH choke, which resonates with C_FD
+   near 60 kHz. In the transient runs the same gmin leaked about 5 pA from
+   FD. Fix: gmin = 1e-15 S in every configuration that simulates the
+   pixel (benches/column.toml, signoff/pixel.toml, column_source.toml and
+   pixel_tile.toml). The noise bench then gives 229 uV at ff_hot; with
+   1e-14 S it gave 230 uV at tt.
