@@ -1,24 +1,33 @@
 # =============================================================================
-# column_source.tcl  cascoded PMOS column source layout
+# column_source.tcl  cascoded PMOS column source at the pixel pitch
 # =============================================================================
 
 # -----------------------------------------------------------------------------
-# Sizes (um) and lines
+# Cell, devices and lines (um)
 # -----------------------------------------------------------------------------
 
-# name, finger width, length, fingers; the source at the bottom, its
-# cascode above, both in one n-well on vdd
+set width 5.8
+
+# metal2, the pixel's three tracks and vdd's own
+set column(vrst) 0.35
+set column(vdd)  1.0
+set column(col)  3.58
+set column(vss)  5.2
+
+# name, finger width, length, fingers, gate pad side and device centre.
+# The cascode's middle strip lies under the col track, and the source's
+# drain strip under the cascode's right one.
 set devices {
-    M1 6  2 1
-    M2 10 1 2
+    M1 6  2 1 bottom 3.77 4.92
+    M2 10 1 2 top    3.58 13.6
 }
 
-set x_device 1.2
-set y_source 1.6
-set device_gap 1.6
+# well taps and metal3 lines, bottom to top
+set y_bottom_tap 0.9
+set y_top_tap    19.5
+set well_top     20.4
+set height       20.6
 
-# metal2 from top to bottom, metal3 across
-set column(vdd) 0.35
 set ports {col vbp vbpc vdd}
 
 # -----------------------------------------------------------------------------
@@ -27,27 +36,51 @@ set ports {col vbp vbpc vdd}
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# Generates a device with the lower left of its well at (x, y). Returns
-# the x of its strips, left to right, and the y of its bottom and top gate
-# pads, all in cell coordinates.
-proc place_pmos {name w l nf x y} {
-    lassign [place $name sg13_hv_pmos [list w $w l $l nf $nf] $x $y] width height
-    set centre [expr {$x + $width / 2.0}]
+# Generates a device with its active centred at (x, y) and no vias of its
+# own. Returns the x of its strips, left to right, the x of its gate pads,
+# the y of its pads and the y of its strip ends.
+proc place_pmos {name w l nf pad x y} {
+    set params [dict create w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0 \
+        topc [expr {$pad eq "top"}] botc [expr {$pad eq "bottom"}]]
+    place $name sg13_hv_pmos $params 0 0
+    centre $name $x $y
+    set pitch [expr {$l + 0.38}]
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} {
-        lappend strips [expr {$centre + ($k - $nf / 2.0) * ($l + 0.38)}]
+        lappend strips [expr {$x + ($k - $nf / 2.0) * $pitch}]
     }
     set pads {}
     for {set k 0} {$k < $nf} {incr k} {
-        lappend pads [expr {$centre + ($k - ($nf - 1) / 2.0) * ($l + 0.38)}]
+        lappend pads [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
     }
-    return [list $strips $pads [expr {$y + 0.4}] [expr {$y + $height - 0.4}] [expr {$y + $height}]]
+    set side [expr {$pad eq "top" ? 1 : -1}]
+    set half [expr {$w / 2.0}]
+    return [list $strips $pads [expr {$y + $side * ($half + 0.22)}] \
+        [expr {$y - $half + 0.07}] [expr {$y + $half - 0.07}]]
 }
 
-# metal3 from x1 to x2 at y, with a via2 onto metal2 at each listed x
-proc line3 {y x1 x2 drops} {
-    rect metal3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
-    foreach x $drops { square via2 $x $y 0.1 }
+# via stack from metal1 up to metal3
+proc stack13 {x y} {
+    square metal1 $x $y 0.15
+    square via1   $x $y 0.1
+    square metal2 $x $y 0.21
+    square via2   $x $y 0.1
+    square metal3 $x $y 0.21
+}
+
+# metal3 line edge to edge
+proc line3 {y} {
+    global width
+    rect metal3 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+}
+
+# well tap strapped on metal1 to the vdd track
+proc tap {x1 x2 y} {
+    global column
+    rect hvnsd $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect hvnsc [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+    rect metal1 [expr {$column(vdd) - 0.15}] [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    square via1 $column(vdd) $y 0.1
 }
 
 # -----------------------------------------------------------------------------
@@ -59,35 +92,21 @@ snap internal
 load column_source -silent
 box values 0 0 0 0
 
-set y $y_source
-foreach {name w l nf} $devices {
-    lassign [place_pmos $name $w $l $nf $x_device $y] strips($name) pads($name) low($name) high($name) top
-    set y [expr {$top + $device_gap}]
+foreach {name w l nf pad x y} $devices {
+    lassign [place_pmos $name $w $l $nf $pad $x $y] \
+        strips($name) pads($name) y_pad($name) low($name) high($name)
 }
-set column(col) [expr {[lindex $strips(M2) end] + 1.5}]
-set width [expr {$column(col) + 0.35}]
 
 # -----------------------------------------------------------------------------
-# Well taps on vdd, below the source and above the cascode
+# Well and its taps on vdd
 # -----------------------------------------------------------------------------
 
-# No P+ may lie more than 20 um from an n-well tie (LU.a), so the well has
-# one at each end.
-set x_left  [lindex $strips(M1) 0]
-set x_right [lindex $strips(M2) end]
-proc tap {y} {
-    global x_left x_right column
-    rect hvnsd $x_left [expr {$y - 0.2}] $x_right [expr {$y + 0.2}]
-    rect hvnsc [expr {$x_left + 0.2}] [expr {$y - 0.08}] [expr {$x_right - 0.2}] [expr {$y + 0.08}]
-    rect metal1 $column(vdd) [expr {$y - 0.15}] $x_right [expr {$y + 0.15}]
-    square metal1 $column(vdd) $y 0.15
-    square via1 $column(vdd) $y 0.1
-}
-set y_top_tap [expr {$top + 0.7}]
-tap 0.7
-tap $y_top_tap
-rect nwell [expr {$x_device - 0.3}] -0.2 [expr {$x_right + 0.77}] [expr {$y_top_tap + 0.9}]
-set height [expr {$y_top_tap + 1.1}]
+# The well fills the cell's width, so that the wells of abutting column
+# sources merge. No P+ may lie more than 20 um from a well tie (LU.a), so
+# there is one at each end.
+rect nwell 0 0 $width $well_top
+tap 1.6 5.1 $y_bottom_tap
+tap 1.6 5.1 $y_top_tap
 
 # -----------------------------------------------------------------------------
 # Source: vdd on the left strip, cs on the right, gate on vbp
@@ -95,10 +114,12 @@ set height [expr {$y_top_tap + 1.1}]
 
 lassign $strips(M1) x_vdd x_cs
 set y_mid [expr {($low(M1) + $high(M1)) / 2.0}]
-rect metal2 $column(vdd) [expr {$y_mid - 0.3}] $x_vdd [expr {$y_mid + 0.3}]
+rect metal1 [expr {$column(vdd) - 0.15}] [expr {$y_mid - 0.15}] $x_vdd [expr {$y_mid + 0.15}]
+square via1 $column(vdd) $y_mid 0.1
 
-set y_vbp $low(M1)
-line3 $y_vbp 0 $width $pads(M1)
+set x_vbp 4.3
+stack13 $x_vbp $y_pad(M1)
+line3 $y_pad(M1)
 
 # -----------------------------------------------------------------------------
 # Cascode: cs on the outer strips, col in the middle, gates on vbpc
@@ -106,37 +127,46 @@ line3 $y_vbp 0 $width $pads(M1)
 
 lassign $strips(M2) x_cs_left x_col x_cs_right
 
-# cs from the source's drain up the right side to both outer strips
-set y_drain [expr {$high(M1) - 0.6}]
-set y_cs [expr {$low(M2) + 1.2}]
-line3 $y_drain $x_cs $x_cs_right [list $x_cs]
-rect metal3 [expr {$x_cs_right - 0.15}] $y_drain [expr {$x_cs_right + 0.15}] $y_cs
-line3 $y_cs $x_cs_left $x_cs_right [list $x_cs_left $x_cs_right]
+# cs on metal1 below the cascode, under the end of its middle strip
+set y_cs [expr {$high(M1) + 0.3}]
+rect metal1 [expr {$x_cs_left - 0.13}] [expr {$y_cs - 0.1}] [expr {$x_cs_right + 0.13}] [expr {$y_cs + 0.1}]
+rect metal1 [expr {$x_cs_left - 0.13}] $y_cs [expr {$x_cs_left + 0.13}] $low(M2)
+rect metal1 [expr {$x_cs - 0.13}] $high(M1) [expr {$x_cs + 0.13}] $low(M2)
 
-set y_col [expr {($low(M2) + $high(M2)) / 2.0 + 1.0}]
-line3 $y_col $x_col $column(col) [list $x_col $column(col)]
+# col strip onto its track
+foreach fraction {0.2 0.5 0.8} {
+    square via1 $x_col [expr {$low(M2) + $fraction * ($high(M2) - $low(M2))}] 0.1
+}
 
-set y_vbpc $high(M2)
-line3 $y_vbpc 0 $width $pads(M2)
+foreach x $pads(M2) { stack13 $x $y_pad(M2) }
+line3 $y_pad(M2)
 
 # -----------------------------------------------------------------------------
 # Column lines, labels and ports
 # -----------------------------------------------------------------------------
 
-foreach net {vdd col} {
+# vrst and vss only pass through, for the pixel column above
+foreach net {vrst col vss} {
     rect metal2 [expr {$column($net) - 0.15}] 0 [expr {$column($net) + 0.15}] $height
 }
 
-pin vdd  metal2 $column(vdd) [expr {$height - 0.3}]
+# vdd across the cell with vbp and vbpc, and up its own track to the taps
+rect metal2 [expr {$column(vdd) - 0.15}] 0 [expr {$column(vdd) + 0.15}] [expr {$y_top_tap + 0.15}]
+line3 $y_bottom_tap
+square via2 $column(vdd) $y_bottom_tap 0.1
+
+pin vdd  metal3 0.2 $y_bottom_tap
+pin vbp  metal3 0.2 $y_pad(M1)
+pin vbpc metal3 0.2 $y_pad(M2)
 pin col  metal2 $column(col) [expr {$height - 0.3}]
-pin vbp  metal3 0.2 $y_vbp
-pin vbpc metal3 0.2 $y_vbpc
 
 # -----------------------------------------------------------------------------
 # Write
 # -----------------------------------------------------------------------------
 
 select top cell
-puts [format "column_source width %.2f um, height %.2f um" $width $height]
+lassign [box values] x1 y1 x2 y2
+puts [format "column_source width %.2f um, height %.2f um" \
+    [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 gds write column_source.gds
 quit -noprompt
