@@ -8,7 +8,7 @@ export PDK      := ihp-sg13g2
 export TMPDIR   := /tmp
 
 CELLS   := pixel pixel_twin column_source column_sink_twin bias_tree ota \
-           cap_array amp_switches level_shifter tx_driver
+           cap_array amp_switches level_shifter tx_driver pixel_tile
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 SIM_NETS := $(patsubst %,build/xschem/sim/%.spice,$(CELLS))
@@ -49,7 +49,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 AMP_LVS := $(patsubst %,build/xschem/lvs/%.spice,ota cap_array amp_switches)
 
 layout: build/layout/column_amp.gds build/layout/column_amp.spice build/layout/column_source.gds \
-        build/layout/pixel.gds
+        build/layout/pixel.gds build/layout/pixel_tile.gds
 
 # each drawn cell prints its size, which the log must hold
 build/layout/%.gds: layout/%.tcl
@@ -59,14 +59,19 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 	@grep '^$* ' build/layout/$*.log
 
+# the tile reads the drawn pixel and column source
+build/layout/pixel_tile.gds: build/layout/pixel.gds build/layout/column_source.gds
+
 build/layout/column_amp.spice: $(AMP_LVS) spice/column_amp.spice
 	@mkdir -p build/layout
 	cat $^ > $@
 
-layout-plot: build/layout/column_amp.gds build/layout/column_source.gds build/layout/pixel.gds
+layout-plot: build/layout/column_amp.gds build/layout/column_source.gds build/layout/pixel.gds \
+             build/layout/pixel_tile.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/column_amp.gds doc/column_amp_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/column_source.gds doc/column_source_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/pixel.gds doc/pixel_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/pixel_tile.gds doc/pixel_tile_layout.png
 
 # sequencer through the stock OpenROAD flow, into build/flow
 flow:
