@@ -22,9 +22,11 @@ iref    iref     vss  5u
 vvrst   vrst_src vss  1.5
 rvrst   vrst_src vrst 1k
 cvrst   vrst     vss  10p
-vvdcg   dcg_src  vss  3.0
+vvdcg   vdcg_src vss  3.0
+rvdcg   vdcg_src vdcg 1k
+cvdcg   vdcg     vss  10p
 
-* row lines from the bench, 2 kOhm drivers, 10 ns rises
+* row lines from the bench, 2 kOhm drivers, 10 ns rises, dcg held at vdcg
 * tx and rst fall over 250 ns, at most 14.4 V/us at 3.6 V, so that TX does
 * not pump channel charge back into pd.
 * photodiode and FD reset to 0.5 us, row 0 selected from 1 us, FD reset to
@@ -36,11 +38,11 @@ vtx1    tx1_src  vss  pwl(0 {vdd} 0.5u {vdd} 0.75u 0)
 rtx0    tx0_src  tx0  2k
 rrst0   rst0_src rst0 2k
 rsel0   sel0_src sel0 2k
-rdcg0   dcg_src  dcg0 2k
+rdcg0   vdcg     dcg0 2k
 rtx1    tx1_src  tx1  2k
 rrst1   vdd      rst1 2k
 rsel1   vss      sel1 2k
-rdcg1   dcg_src  dcg1 2k
+rdcg1   vdcg     dcg1 2k
 
 * photodiodes: the row-0 pixels sink their charge inside the transfer pulse
 ipd_a0  pd_a0    vss  pwl(0 0 5.1u 0 5.11u {charge_a / 0.79u} 5.89u {charge_a / 0.79u} 5.9u 0)
@@ -49,7 +51,7 @@ ipd_b0  pd_b0    vss  pwl(0 0 5.1u 0 5.11u {charge_b / 0.79u} 5.89u {charge_b / 
 * tile, biased by the bias tree, 2 pF on each column
 xbias   iref vbp vbpc vbn vbnc vdd vss bias_tree
 xdut    pd_a0 pd_a1 pd_b0 pd_b1 tx0 rst0 sel0 dcg0 tx1 rst1 sel1 dcg1
-+       col_a col_b vrst vbp vbpc vdd vss pixel_tile
++       col_a col_b vrst vdcg vbp vbpc vdd vss pixel_tile
 ccol_a  col_a    vss  2p
 ccol_b  col_b    vss  2p
 

@@ -5,7 +5,7 @@
 set build [file join [file dirname [file dirname [file normalize [info script]]]] build layout]
 
 set ports {pd_a0 pd_a1 pd_b0 pd_b1 tx0 rst0 sel0 dcg0 tx1 rst1 sel1 dcg1
-           col_a col_b vrst vbp vbpc vdd vss}
+           col_a col_b vrst vdcg vbp vbpc vdd vss}
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 

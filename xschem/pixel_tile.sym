@@ -22,6 +22,7 @@ B 5 -102.5 107.5 -97.5 112.5 {name=dcg1 dir=in}
 B 5 97.5 -22.5 102.5 -17.5 {name=col_a dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=col_b dir=inout}
 B 5 -42.5 -152.5 -37.5 -147.5 {name=vrst dir=inout}
+B 5 -2.5 -152.5 2.5 -147.5 {name=vdcg dir=inout}
 B 5 -42.5 147.5 -37.5 152.5 {name=vbp dir=in}
 B 5 -2.5 147.5 2.5 152.5 {name=vbpc dir=in}
 B 5 37.5 -152.5 42.5 -147.5 {name=vdd dir=inout}
@@ -42,6 +43,7 @@ L 4 -100 110 -80 110 {}
 L 4 100 -20 80 -20 {}
 L 4 100 20 80 20 {}
 L 4 -40 -150 -40 -130 {}
+L 4 0 -150 0 -130 {}
 L 4 -40 150 -40 130 {}
 L 4 0 150 0 130 {}
 L 4 40 -150 40 -130 {}
@@ -61,6 +63,7 @@ T {dcg1} -75 106 0 0 0.15 0.15 {}
 T {col_a} 75 -24 0 1 0.15 0.15 {}
 T {col_b} 75 16 0 1 0.15 0.15 {}
 T {vrst} -48 -125 0 0 0.15 0.15 {}
+T {vdcg} -10 -125 0 0 0.15 0.15 {}
 T {vbp} -50 113 0 0 0.15 0.15 {}
 T {vbpc} -10 113 0 0 0.15 0.15 {}
 T {vdd} 32 -125 0 0 0.15 0.15 {}
