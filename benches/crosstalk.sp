@@ -62,7 +62,9 @@ set numdgt=10
 save v(col_a) v(col_b) v(xdut.xpixel_a0.fd) v(xdut.xpixel_b0.fd)
 
 * full-scale charge of each pixel, three passes from 0.8 V times 5.5 fF
+* The probes are named in full, since signoff renames them in the deck.
 foreach column a b
+  strcmp other $column a
   set charge = 4.4e-15
   repeat 3
     alterparam charge_a = 0
@@ -70,12 +72,21 @@ foreach column a b
     alterparam charge_$column = $charge
     reset
     tran 2n 7.5u 0 10n
-    let fd_ref = -999
-    let fd_sig = -999
-    meas tran fd_ref find v(xdut.xpixel_{$column}0.fd) at=4.95u
-    meas tran fd_sig find v(xdut.xpixel_{$column}0.fd) at=7.45u
-    let next = $charge * 0.8 / (fd_ref - fd_sig)
-    echo "full-scale search, column $column: $charge C moves FD from $&fd_ref to $&fd_sig"
+    let fd_a_ref = -999
+    let fd_a_sig = -999
+    let fd_b_ref = -999
+    let fd_b_sig = -999
+    meas tran fd_a_ref find v(xdut.xpixel_a0.fd) at=4.95u
+    meas tran fd_a_sig find v(xdut.xpixel_a0.fd) at=7.45u
+    meas tran fd_b_ref find v(xdut.xpixel_b0.fd) at=4.95u
+    meas tran fd_b_sig find v(xdut.xpixel_b0.fd) at=7.45u
+    if $other = 0
+      let fd_swing = fd_a_ref - fd_a_sig
+    else
+      let fd_swing = fd_b_ref - fd_b_sig
+    end
+    let next = $charge * 0.8 / fd_swing
+    echo "full-scale search, column $column: $charge C moves FD by $&fd_swing V"
     set charge = "$&next"
     destroy all
   end
