@@ -37,6 +37,10 @@ build/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym | build/xschem/lvs
 build/xschem/sim build/xschem/lvs:
 	mkdir -p $@
 
+# the tile's netlists carry the pixel and the column source
+build/xschem/sim/pixel_tile.spice build/xschem/lvs/pixel_tile.spice: \
+    xschem/pixel.sch xschem/pixel.sym xschem/column_source.sch xschem/column_source.sym
+
 # sequencer for the d_cosim runs
 rtl: build/rtl/sequencer.vvp
 

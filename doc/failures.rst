@@ -443,3 +443,33 @@ names the drawn pixel.
    pixel (benches/column.toml, signoff/pixel.toml, column_source.toml and
    pixel_tile.toml). The noise bench then gives 229 uV at ff_hot; with
    1e-14 S it gave 230 uV at tt.
+
+8.7 Crosstalk between the tile's columns
+   The first drawn tile read 3.12 to 3.50 % of full scale against the
+   0.1 % row (``signoff run signoff/pixel_tile.toml``), while its schematic
+   read 0.001 to 0.002 %. The pixel's TopMetal1 strap from the capacitor's
+   top plate (fdx) up to its stack faced the next column's strap 3.3 um
+   away, 0.204 fF in Magic's extraction; in LCG fdx is part of FD. First
+   attempt: fdx on the capacitor's bottom plate and vss on its top plate,
+   with a vss metal5 wall between the plates of neighbouring columns:
+   0.55 % at tt, the columns' FD and fdx still 0.035 fF apart through
+   metal1 and the stack's pads, because Magic counts sidewall coupling out
+   to 8 um. Fix: vss walls at the cell's right edge on metal1 and metal4,
+   and on metal3 between the row lines: 0.0012 fF and 0.029 % at tt. The
+   bottom plate then coupled fdx to sel by 0.017 fF, which in LCG is about
+   one electron for a 10 mV step on vdd; a vss metal4 plane under the plate
+   and a vss guard row on metal3 between sel and the follower bring FD and
+   fdx together to 0.004 fF of sel.
+
+8.8 HCG output still moving at shs
+   With the drawn pixel at ff_hot the HCG output still moved 2.0 mV in the
+   last 50 ns before shs, and runs with a 10 ns maximum step scattered by
+   about 1 mV against 2 ns steps, one point of the charge curve 0.165 %
+   off its line. TX's gate lifts FD by about 0.6 V when it opens, and FD
+   and col then settle together: the follower's bootstrapped gate (3.1 fF
+   at 2 by 0.5 um) is twice the HCG C_FD, so the loop through it slows the
+   column's settling about threefold. A slower tx fall (a 12 um ramp
+   capacitor, about 4.4 V/us) left 3.2 mV in the last 50 ns. Fix: a 1 by
+   0.4 um follower, 0.7 mV in the last 50 ns; the LCG noise at ff_hot rose
+   from 229 to 242 uV and the HCG nonlinearity is 0.07 to 0.14 % at tt,
+   ff_hot and ss_cold.

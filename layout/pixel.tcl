@@ -15,9 +15,11 @@ set column(col)  3.58
 set column(vss)  5.2
 
 # metal3, edge to edge. vdcg runs over the correction junction; the row
-# lines of the gates lie above the RST, DG and TX row, away from FD.
-set row(sel)  0.5
-set row(vdcg) 8.02
+# lines of the gates lie above the RST, DG and TX row, away from FD. The
+# vss guard keeps FD and fdx from sel, which sits at vdd through the read.
+set row(sel)   0.5
+set row(guard) 2.0
+set row(vdcg)  8.02
 set row(tx)   10.3
 set row(dcg)  10.9
 set row(rst)  11.5
@@ -95,27 +97,28 @@ set x_tx  [expr {$x_dg + 0.86}]
 set x_fdx [strip $x_rst 0.45 1]
 set x_fd  [strip $x_tx 0.45 -1]
 set x_sf  2.0
-set y_sf  3.96
+set y_sf  4.46
 set x_rs  2.9
 set y_rs  1.22
 
 device MRST nmos 0.3  0.45 top $x_rst $y_fd
 device MDG  nmos 0.15 0.45 top $x_dg  $y_fd
 device MTX  nmos 0.3  0.45 top $x_tx  $y_fd
-device MSF  pmos 2    0.5  top $x_sf  $y_sf 40
+device MSF  pmos 1    0.4  top $x_sf  $y_sf 40
 device MRS  nmos 1    0.45 bottom $x_rs $y_rs
 
 # -----------------------------------------------------------------------------
 # Follower well, tied to col
 # -----------------------------------------------------------------------------
 
-set well_bottom [expr {$y_sf - 1.62}]
-set well_top    [expr {$y_sf + 1.62}]
+set well_bottom [expr {$y_sf - 1.12}]
+set well_top    [expr {$y_sf + 1.12}]
 rect nwell [expr {$x_sf - 1.21}] $well_bottom 4.4 $well_top
-tie n col 3.4 [expr {$y_sf - 0.75}] 3.76 [expr {$y_sf + 0.75}]
+tie n col 3.4 [expr {$y_sf - 0.4}] 3.76 [expr {$y_sf + 0.4}]
 
 # source strip to col on metal2, apart from the tap
-set x_source [strip $x_sf 0.5 1]
+set x_source [strip $x_sf 0.4 1]
+square metal1 $x_source $y_sf 0.16
 square via1 $x_source $y_sf 0.1
 rect metal2 [expr {$x_source - 0.15}] [expr {$y_sf - 0.15}] $column(col) [expr {$y_sf + 0.15}]
 
@@ -126,13 +129,22 @@ rect metal2 [expr {$x_source - 0.15}] [expr {$y_sf - 0.15}] $column(col) [expr {
 tie p vss 4.45 [expr {$y_rs - 0.18}] 5.2 [expr {$y_rs + 0.18}]
 rect metal1 [expr {[strip $x_rs 0.45 1] - 0.13}] [expr {$y_rs - 0.1}] $column(vss) [expr {$y_rs + 0.1}]
 
+# vss walls at the cell's right edge on metal1 and metal4, and on metal3
+# between the row lines, so that FD and fdx do not face the next column's
+# (Magic counts sidewall coupling out to 8 um)
+set x_wall_edge 5.55
+rect metal1 $column(vss) [expr {$y_rs - 0.15}] [expr {$x_wall_edge + 0.1}] [expr {$y_rs + 0.15}]
+foreach layer {metal1 metal4} {
+    rect $layer [expr {$x_wall_edge - 0.1}] 0.2 [expr {$x_wall_edge + 0.1}] [expr {$height - 0.2}]
+}
+
 # -----------------------------------------------------------------------------
 # Follower drain to row select
 # -----------------------------------------------------------------------------
 
 # RS stands right of the follower, so that its gate and the sel stack are
 # not under FD's gate.
-set x_drain [strip $x_sf 0.5 -1]
+set x_drain [strip $x_sf 0.4 -1]
 set x_rs_drain [strip $x_rs 0.45 -1]
 rect metal1 [expr {$x_drain - 0.13}] 1.8 [expr {$x_drain + 0.13}] $y_sf
 rect metal1 [expr {$x_drain - 0.13}] 1.8 [expr {$x_rs_drain + 0.13}] 2.06
@@ -142,7 +154,7 @@ rect metal1 [expr {$x_rs_drain - 0.13}] [expr {$y_rs + 0.3}] [expr {$x_rs_drain 
 # FD: one metal1 strip from the row down to the follower gate
 # -----------------------------------------------------------------------------
 
-rect metal1 [expr {$x_fd - 0.08}] [pad $y_sf 2 1] [expr {$x_fd + 0.08}] $y_fd
+rect metal1 [expr {$x_fd - 0.08}] [pad $y_sf 1 1] [expr {$x_fd + 0.08}] $y_fd
 
 # Correction junction: p+ on the strip in an n-well of its own on vdcg,
 # outside the thick oxide, 1.8 um above the follower's well (NW.b1) and
@@ -161,10 +173,14 @@ square nsc $x_ntap $y_cor 0.08
 stack13 $x_ntap $y_cor
 
 # -----------------------------------------------------------------------------
-# fdx: strip down to the stack, capacitor over the follower
+# fdx: strip down to the capacitor's bottom plate
 # -----------------------------------------------------------------------------
 
-set y_stack 8.9
+# fdx takes the bottom plate (metal5) and vss the top plate, so that no
+# TopMetal1 of fdx faces the next column's; a vss metal5 wall stands
+# between the bottom plates of neighbouring columns.
+set y_cap   5.6
+set y_stack 6.7
 rect metal1 [expr {$x_fdx - 0.13}] $y_stack [expr {$x_fdx + 0.13}] $y_fd
 square metal1 $x_fdx $y_stack 0.15
 square via1   $x_fdx $y_stack 0.1
@@ -174,26 +190,35 @@ square metal3 $x_fdx $y_stack 0.19
 square via3   $x_fdx $y_stack 0.1
 square metal4 $x_fdx $y_stack 0.19
 square via4   $x_fdx $y_stack 0.1
-square metal5 $x_fdx $y_stack 0.31
-square via5   $x_fdx $y_stack 0.31
 
 # The generator's own 2 um minimum side is lowered to the schematic's
-# 1.65 um, which the kit's rules allow. The top plate's strap is at least
-# 1.64 um wide (TM1.a) and encloses the stack's via by 0.42 um (TV1.d).
-set y_cap 5.6
+# 1.65 um, which the kit's rules allow.
 place CFD cap_cmim {w 1.65 l 1.65 wmin 1.65 lmin 1.65} 0 0
 centre CFD $x_sf $y_cap
-rect metal6 [expr {$x_fdx - 0.82}] [expr {$y_cap - 0.82}] [expr {$x_sf + 0.82}] [expr {$y_cap + 0.82}]
-rect metal6 [expr {$x_fdx - 0.82}] [expr {$y_cap - 0.82}] [expr {$x_fdx + 0.82}] [expr {$y_stack + 0.75}]
 
-# bottom plate to the vss column
-set x_plate $column(vss)
-rect metal5 [expr {$x_sf + 1.2}] [expr {$y_cap - 0.3}] [expr {$x_plate + 0.2}] [expr {$y_cap + 0.3}]
-square via4   $x_plate $y_cap 0.1
-square metal4 $x_plate $y_cap 0.21
-square via3   $x_plate $y_cap 0.1
-square metal3 $x_plate $y_cap 0.21
-square via2   $x_plate $y_cap 0.1
+# top plate to vss: TopMetal1 out to a via on the wall (at least 1.64 um
+# wide, TM1.a, enclosing the via by 0.42 um, TV1.d), the wall down to the
+# vss column on metal4
+set x_wall  4.3
+set x_drop  $column(vss)
+rect metal6 [expr {$x_sf - 0.82}] [expr {$y_cap - 0.82}] [expr {$x_wall + 0.73}] [expr {$y_cap + 0.82}]
+rect metal5 3.7 [expr {$y_cap - 1.425}] 5.4 [expr {$y_cap + 1.425}]
+square via5   $x_wall $y_cap 0.31
+square via4   $x_wall $y_cap 0.1
+rect metal4 [expr {min($x_wall, $x_drop) - 0.21}] [expr {$y_cap - 0.21}] \
+            [expr {max($x_wall, $x_drop) + 0.21}] [expr {$y_cap + 0.21}]
+square via3   $x_drop $y_cap 0.1
+square metal3 $x_drop $y_cap 0.21
+square via2   $x_drop $y_cap 0.1
+rect metal4 [expr {$x_drop - 0.21}] [expr {$y_cap - 0.21}] [expr {$x_wall_edge + 0.1}] [expr {$y_cap + 0.21}]
+rect metal3 [expr {$x_drop - 0.21}] [expr {$y_cap - 0.21}] [expr {$x_wall_edge + 0.1}] [expr {$y_cap + 0.21}]
+rect metal3 [expr {$x_wall_edge - 0.1}] [expr {$y_cap - 0.21}] [expr {$x_wall_edge + 0.1}] [expr {$row(vdcg) - 0.4}]
+
+# vss metal4 under the bottom plate, round fdx's stack, so that the plate's
+# fringe ends on vss rather than on the row lines below
+rect metal4 0.5 [expr {$y_cap - 1.5}] 4.3 [expr {$y_stack - 0.4}]
+rect metal4 0.5 [expr {$y_stack - 0.4}] [expr {$x_fdx - 0.4}] [expr {$y_cap + 1.5}]
+rect metal4 [expr {$x_fdx + 0.4}] [expr {$y_stack - 0.4}] 3.5 [expr {$y_cap + 1.5}]
 
 # -----------------------------------------------------------------------------
 # Gates to the row lines
@@ -226,9 +251,10 @@ rect metal1 [expr {$x_pd - 0.13}] [expr {$y_fd - 0.1}] [expr {$x_pd + 0.35}] [ex
 foreach net {vrst col vss} {
     rect metal2 [expr {$column($net) - 0.15}] 0 [expr {$column($net) + 0.15}] $height
 }
-foreach net {sel tx vdcg dcg rst} {
+foreach net {sel guard tx vdcg dcg rst} {
     rect metal3 0 [expr {$row($net) - 0.15}] $width [expr {$row($net) + 0.15}]
 }
+square via2 $column(vss) $row(guard) 0.1
 
 foreach net {vrst col vss}          { pin $net metal2 $column($net) 0.2 }
 foreach net {sel tx vdcg dcg rst}   { pin $net metal3 0.2 $row($net) }

@@ -61,11 +61,12 @@ C {lab_pin.sym} 260 260 0 1 {name=l8 lab=vss}
 
 T {------ low conversion gain capacitor ------} 560 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CFD model=cap_cmim w=1.65e-6 l=1.65e-6 m=1 spiceprefix=X}
-T {4.35 fF on fdx, C_FD about 6 fF in LCG} 620 -160 0 0 0.2 0.2 {}
-N 600 -230 600 -260 {lab=fdx}
-C {lab_pin.sym} 600 -260 0 1 {name=l9 lab=fdx}
-N 600 -170 600 -140 {lab=vss}
-C {lab_pin.sym} 600 -140 0 1 {name=l10 lab=vss}
+T {4.35 fF on fdx, C_FD about 7 fF in LCG. Bottom plate on fdx, top plate on
+vss: a top-plate strap on fdx faced the next column's and coupled the two} 620 -160 0 0 0.2 0.2 {}
+N 600 -230 600 -260 {lab=vss}
+C {lab_pin.sym} 600 -260 0 1 {name=l9 lab=vss}
+N 600 -170 600 -140 {lab=fdx}
+C {lab_pin.sym} 600 -140 0 1 {name=l10 lab=fdx}
 
 C {capa.sym} 800 -200 0 0 {name=CW2 value=0.9f lvs_ignore=open}
 T {fdx wiring of the drawn pixel, 1.31 fF extracted, less the 0.36 fF
@@ -106,9 +107,10 @@ the two minimum diffusions that the device subcircuits count, so the shared
 strips carry the drawn areas} 560 200 0 0 0.2 0.2 {}
 
 T {------ follower and row select ------} 1060 -340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -200 0 0 {name=MSF l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -200 0 0 {name=MSF l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {own n-well on col, no body effect} 1210 -240 0 0 0.2 0.2 {}
-T {short and small, Vsg 0.76 V at 2 uA} 1210 -180 0 0 0.2 0.2 {}
+T {1 um by 0.4 um: in HCG its bootstrapped gate, against the small C_FD,
+sets how fast FD and col settle after the transfer} 1210 -180 0 0 0.2 0.2 {}
 T {cgs to col is bootstrapped at DC but divides the settling loop gain.
 A long follower (8 um2 of gate) took microseconds to settle.} 1060 100 0 0 0.2 0.2 {}
 N 1160 -230 1160 -260 {lab=col}
