@@ -68,9 +68,9 @@ C {lab_pin.sym} 600 -260 0 1 {name=l9 lab=vss}
 N 600 -170 600 -140 {lab=fdx}
 C {lab_pin.sym} 600 -140 0 1 {name=l10 lab=fdx}
 
-C {capa.sym} 800 -200 0 0 {name=CW2 value=0.9f lvs_ignore=open}
-T {fdx wiring of the drawn pixel, 1.31 fF extracted, less the 0.36 fF
-of capacitor fringe that CFD already counts and 0.03 fF to col} 820 -160 0 0 0.2 0.2 {}
+C {capa.sym} 800 -200 0 0 {name=CW2 value=2.0f lvs_ignore=open}
+T {fdx wiring of the drawn pixel, 2.39 fF extracted, most of it the bottom
+plate over the vss plane, less 0.36 fF of fringe that CFD already counts} 820 -160 0 0 0.2 0.2 {}
 N 800 -230 800 -260 {lab=fdx}
 C {lab_pin.sym} 800 -260 0 1 {name=l25 lab=fdx}
 N 800 -170 800 -140 {lab=vss}
@@ -94,8 +94,8 @@ C {lab_pin.sym} 800 120 0 1 {name=l27 lab=fd}
 N 800 30 800 0 {lab=vdcg}
 C {lab_pin.sym} 800 0 0 1 {name=l28 lab=vdcg}
 
-C {capa.sym} 400 60 0 0 {name=CW3 value=0.23f lvs_ignore=open}
-T {fd to col, 0.23 fF extracted,
+C {capa.sym} 400 60 0 0 {name=CW3 value=0.16f lvs_ignore=open}
+T {fd to col, 0.16 fF extracted,
 bootstrapped by the follower} 260 100 0 0 0.2 0.2 {}
 N 400 30 400 0 {lab=fd}
 C {lab_pin.sym} 400 0 0 1 {name=l29 lab=fd}
