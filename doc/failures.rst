@@ -424,12 +424,14 @@ names the drawn pixel.
    11.8 um high.
 
 8.5 FD wiring of the redrawn pixel (budget missed)
-   FD's wiring is now FD's alone: 0.805 fF, of which 0.235 fF is to col and
-   bootstrapped by the follower and 0.35 fF to vss. The strip must run
-   4.3 um from the gate row to the follower, because the junction's well
-   stands 1.8 um above the follower's (NW.b1) and 0.62 um below the row's
-   n+ (NW.d1). The same strip on metal2 gave 0.945 fF. The schematic
-   carries 0.57 fF to vss and 0.23 fF to col, and fdx 0.9 fF.
+   FD's wiring is now FD's alone. In the final drawing (after 8.7 and 8.8)
+   it is 0.728 fF, of which 0.159 fF is to col and bootstrapped by the
+   follower and 0.31 fF to vss. The strip must run 4.3 um from the gate row
+   to the follower, because the junction's well stands 1.8 um above the
+   follower's (NW.b1) and 0.62 um below the row's n+ (NW.d1). With the
+   first drawing of 8.4 it was 0.805 fF; the same strip on metal2 gave
+   0.945 fF. The schematic carries 0.57 fF to vss and 0.16 fF to col on
+   FD, and 2.0 fF on fdx.
 
 8.6 Noise from the correction junction's gmin
    With the drawn pixel the noise bench gave 1224 uV at tt and 1300 uV at
