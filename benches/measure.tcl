@@ -371,11 +371,12 @@ proc measure::read_values {path what} {
     return $values
 }
 
-# Reads the figures a deck printed to a file, one 'name = number' line each.
-# Returns a dict of the names asked for. A name that is missing, given twice
-# or still at the preset failure value fails.
-proc measure::read_figures {path names} {
-    set values [read_values $path "figure record"]
+# Reads the figures a run printed to a file, one 'name = number' line each,
+# and returns a dict of the names asked for. A name that is missing, given
+# twice or still at the preset failure value fails, whatever side of a
+# limit -999 lies on. what names the file in errors.
+proc measure::read_figures {path names {what "figure record"}} {
+    set values [read_values $path $what]
     set figures [dict create]
     foreach name $names {
         if {![dict exists $values $name]} {
@@ -383,10 +384,10 @@ proc measure::read_figures {path names} {
         }
         set found [dict get $values $name]
         if {[llength $found] != 1} {
-            error "measure: $path holds $name [llength $found] times"
+            error "measure: $path gives $name [llength $found] times"
         }
         if {[lindex $found 0] == $measure::failed} {
-            error "measure: the measurement of $name failed ($path)"
+            error "measure: $path holds a failed measurement of $name"
         }
         dict set figures $name [lindex $found 0]
     }

@@ -255,8 +255,9 @@ proc fit::amplifier {settings cols outs} {
 # Block-run files
 # -----------------------------------------------------------------------------
 
-# A deck leaves -999 where its meas failed, and -999 is a number to the
-# readers in measure.tcl, so every block-run file goes through these two.
+# A deck leaves -999 where its meas failed, and -999 is a number to
+# measure::read_table, so every block-run table goes through run_table.
+# Figure files go through measure::read_figures, which refuses it itself.
 proc fit::refuse_failed {path values} {
     foreach value $values {
         if {$value == $measure::failed} {
@@ -271,26 +272,6 @@ proc fit::run_table {path} {
         refuse_failed $path $values
     }
     return $table
-}
-
-proc fit::run_values {path what} {
-    set values [measure::read_values $path $what]
-    dict for {name list} $values {
-        refuse_failed $path $list
-    }
-    return $values
-}
-
-# The single value of name in a run_values dict.
-proc fit::run_value {values name path} {
-    if {![dict exists $values $name]} {
-        error "fit: $path holds no $name"
-    }
-    set list [dict get $values $name]
-    if {[llength $list] != 1} {
-        error "fit: $path gives $name [llength $list] times"
-    }
-    return [lindex $list 0]
 }
 
 # -----------------------------------------------------------------------------

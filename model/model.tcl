@@ -63,9 +63,10 @@ if {[llength $failures] > 0} {
 # -----------------------------------------------------------------------------
 # Fit
 # -----------------------------------------------------------------------------
-# Every file a deck wrote is read through fit::run_table or fit::run_values,
-# which refuse a failed measurement, and any error ends the bench with exit
-# status 1 before agreement_pct is printed.
+# Every table a deck wrote is read through fit::run_table and every figure
+# file through measure::read_figures, which both refuse a failed
+# measurement, and any error ends the bench with exit status 1 before
+# agreement_pct is printed.
 
 proc run_file {deck name} {
     return [file join $::dir $deck $name]
@@ -74,16 +75,15 @@ proc run_file {deck name} {
 if {[catch {
     set c_table [fit::run_table [run_file model_pixel model_cfd.txt]]
     set f_table [fit::run_table [run_file model_follower model_follower.txt]]
-    set deselected_path [run_file model_follower model_deselected.txt]
-    set col_deselected [fit::run_value \
-        [fit::run_values $deselected_path "deselected column"] col_deselected $deselected_path]
+    set deselected [measure::read_figures [run_file model_follower model_deselected.txt] \
+                        col_deselected "deselected column"]
     set a_table [fit::run_table [run_file model_amp model_amp.txt]]
     set a_records {}
     foreach setting {1 2 4} {
         lappend a_records [fit::run_table [run_file model_amp model_amp_$setting.txt]]
     }
-    set limits_path [run_file model_amp model_amp_limits.txt]
-    set limits [fit::run_values $limits_path "output limits"]
+    set limits [measure::read_figures [run_file model_amp model_amp_limits.txt] \
+                    {out_low out_high} "output limits"]
     set rows {}
     foreach row {0 1 2} {
         lappend rows [fit::run_table [run_file model_row model_row_$row.txt]]
@@ -100,13 +100,10 @@ if {[catch {
         [measure::column $a_table out]]]
     set parameters [dict merge $parameters [fit::row_timing {*}$rows $sample_delay]]
     dict set parameters tau_amp [fit::amplifier_lag $a_records $amp_steps $amp_window]
-    foreach name {out_low out_high} {
-        dict set parameters $name [fit::run_value $limits $name $limits_path]
-    }
+    set parameters [dict merge $parameters $limits $deselected]
     dict set parameters vrst $vrst
     dict set parameters vref $vref
     dict set parameters col_reset [measure::value_at $fds $cols [dict get $parameters fd_reset]]
-    dict set parameters col_deselected $col_deselected
 } message]} {
     puts stderr "model: $message"
     exit 1

@@ -296,7 +296,7 @@ test parameters-5 {the typical file holds every name the model reads} -body {
 # -----------------------------------------------------------------------------
 
 test files-1 {a garbled value fails} -body {
-    fit::run_values [file join $cases model_limits_garbled.txt] "output limits"
+    measure::read_figures [file join $cases model_limits_garbled.txt] {out_low out_high} "output limits"
 } -returnCodes error -match glob -result {measure: * line 2 is not 'name = number'*}
 
 test files-2 {a missing table fails} -body {
@@ -308,8 +308,8 @@ test files-3 {a table with a failed measurement fails} -body {
 } -returnCodes error -match glob -result {fit: *model_amp_failed.txt holds a failed measurement}
 
 test files-4 {a failed maximum fails, though -999 lies under any maximum} -body {
-    fit::run_values [file join $cases model_limits_failed.txt] "output limits"
-} -returnCodes error -match glob -result {fit: *model_limits_failed.txt holds a failed measurement}
+    measure::read_figures [file join $cases model_limits_failed.txt] {out_low out_high} "output limits"
+} -returnCodes error -match glob -result {measure: *model_limits_failed.txt holds a failed measurement*}
 
 test files-5 {a good table is read whole} -body {
     set table [fit::run_table [file join $cases table_good.txt]]
@@ -318,19 +318,28 @@ test files-5 {a good table is read whole} -body {
 
 test files-6 {a value that is missing fails} -body {
     set path [file join $cases model_limits_short.txt]
-    fit::run_value [fit::run_values $path "output limits"] out_high $path
-} -returnCodes error -match glob -result {fit: * holds no out_high}
+    measure::read_figures $path {out_low out_high} "output limits"
+} -returnCodes error -match glob -result {measure: * holds no out_high}
 
 test files-7 {a value given twice fails} -body {
     set path [file join $cases model_limits_twice.txt]
-    fit::run_value [fit::run_values $path "output limits"] out_high $path
-} -returnCodes error -match glob -result {fit: * gives out_high 2 times}
+    measure::read_figures $path {out_low out_high} "output limits"
+} -returnCodes error -match glob -result {measure: * gives out_high 2 times}
 
 test files-8 {the model bench reads every block-run file through the refusing readers} -body {
     set text [measure::read_lines [file join $here .. model model.tcl] "model bench"]
     list [llength [lsearch -all -regexp $text {measure::read_(table|values)}]] \
-         [expr {[llength [lsearch -all -regexp $text {fit::run_(table|values)}]] >= 8}]
+         [expr {[llength [lsearch -all -regexp $text {fit::run_table|measure::read_figures}]] >= 8}]
 } -result {0 1}
+
+test files-9 {a good figure file is read whole, names in any order} -body {
+    set figures [measure::read_figures [file join $cases model_limits_twice.txt] out_low "output limits"]
+    list [dict get $figures out_low] [dict size $figures]
+} -result {0.0218 1}
+
+test files-10 {a missing figure file fails and names what it held} -body {
+    measure::read_figures [file join $cases no_such_limits.txt] out_high "output limits"
+} -returnCodes error -match glob -result {measure: no output limits at *}
 
 # -----------------------------------------------------------------------------
 # Settling
