@@ -28,6 +28,10 @@ charge nonlinearity of the column at gain 1
 .param hcg = 0
 .csparam swing = {0.8 - 0.2 * hcg}
 
+* HCG runs take steps of at most 2 ns: FD is six times smaller there, and
+* at 10 ns single rows of the tt grid read FD 1.2 mV off the curve.
+.csparam step_limit = {10n - 8n * hcg}
+
 * supplies and bench levels
 vdd     vdd      0    {vdd}
 vddl    vddl     0    {vddl}
@@ -81,7 +85,7 @@ set charge = "$&guess"
 repeat 3
   alterparam qsig = $charge
   reset
-  tran 2n 7.5u 0 10n
+  tran 2n 7.5u 0 $&step_limit
   let fd_ref = -999
   let fd_sig = -999
   meas tran fd_ref find v(xdut.xpix.fd) at=4.95u
@@ -100,7 +104,7 @@ foreach fraction 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   set charge = "$&row_charge"
   alterparam qsig = $charge
   reset
-  tran 2n 7.5u 0 10n
+  tran 2n 7.5u 0 $&step_limit
   let fd_ref = -999
   let fd_sig = -999
   let out_ref = -999

@@ -18,20 +18,32 @@ proc deck::slurp {path} {
 # Writes the deck text to folder/run.sp with its title first, then the
 # corner's header and each file of includes, then the rest with $ROOT set.
 # column_amp.spice is left out because the simulated column_amp is among
-# the cells that signoff hands over.
-proc deck::assemble {text folder root includes} {
+# the cells that signoff hands over. Each line of settings goes in just
+# before the deck's .end, after its own lines, so that a .param there wins
+# over the deck's own.
+proc deck::assemble {text folder root includes {settings {}}} {
     set lines [split $text "\n"]
+    set end [lsearch -regexp $lines {^\.end\s*$}]
+    if {$end < 0} {
+        error "deck: the deck for $folder has no .end line"
+    }
     file mkdir $folder
     set channel [open [file join $folder run.sp] w]
     puts $channel [lindex $lines 0]
     foreach include $includes {
         puts $channel ".include $include"
     }
-    foreach line [lrange $lines 1 end] {
+    foreach line [lrange $lines 1 [expr {$end - 1}]] {
         if {[regexp {^\.include\s+\$ROOT/spice/column_amp\.spice} $line]} {
             continue
         }
         puts $channel [string map [list {$ROOT} $root] $line]
+    }
+    foreach line $settings {
+        puts $channel $line
+    }
+    foreach line [lrange $lines $end end] {
+        puts $channel $line
     }
     close $channel
 }

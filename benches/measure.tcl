@@ -182,6 +182,26 @@ proc measure::cross_time {ts ys level direction {start -1e99}} {
     error "measure: no $direction crossing of $level"
 }
 
+# Half the swing of a row line over its record, the midpoint of its
+# highest and lowest levels. A line that never falls below half its highest
+# level has no swing to cross, so noise can't pass for an edge.
+proc measure::half_swing {ys} {
+    if {[llength $ys] == 0} {
+        error "measure: an empty record has no swing"
+    }
+    set high [tcl::mathfunc::max {*}$ys]
+    set low [tcl::mathfunc::min {*}$ys]
+    if {$high <= 0 || $high - $low < 0.5 * $high} {
+        error "measure: the line swings only from $low to $high"
+    }
+    return [expr {0.5 * ($high + $low)}]
+}
+
+# First time after start where a line falls through half its swing.
+proc measure::half_fall {ts ys start} {
+    return [cross_time $ts $ys [half_swing $ys] fall $start]
+}
+
 # Time from t0 to the last exit from a band of +/- band around the final
 # value (the last sample), interpolated between the samples either side.
 proc measure::settle_time {ts ys t0 band} {

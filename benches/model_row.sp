@@ -1,11 +1,12 @@
 row timing and overexposure of the column for the model
 * =============================================================================
-* model_row.sp  row lines, column lag and saturation levels
+* model_row.sp  row lines, column lag and saturation levels in both modes
 * =============================================================================
 * The whole column at gain 1, so that the row lines are driven as the column
 * drives them. Rows with no charge, about full scale and about nine times
-* full scale run with the edges of the charge_nl bench. Each record runs
-* 3 us past the tx fall command, long enough for the column to settle.
+* full scale run with the edges of the charge_nl bench, first in LCG, then
+* in HCG with dcg falling 0.1 us before rst. Each record runs 3 us past the
+* tx fall command, long enough for the column to settle.
 
 .include $ROOT/spice/column_amp.spice
 .include $ROOT/spice/saslin_column.spice
@@ -23,6 +24,7 @@ row timing and overexposure of the column for the model
 
 .param qsig = 0
 .param row_load = 100f
+.param hcg = 0
 
 * supplies and bench levels
 vdd     vdd      0    {vdd}
@@ -45,13 +47,14 @@ vrst    rst_s    vss  pwl(0 {vddl} 3u {vddl} 3.001u 0)
 vtx     tx_s     vss  pwl(0 {vddl} 0.5u {vddl} 0.501u 0 5u 0 5.001u {vddl} 6u {vddl} 6.001u 0)
 vsel    sel_s    vss  pwl(0 0 1u 0 1.001u {vddl})
 vamp    amp_s    vss  pwl(0 {vddl} 4.5u {vddl} 4.501u 0)
+vdcg    dcg_s    vss  pwl(0 {vddl} 2.9u {vddl} 2.901u {vddl * (1 - hcg)})
 rrst    rst_s    rst_l     2k
 rtx     tx_s     tx_l      2k
 rsel    sel_s    sel_l     2k
 ramp    amp_s    amp_rst_l 2k
 rg2     vss      en_g2_l   2k
 rg4     vss      en_g4_l   2k
-rdcg    vddl     dcg_l     2k
+rdcg    dcg_s    dcg_l     2k
 
 * photodiode: sinks the row's charge inside the transfer pulse
 isig    pd       vss  pwl(0 0 5.1u 0 5.11u {qsig / 0.79u} 5.89u {qsig / 0.79u} 5.9u 0)
@@ -66,24 +69,35 @@ cout    out      vss  1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rst_l) v(tx_l) v(amp_rst_l) v(xdut.rst) v(xdut.tx) v(xdut.xpix.fd) v(col)
+save v(rst_l) v(tx_l) v(amp_rst_l) v(dcg_l) v(xdut.rst) v(xdut.tx) v(xdut.dcg) v(xdut.xpix.fd) v(col)
 
-* rows 0, 1 and 2: no charge, 4.4 fC and 40 fC
-foreach row 0 1 2
-  if $row = 0
-    alterparam qsig = 0
+* rows 0, 1 and 2 of each mode: no charge, full scale and nine times it
+foreach mode 0 1
+  alterparam hcg = $mode
+  foreach row 0 1 2
+    if $row = 0
+      alterparam qsig = 0
+    end
+    if $row = 1
+      if $mode = 0
+        alterparam qsig = 4.4e-15
+      else
+        alterparam qsig = 0.65e-15
+      end
+    end
+    if $row = 2
+      if $mode = 0
+        alterparam qsig = 40e-15
+      else
+        alterparam qsig = 6e-15
+      end
+    end
+    reset
+    tran 2n 9u 0 5n
+    set file = model_row_{$mode}_{$row}.txt
+    wrdata $file v(rst_l) v(tx_l) v(amp_rst_l) v(dcg_l) v(xdut.rst) v(xdut.tx) v(xdut.dcg) v(xdut.xpix.fd) v(col)
+    destroy all
   end
-  if $row = 1
-    alterparam qsig = 4.4e-15
-  end
-  if $row = 2
-    alterparam qsig = 40e-15
-  end
-  reset
-  tran 2n 9u 0 5n
-  set file = model_row_{$row}.txt
-  wrdata $file v(rst_l) v(tx_l) v(amp_rst_l) v(xdut.rst) v(xdut.tx) v(xdut.xpix.fd) v(col)
-  destroy all
 end
 .endc
 .end

@@ -15,6 +15,10 @@ namespace eval fit {
         phi_side   1.597
         m_side     0.16571
     }
+
+    # built-in potential of the correction junction, from the kit's dpantenna
+    # area card (dparea vj); its grading is fitted
+    variable phi_correction 0.6628
 }
 
 # -----------------------------------------------------------------------------
@@ -162,16 +166,46 @@ proc fit::follower_gain {parameters v_fd} {
 # FD capacitance
 # -----------------------------------------------------------------------------
 
-# From C_FD with the follower working (c_follow), with its column held quiet
-# (c_held) and the follower's AC gain, each against FD: the bootstrapped
-# gate-source capacitance is (c_held - c_follow) / gain, and what is left
-# is fitted as a constant plus bottom and sidewall junction terms.
-proc fit::capacitance {levels c_follows c_helds gains} {
-    variable junctions
-    set count [check_lengths capacitance $levels $c_follows $c_helds $gains]
+# The correction junction from its own current, against FD:
+#   C_cor(V) = cj_cor (1 + (vdcg - V) / phi_cor) ^ -m_cor
+# Over a volt or so of reverse bias phi and m trade off against each other,
+# so phi_cor is the kit's and ln C_cor is fitted as a line in
+# ln(1 + (vdcg - V) / phi_cor).
+proc fit::correction {levels c_cors vdcg} {
+    variable phi_correction
+    set count [check_lengths correction $levels $c_cors]
     if {$count < 5} {
-        error "fit: capacitance sweep has $count points, needs 5"
+        error "fit: correction sweep has $count points, needs 5"
     }
+    set rows {}
+    set logs {}
+    foreach level $levels c_cor $c_cors {
+        set bias [expr {1.0 + ($vdcg - $level) / $phi_correction}]
+        if {$c_cor <= 0 || $bias <= 1.0} {
+            error "fit: correction point ($level V, $c_cor F) is not a reverse-biased junction"
+        }
+        lappend rows [list 1.0 [expr {-log($bias)}]]
+        lappend logs [expr {log($c_cor)}]
+    }
+    lassign [least_squares $rows $logs] log_cj m_cor
+    if {$m_cor <= 0 || $m_cor >= 1} {
+        error "fit: correction grading $m_cor lies outside 0 to 1"
+    }
+    return [dict create cj_cor [expr {exp($log_cj)}] phi_cor $phi_correction \
+                m_cor $m_cor vdcg $vdcg]
+}
+
+proc fit::c_correction {parameters v_fd} {
+    dict with parameters {
+        return [expr {$cj_cor * (1.0 + ($vdcg - $v_fd) / $phi_cor) ** (-$m_cor)}]
+    }
+}
+
+# The follower's gate-source capacitance, from C_FD with the follower
+# working (c_follow), with its column held quiet (c_held) and the
+# follower's AC gain: (c_held - c_follow) / gain, the mean over the sweep.
+proc fit::gate {c_follows c_helds gains} {
+    check_lengths gate $c_follows $c_helds $gains
     set gates {}
     foreach c_follow $c_follows c_held $c_helds gain $gains {
         if {$c_follow <= 0 || $c_held <= $c_follow || $gain <= 0 || $gain >= 1} {
@@ -179,29 +213,76 @@ proc fit::capacitance {levels c_follows c_helds gains} {
         }
         lappend gates [expr {($c_held - $c_follow) / $gain}]
     }
-    set c_sf_gate [mean $gates]
+    return [mean $gates]
+}
 
+# C_FD with the follower working, less the follower's bootstrapped share
+# c_sf_gate (1 - gain) and the correction junction, fitted as a constant
+# plus bottom and sidewall junction terms. The working reading is fitted,
+# not the held one, because the gate-source capacitance moves a little with
+# FD and the follower takes that movement away with the rest of it.
+# Returns c_const, cj_bottom and cj_side.
+proc fit::capacitance {levels c_follows gains c_sf_gate correction} {
+    variable junctions
+    set count [check_lengths capacitance $levels $c_follows $gains]
+    if {$count < 5} {
+        error "fit: capacitance sweep has $count points, needs 5"
+    }
     set rows {}
     set rests {}
     dict with junctions {}
-    foreach level $levels c_held $c_helds {
+    foreach level $levels c_follow $c_follows gain $gains {
         lappend rows [list 1.0 \
             [expr {(1.0 + $level / $phi_bottom) ** (-$m_bottom)}] \
             [expr {(1.0 + $level / $phi_side) ** (-$m_side)}]]
-        lappend rests [expr {$c_held - $c_sf_gate}]
+        lappend rests [expr {$c_follow - $c_sf_gate * (1.0 - $gain)
+                             - [c_correction $correction $level]}]
     }
     lassign [least_squares $rows $rests] c_const cj_bottom cj_side
-    return [dict merge $junctions [dict create c_sf_gate $c_sf_gate \
-                c_const $c_const cj_bottom $cj_bottom cj_side $cj_side]]
+    return [dict create c_const $c_const cj_bottom $cj_bottom cj_side $cj_side]
 }
 
-proc fit::c_fd {parameters v_fd} {
+# Both modes from model_pixel's two sweeps, each a table with the columns
+# fd, c_follow, c_held, gain_ac and c_cor. HCG is FD alone; what LCG adds
+# is fdx, joined to FD through DG. fdx's junction terms also take up the
+# small voltage dependence of DG's channel and of the capacitor, so they
+# need not match the sizes of its diffusions.
+proc fit::pixel_capacitance {lcg hcg vdcg} {
+    variable junctions
+    set correction [correction [measure::column $lcg fd] [measure::column $lcg c_cor] $vdcg]
+    set c_sf_gate [gate \
+        [concat [measure::column $lcg c_follow] [measure::column $hcg c_follow]] \
+        [concat [measure::column $lcg c_held] [measure::column $hcg c_held]] \
+        [concat [measure::column $lcg gain_ac] [measure::column $hcg gain_ac]]]
+    set joined [capacitance [measure::column $lcg fd] [measure::column $lcg c_follow] \
+                    [measure::column $lcg gain_ac] $c_sf_gate $correction]
+    set alone [capacitance [measure::column $hcg fd] [measure::column $hcg c_follow] \
+                   [measure::column $hcg gain_ac] $c_sf_gate $correction]
+    set result [dict merge $junctions $correction [dict create c_sf_gate $c_sf_gate]]
+    foreach {name fd_name fdx_name} {
+        c_const   c_fd         c_fdx
+        cj_bottom cj_fd_bottom cj_fdx_bottom
+        cj_side   cj_fd_side   cj_fdx_side
+    } {
+        dict set result $fd_name [dict get $alone $name]
+        dict set result $fdx_name [expr {[dict get $joined $name] - [dict get $alone $name]}]
+    }
+    return $result
+}
+
+# C_FD at a level, with fdx joined (LCG) or not (HCG).
+proc fit::c_fd {parameters v_fd {joined 1}} {
     set gain [follower_gain $parameters $v_fd]
+    set correction [c_correction $parameters $v_fd]
     dict with parameters {
-        return [expr {$c_const
-            + $cj_bottom * (1.0 + $v_fd / $phi_bottom) ** (-$m_bottom)
-            + $cj_side * (1.0 + $v_fd / $phi_side) ** (-$m_side)
-            + $c_sf_gate * (1.0 - $gain)}]
+        set bottom [expr {(1.0 + $v_fd / $phi_bottom) ** (-$m_bottom)}]
+        set side [expr {(1.0 + $v_fd / $phi_side) ** (-$m_side)}]
+        set c [expr {$c_fd + $cj_fd_bottom * $bottom + $cj_fd_side * $side
+                     + $correction + $c_sf_gate * (1.0 - $gain)}]
+        if {$joined} {
+            set c [expr {$c + $c_fdx + $cj_fdx_bottom * $bottom + $cj_fdx_side * $side}]
+        }
+        return $c
     }
 }
 
@@ -426,6 +507,21 @@ proc fit::row_timing {dark full over sample_delay} {
     dict set result tx_lag $dark_lag
     dict set result tx_lag_slope [expr {($full_lag - $dark_lag) / $swing}]
     dict set result tau_column [tcl::mathfunc::max {*}$taus]
+    return $result
+}
+
+# From the HCG dark row: the time from each of the rst and dcg fall
+# commands to its row line's half swing. The model holds a row where dcg's
+# line does not get there first as one whose DG leaves its channel charge
+# on FD.
+proc fit::line_halves {dark} {
+    set ts [measure::column $dark time]
+    set result [dict create]
+    foreach line {rst dcg} {
+        set command [command_edge $ts [measure::column $dark v(${line}_l)] fall]
+        set crossing [measure::half_fall $ts [measure::column $dark v(xdut.$line)] $command]
+        dict set result ${line}_half [expr {$crossing - $command}]
+    }
     return $result
 }
 

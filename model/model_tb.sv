@@ -5,17 +5,19 @@
 // Each row follows the charge_nl bench: photodiode held in reset to 1 us,
 // row selected at 1 us, exposure from 1.5 to 2.5 us, FD reset released at
 // 3 us, amp_rst at 4.5 us, reference at 4.95 us, transfer 5 to 6 us, shs at
-// 7.45 us.
+// 7.45 us. With +hcg=1 dcg falls at 2.9 us, and rises again at the start of
+// the next row.
 
 module model_tb;
 
     string grid, results;
-    logic  rst = 1'b1, tx = 1'b1, sel = 1'b0, amp_rst = 1'b1, shs = 1'b0;
+    int    hcg = 0;
+    logic  rst = 1'b1, tx = 1'b1, sel = 1'b0, dcg = 1'b1, amp_rst = 1'b1, shs = 1'b0;
     real   photo_current = 0.0;
     real   fd, col, out, sample;
 
     saslin_column column (
-        .rst, .tx, .sel, .amp_rst, .shs, .en_g2(1'b0), .en_g4(1'b0),
+        .rst, .tx, .sel, .dcg, .amp_rst, .shs, .en_g2(1'b0), .en_g4(1'b0),
         .photo_current, .fd, .col, .out, .sample
     );
 
@@ -25,6 +27,7 @@ module model_tb;
     initial begin
         if (!$value$plusargs("grid=%s", grid) || !$value$plusargs("results=%s", results))
             $fatal(1, "model_tb: +grid= and +results= are required");
+        void'($value$plusargs("hcg=%d", hcg));
         grid_file = $fopen(grid, "r");
         if (grid_file == 0)
             $fatal(1, "model_tb: cannot open %s", grid);
@@ -33,11 +36,12 @@ module model_tb;
         count = 0;
 
         while ($fscanf(grid_file, "%f", charge) == 1) begin
-            rst = 1'b1; tx = 1'b1; sel = 1'b0; amp_rst = 1'b1;
+            rst = 1'b1; tx = 1'b1; sel = 1'b0; dcg = 1'b1; amp_rst = 1'b1;
             #1000 tx = 1'b0; sel = 1'b1;
             #500  photo_current = charge / 1e-6;
             #1000 photo_current = 0.0;
-            #500  rst = 1'b0;
+            #400  dcg = hcg == 0;
+            #100  rst = 1'b0;
             #1500 amp_rst = 1'b0;
             #450  fd_reference = fd; out_reference = out;
             #50   tx = 1'b1;

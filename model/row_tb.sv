@@ -4,18 +4,19 @@
 // =============================================================================
 // The default edges are those of the charge_nl bench, in ns from the start,
 // and each may be moved, in any order. The charge is collected from 1.5 to
-// 2.5 us, while the photodiode integrates. The levels are printed 1 ns after
-// the last edge.
+// 2.5 us, while the photodiode integrates. +hcg makes it an HCG row, with
+// dcg falling at 2.9 us unless +dcg_fall moves it; +dcg_rise raises it
+// again. The levels are printed 1 ns after the last edge.
 
 module row_tb;
 
-    logic rst = 1'b1, tx = 1'b1, sel = 1'b0, amp_rst = 1'b1, shs = 1'b0;
+    logic rst = 1'b1, tx = 1'b1, sel = 1'b0, dcg = 1'b1, amp_rst = 1'b1, shs = 1'b0;
     logic en_g2 = 1'b0, en_g4 = 1'b0;
     real  photo_current = 0.0;
     real  fd, col, out, sample;
 
     saslin_column column (
-        .rst, .tx, .sel, .amp_rst, .shs, .en_g2, .en_g4,
+        .rst, .tx, .sel, .dcg, .amp_rst, .shs, .en_g2, .en_g4,
         .photo_current, .fd, .col, .out, .sample
     );
 
@@ -29,6 +30,8 @@ module row_tb;
     real    tx_fall      = 6000.0;
     real    shs_time     = 7450.0;
     real    move_time    = -1.0;
+    real    dcg_fall     = -1.0;
+    real    dcg_rise     = -1.0;
     integer gain         = 1;
     integer moved_gain   = 1;
 
@@ -52,6 +55,9 @@ module row_tb;
         if ($value$plusargs("move=%f", move_time) && !$value$plusargs("moved_gain=%d", moved_gain))
             $fatal(1, "row_tb: +move needs +moved_gain");
         {en_g2, en_g4} = enables(gain);
+        if ($test$plusargs("hcg") && !$value$plusargs("dcg_fall=%f", dcg_fall))
+            dcg_fall = 2900.0;
+        void'($value$plusargs("dcg_rise=%f", dcg_rise));
 
         fork
             #1000.0        begin tx = 1'b0; sel = 1'b1; end
@@ -64,10 +70,15 @@ module row_tb;
             #(shs_time)     shs = 1'b1;
             if (move_time >= 0.0)
                 #(move_time) {en_g2, en_g4} = enables(moved_gain);
+            if (dcg_fall >= 0.0)
+                #(dcg_fall) dcg = 1'b0;
+            if (dcg_rise >= 0.0)
+                #(dcg_rise) dcg = 1'b1;
         join
 
         #1;
         $display("fd = %.9f", fd);
+        $display("fdx = %.9f", column.fdx);
         $display("col = %.9f", col);
         $display("out = %.9f", out);
         $display("sample = %.9f", sample);

@@ -4,7 +4,9 @@
 // =============================================================================
 // The floating diffusion follows the capacitance sum and the follower gain of
 // "Linearity analysis of a CMOS image sensor" (Table 1, equations 12 to 16).
-// The follower's bulk is on its source, so its gain has no body term. Every
+// The follower's bulk is on its source, so its gain has no body term. dcg
+// high joins fdx and its capacitor to FD through DG (low conversion gain,
+// LCG); dcg low leaves FD alone (high conversion gain, HCG). Every
 // coefficient is read from a parameter file written by the model bench from
 // block runs at one corner, named by the plusarg +saslin_column=FILE
 // (saslin_column.params by default).
@@ -19,6 +21,7 @@ module saslin_column (
     input  logic rst,
     input  logic tx,
     input  logic sel,
+    input  logic dcg,
     input  logic amp_rst,
     input  logic shs,
     input  logic en_g2,
@@ -63,43 +66,65 @@ module saslin_column (
         return result;
     endfunction
 
-    real vrst           = parameter_value("vrst");
-    real vref           = parameter_value("vref");
-    real fd_reset       = parameter_value("fd_reset");
-    real fd_floor       = parameter_value("fd_floor");
-    real c_const        = parameter_value("c_const");
-    real c_sf_gate      = parameter_value("c_sf_gate");
-    real cj_bottom      = parameter_value("cj_bottom");
-    real phi_bottom     = parameter_value("phi_bottom");
-    real m_bottom       = parameter_value("m_bottom");
-    real cj_side        = parameter_value("cj_side");
-    real phi_side       = parameter_value("phi_side");
-    real m_side         = parameter_value("m_side");
-    real sf_a           = parameter_value("sf_a");
-    real sf_lambda      = parameter_value("sf_lambda");
-    real sf_vsd0        = parameter_value("sf_vsd0");
-    real sf_vsd1        = parameter_value("sf_vsd1");
-    real col_reset      = parameter_value("col_reset");
-    real col_deselected = parameter_value("col_deselected");
-    real col_floor      = parameter_value("col_floor");
-    real rst_lag        = parameter_value("rst_lag");
-    real tx_lag         = parameter_value("tx_lag");
-    real tx_lag_slope   = parameter_value("tx_lag_slope");
-    real out_reset      = parameter_value("out_reset");
-    real out_low        = parameter_value("out_low");
-    real out_high       = parameter_value("out_high");
-    real gain1          = parameter_value("gain1");
-    real offset1        = parameter_value("offset1");
-    real gain2          = parameter_value("gain2");
-    real offset2        = parameter_value("offset2");
-    real gain4          = parameter_value("gain4");
-    real offset4        = parameter_value("offset4");
+    real vrst             = parameter_value("vrst");
+    real vref             = parameter_value("vref");
+    real vdcg             = parameter_value("vdcg");
+    real c_sf_gate        = parameter_value("c_sf_gate");
+    real phi_bottom       = parameter_value("phi_bottom");
+    real m_bottom         = parameter_value("m_bottom");
+    real phi_side         = parameter_value("phi_side");
+    real m_side           = parameter_value("m_side");
+    real c_fd             = parameter_value("c_fd");
+    real cj_fd_bottom     = parameter_value("cj_fd_bottom");
+    real cj_fd_side       = parameter_value("cj_fd_side");
+    real c_fdx            = parameter_value("c_fdx");
+    real cj_fdx_bottom    = parameter_value("cj_fdx_bottom");
+    real cj_fdx_side      = parameter_value("cj_fdx_side");
+    real cj_cor           = parameter_value("cj_cor");
+    real phi_cor          = parameter_value("phi_cor");
+    real m_cor            = parameter_value("m_cor");
+    real sf_a             = parameter_value("sf_a");
+    real sf_lambda        = parameter_value("sf_lambda");
+    real sf_vsd0          = parameter_value("sf_vsd0");
+    real sf_vsd1          = parameter_value("sf_vsd1");
+    real col_reset        = parameter_value("col_reset");
+    real col_deselected   = parameter_value("col_deselected");
+    real out_reset        = parameter_value("out_reset");
+    real out_low          = parameter_value("out_low");
+    real out_high         = parameter_value("out_high");
+    real gain1            = parameter_value("gain1");
+    real offset1          = parameter_value("offset1");
+    real gain2            = parameter_value("gain2");
+    real offset2          = parameter_value("offset2");
+    real gain4            = parameter_value("gain4");
+    real offset4          = parameter_value("offset4");
+
+    // levels and lags of each mode's row
+    real fd_reset         = parameter_value("fd_reset");
+    real fd_reset_hcg     = parameter_value("fd_reset_hcg");
+    real fd_floor         = parameter_value("fd_floor");
+    real fd_floor_hcg     = parameter_value("fd_floor_hcg");
+    real col_floor        = parameter_value("col_floor");
+    real col_floor_hcg    = parameter_value("col_floor_hcg");
+    real rst_lag          = parameter_value("rst_lag");
+    real rst_lag_hcg      = parameter_value("rst_lag_hcg");
+    real tx_lag           = parameter_value("tx_lag");
+    real tx_lag_hcg       = parameter_value("tx_lag_hcg");
+    real tx_lag_slope     = parameter_value("tx_lag_slope");
+    real tx_lag_slope_hcg = parameter_value("tx_lag_slope_hcg");
 
     // times in ns, the unit of this module
-    real rst_off        = 1e9 * parameter_value("rst_off");
-    real tx_off         = 1e9 * parameter_value("tx_off");
-    real tau_column     = 1e9 * parameter_value("tau_column");
-    real tau_amp        = 1e9 * parameter_value("tau_amp");
+    real rst_off          = 1e9 * parameter_value("rst_off");
+    real tx_off           = 1e9 * parameter_value("tx_off");
+    real rst_half         = 1e9 * parameter_value("rst_half");
+    real dcg_half         = 1e9 * parameter_value("dcg_half");
+    real tau_column       = 1e9 * parameter_value("tau_column");
+    real tau_column_hcg   = 1e9 * parameter_value("tau_column_hcg");
+    real tau_amp          = 1e9 * parameter_value("tau_amp");
+
+    function automatic real of_mode(input bit high_gain, input real lcg, input real hcg);
+        return high_gain ? hcg : lcg;
+    endfunction
 
     // A sample further than this from its settled level, referred to the
     // column through the gain, is reported: 0.1 % of the 0.8 V FD swing. The
@@ -119,23 +144,51 @@ module saslin_column (
     // -------------------------------------------------------------------------
     // FD capacitance, Table 1 and equation 12
     // -------------------------------------------------------------------------
-    // c_const holds the cap_cmim, the wiring, the TX and RST overlaps and the
-    // follower's gate-drain overlap. c_sf_gate is the follower's gate-source
-    // channel and overlap capacitance, bootstrapped by its own gain.
-    function automatic real c_fd(input real v_fd);
-        real c_bottom, c_side;
-        c_bottom = cj_bottom * (1.0 + v_fd / phi_bottom) ** (-m_bottom);
-        c_side   = cj_side   * (1.0 + v_fd / phi_side)   ** (-m_side);
-        return c_const + c_bottom + c_side + c_sf_gate * (1.0 - follower_gain(v_fd));
+    // c_fd holds FD's wiring and the TX, DG and follower gate-drain overlaps,
+    // c_fdx the cap_cmim, fdx's wiring and the RST overlap, with DG's channel
+    // while it is on. c_sf_gate is the follower's gate-source channel and
+    // overlap capacitance, bootstrapped by its own gain. The correction
+    // junction is p+ on FD in a well on vdcg, so its reverse bias falls as FD
+    // rises.
+    function automatic real c_junction(input real cj, input real phi, input real m, input real v_reverse);
+        return cj * (1.0 + v_reverse / phi) ** (-m);
+    endfunction
+
+    function automatic real c_correction(input real v_fd);
+        return c_junction(cj_cor, phi_cor, m_cor, vdcg - v_fd);
+    endfunction
+
+    function automatic real c_fd_alone(input real v_fd);
+        return c_fd
+               + c_junction(cj_fd_bottom, phi_bottom, m_bottom, v_fd)
+               + c_junction(cj_fd_side, phi_side, m_side, v_fd)
+               + c_correction(v_fd)
+               + c_sf_gate * (1.0 - follower_gain(v_fd));
+    endfunction
+
+    function automatic real c_fdx_alone(input real v_fdx);
+        return c_fdx
+               + c_junction(cj_fdx_bottom, phi_bottom, m_bottom, v_fdx)
+               + c_junction(cj_fdx_side, phi_side, m_side, v_fdx);
+    endfunction
+
+    // C_FD with fdx joined through DG (LCG) or not (HCG)
+    function automatic real c_fd_of(input real v_fd, input bit joined);
+        return joined ? c_fd_alone(v_fd) + c_fdx_alone(v_fd) : c_fd_alone(v_fd);
     endfunction
 
     // -------------------------------------------------------------------------
     // Integrals over FD, Simpson's rule
     // -------------------------------------------------------------------------
-    typedef enum {CAPACITANCE, FOLLOWER_GAIN} integrand_t;
+    typedef enum {FD_ALONE, FD_JOINED, FDX_ALONE, FOLLOWER_GAIN} integrand_t;
 
-    function automatic real integrand(input integrand_t which, input real v_fd);
-        return which == CAPACITANCE ? c_fd(v_fd) : follower_gain(v_fd);
+    function automatic real integrand(input integrand_t which, input real v);
+        case (which)
+            FD_ALONE:  return c_fd_alone(v);
+            FD_JOINED: return c_fd_alone(v) + c_fdx_alone(v);
+            FDX_ALONE: return c_fdx_alone(v);
+            default:   return follower_gain(v);
+        endcase
     endfunction
 
     function automatic real integral(input integrand_t which, input real v_low, input real v_high);
@@ -149,25 +202,47 @@ module saslin_column (
     endfunction
 
     // Charge that takes FD from v_high down to v_low.
-    function automatic real fd_charge(input real v_low, input real v_high);
-        return integral(CAPACITANCE, v_low, v_high);
+    function automatic real fd_charge(input real v_low, input real v_high, input bit joined);
+        return integral(joined ? FD_JOINED : FD_ALONE, v_low, v_high);
     endfunction
 
     // FD after a charge q arrives at level v_start, by Newton steps. FD stops
-    // at fd_floor, where the photodiode and FD stop taking charge, so the
-    // junction terms are never evaluated below it.
-    function automatic real fd_after(input real v_start, input real q);
-        real v;
-        if (q >= fd_charge(fd_floor, v_start))
-            return fd_floor;
-        v = v_start - q / c_fd(v_start);
+    // at the mode's floor, where the photodiode and FD stop taking charge, so
+    // the junction terms are never evaluated below it.
+    function automatic real fd_after(input real v_start, input real q, input bit joined);
+        real v, floor;
+        floor = of_mode(!joined, fd_floor, fd_floor_hcg);
+        if (q >= fd_charge(floor, v_start, joined))
+            return floor;
+        v = v_start - q / c_fd_of(v_start, joined);
         for (int k = 0; k < 20; k++) begin
-            if (v < fd_floor)
-                v = fd_floor;
-            v = v + (fd_charge(v, v_start) - q) / c_fd(v);
+            if (v < floor)
+                v = floor;
+            v = v + (fd_charge(v, v_start, joined) - q) / c_fd_of(v, joined);
         end
-        return v < fd_floor ? fd_floor : v;
+        return v < floor ? floor : v;
     endfunction
+
+    // The level that FD and fdx share once DG joins them, by Newton steps on
+    // the charge that the two nodes hold together.
+    function automatic real joined_level(input real v_fd, input real v_fdx);
+        real v, moved;
+        v = (c_fd_alone(v_fd) * v_fd + c_fdx_alone(v_fdx) * v_fdx)
+            / (c_fd_alone(v_fd) + c_fdx_alone(v_fdx));
+        for (int k = 0; k < 20; k++) begin
+            moved = integral(FD_ALONE, v, v_fd) + integral(FDX_ALONE, v, v_fdx);
+            v = v + moved / c_fd_of(v, 1'b1);
+        end
+        return v;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Mode
+    // -------------------------------------------------------------------------
+    // joined follows DG. The column's time constant is the mode's, since in
+    // HCG the follower's bootstrapped gate capacitance outweighs FD's own.
+    bit  joined      = 1'b1;
+    real column_tau  = 0.0;
 
     // -------------------------------------------------------------------------
     // Column, the integral of the follower gain from the reset level
@@ -177,9 +252,10 @@ module saslin_column (
     endfunction
 
     function automatic real column_level(input real v_fd);
-        real level;
+        real level, floor;
         level = follower(v_fd);
-        return level < col_floor ? col_floor : level;
+        floor = of_mode(!joined, col_floor, col_floor_hcg);
+        return level < floor ? floor : level;
     endfunction
 
     // -------------------------------------------------------------------------
@@ -218,12 +294,17 @@ module saslin_column (
     // -------------------------------------------------------------------------
     // Reports
     // -------------------------------------------------------------------------
+    // A report that the column or the output had not settled to the band
+    // when amp_rst fell or shs sampled is marked unsettled, apart from
+    // reports of a command that came too early or moved.
     int    reports = 0;
     string last_report = "";
+    bit    last_unsettled = 1'b0;
 
-    function automatic void report(input string message);
+    function automatic void report(input string message, input bit unsettled = 1'b0);
+        last_report    = message;
+        last_unsettled = unsettled;
         reports++;
-        last_report = message;
         $error("saslin_column: %s", message);
     endfunction
 
@@ -267,13 +348,13 @@ module saslin_column (
     endfunction
 
     function automatic real column_at(input realtime t);
-        return col_target + (col_level - col_target) * decay(tau_column, t);
+        return col_target + (col_level - col_target) * decay(column_tau, t);
     endfunction
 
     function automatic real output_at(input realtime t);
         real share;
-        share = drive_decay * tau_column / (tau_column - tau_amp);
-        return drive_level + share * decay(tau_column, t)
+        share = drive_decay * column_tau / (column_tau - tau_amp);
+        return drive_level + share * decay(column_tau, t)
                + (out_level - drive_level - share) * decay(tau_amp, t);
     endfunction
 
@@ -281,7 +362,7 @@ module saslin_column (
         real column_now, out_now, fall;
         column_now  = column_at(t);
         out_now     = output_at(t);
-        fall        = decay(tau_column, t);
+        fall        = decay(column_tau, t);
         col_level   = column_now;
         out_level   = out_now;
         drive_decay = drive_decay * fall;
@@ -293,7 +374,8 @@ module saslin_column (
     // -------------------------------------------------------------------------
     // From its fall command until the line is off (rst_off, tx_off), and for
     // tx while it is high, the column is held above its level by the lag that
-    // the row run measures when the line goes off. It then settles from there.
+    // the row run of the mode measures when the line goes off. It then
+    // settles from there.
     bit      rst_falling = 1'b0;
     bit      tx_falling  = 1'b0;
     int      rst_falls   = 0;
@@ -302,14 +384,16 @@ module saslin_column (
     realtime tx_fall     = 0;
 
     function automatic real column_target();
-        real level;
+        real level, swing;
         if (sel !== 1'b1)
             return col_deselected;
         level = column_level(fd);
+        swing = column_level(of_mode(!joined, fd_reset, fd_reset_hcg)) - level;
         if (rst_falling)
-            level += rst_lag;
+            level += of_mode(!joined, rst_lag, rst_lag_hcg);
         if (tx === 1'b1 || tx_falling)
-            level += tx_lag + tx_lag_slope * (col_reset - column_level(fd));
+            level += of_mode(!joined, tx_lag, tx_lag_hcg)
+                     + of_mode(!joined, tx_lag_slope, tx_lag_slope_hcg) * swing;
         return level;
     endfunction
 
@@ -372,7 +456,7 @@ module saslin_column (
                              $realtime - rst_fall, rst_off));
         else if (sel === 1'b1 && magnitude(col_level - col_target) > SAMPLE_BAND)
             report($sformatf("amp_rst fell with the column %0.3f mV from its level",
-                             1e3 * (col_level - col_target)));
+                             1e3 * (col_level - col_target)), 1'b1);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -419,7 +503,7 @@ module saslin_column (
                              $realtime - tx_fall, tx_off));
         else if (magnitude(distance) > SAMPLE_BAND * held_gain())
             report($sformatf("sample %0.3f mV from its settled level, %0.1f ns after the tx fall command and %0.1f ns after amp_rst fell",
-                             1e3 * distance, $realtime - tx_fall, $realtime - release_time));
+                             1e3 * distance, $realtime - tx_fall, $realtime - release_time), 1'b1);
     endfunction
 
     // -------------------------------------------------------------------------
@@ -429,6 +513,17 @@ module saslin_column (
     logic       rst_before, tx_before, amp_rst_before, shs_before;
     logic [1:0] enables_before;
 
+    // fdx is followed only so that DG can join it to FD again. RST holds it
+    // at vrst; left alone behind DG it takes about the LCG post-reset level,
+    // since it carries most of the LCG capacitance.
+    real     fdx = 0.0;
+
+    // An HCG reset is a dcg fall while RST holds FD and fdx at vrst, then
+    // the rst fall. DG must go off first, or its channel charge reaches FD:
+    // the dcg line must fall through half its swing before the rst line.
+    bit      hcg_reset = 1'b0;
+    realtime dcg_fall  = 0;
+
     task automatic update();
         real drive_before;
 
@@ -436,12 +531,42 @@ module saslin_column (
         move_to($realtime);
         drive_before = drive_level;
 
-        // FD and photodiode
+        // DG
+        if (dcg === 1'b1 && !joined) begin
+            if (rst === 1'b1)
+                fd = vrst;
+            else begin
+                fd = joined_level(fd, fdx);
+                report($sformatf("dcg rose with rst low, FD and fdx share their charge at %0.4f V", fd));
+            end
+            fdx = fd;
+            hcg_reset = 1'b0;
+        end else if (dcg !== 1'b1 && joined) begin
+            dcg_fall  = $realtime;
+            hcg_reset = rst_before === 1'b1;
+            if (!hcg_reset)
+                report("dcg fell with rst low, so DG's channel charge stays on FD");
+        end
+        joined     = dcg === 1'b1;
+        column_tau = of_mode(!joined, tau_column, tau_column_hcg);
+
+        // FD, fdx and photodiode
         if (rst === 1'b1 && rst_before !== 1'b1) begin
-            fd = vrst;
+            fdx = vrst;
+            if (joined)
+                fd = vrst;
             rst_falling = 1'b0;
         end else if (rst === 1'b0 && rst_before === 1'b1) begin
-            fd = fd_reset;
+            fdx = fd_reset;
+            if (joined)
+                fd = fd_reset;
+            else if (hcg_reset) begin
+                fd = fd_reset_hcg;
+                hcg_reset = 1'b0;
+                if ($realtime + rst_half <= dcg_fall + dcg_half)
+                    report($sformatf("rst fell %0.1f ns after dcg, so RST went off before DG (%0.1f ns needed)",
+                                     $realtime - dcg_fall, dcg_half - rst_half));
+            end
             rst_falling = 1'b1;
             rst_fall = $realtime;
             rst_falls++;
@@ -449,8 +574,11 @@ module saslin_column (
         end
 
         if (tx === 1'b1 || tx_before === 1'b1) begin
-            if (rst === 1'b0)
-                fd = fd_after(fd, pd_charge);
+            if (!(rst === 1'b1 && joined)) begin
+                fd = fd_after(fd, pd_charge, joined);
+                if (joined)
+                    fdx = fd;
+            end
             pd_charge = 0.0;
         end
         if (tx === 1'b1)
@@ -511,7 +639,7 @@ module saslin_column (
                              enables[1], enables[0], shift));
     endtask
 
-    always @(rst or tx or sel or amp_rst or shs or en_g2 or en_g4 or photo_current)
+    always @(rst or tx or sel or dcg or amp_rst or shs or en_g2 or en_g4 or photo_current)
         if (ready)
             update();
 
@@ -528,19 +656,32 @@ module saslin_column (
     initial begin
         if (!(fd_floor > -phi_bottom && fd_floor > -phi_side && fd_floor < fd_reset))
             $fatal(1, "saslin_column: fd_floor %g V lies outside the junction model", fd_floor);
-        if (!(follower_gain(fd_floor) > 0.0 && follower_gain(vrst) <= 1.0))
-            $fatal(1, "saslin_column: the follower gain is not defined from fd_floor to vrst");
-        if (!(tau_column > 0.0 && tau_amp > 0.0 && rst_off >= 0.0 && tx_off >= 0.0))
+        if (!(fd_floor_hcg > -phi_bottom && fd_floor_hcg > -phi_side && fd_floor_hcg < fd_reset_hcg))
+            $fatal(1, "saslin_column: fd_floor_hcg %g V lies outside the junction model", fd_floor_hcg);
+        if (!(vrst < vdcg + phi_cor))
+            $fatal(1, "saslin_column: the correction junction is not defined up to vrst");
+        if (!(follower_gain(fd_floor) > 0.0 && follower_gain(fd_floor_hcg) > 0.0
+              && follower_gain(vrst) <= 1.0))
+            $fatal(1, "saslin_column: the follower gain is not defined from the floors to vrst");
+        if (!(tau_column > 0.0 && tau_column_hcg > 0.0 && tau_amp > 0.0
+              && rst_off >= 0.0 && tx_off >= 0.0 && rst_half >= 0.0 && dcg_half >= 0.0))
             $fatal(1, "saslin_column: the lags and row line times must be positive");
-        if (!(out_low < out_reset && out_reset < out_high && col_floor < col_reset))
+        if (!(out_low < out_reset && out_reset < out_high && col_floor < col_reset
+              && col_floor_hcg < col_reset))
             $fatal(1, "saslin_column: the limits do not bracket the reset levels");
 
         // The closed form divides by the difference of the two lags.
         if ((tau_column - tau_amp) ** 2 < 1e-6 * tau_column ** 2)
             tau_amp = 0.999 * tau_column;
-        refresh = (tau_amp < tau_column ? tau_amp : tau_column) / 8.0;
+        if ((tau_column_hcg - tau_amp) ** 2 < 1e-6 * tau_column_hcg ** 2)
+            tau_amp = 0.999 * tau_column_hcg;
+        refresh = tau_amp < tau_column ? tau_amp : tau_column;
+        refresh = (refresh < tau_column_hcg ? refresh : tau_column_hcg) / 8.0;
 
+        joined     = dcg === 1'b1;
+        column_tau = of_mode(!joined, tau_column, tau_column_hcg);
         fd         = rst === 1'b0 ? fd_reset : vrst;
+        fdx        = fd;
         sample     = out_reset;
         col_target = column_target();
         col_level  = col_target;

@@ -19,6 +19,25 @@ test assemble-1 {title first, includes next, column_amp.spice dropped, ROOT set}
          [llength [lsearch -all $lines *column_amp*]]
 } -result {{divider of known answer} {.include /corner/header.spice} {.include /corner/cells.spice} 0}
 
+test assemble-2 {settings go after the deck's own lines, just before .end} -body {
+    set folder [file join $scratch settings]
+    deck::assemble [deck::slurp [file join $cases deck_good.sp]] $folder /project {} \
+        {{.param hcg = 1} {.param row_load = 2p}}
+    set lines [split [string trim [deck::slurp [file join $folder run.sp]]] "\n"]
+    lrange $lines end-3 end
+} -result {.endc {.param hcg = 1} {.param row_load = 2p} .end}
+
+test assemble-3 {a later .param wins when the deck runs} -body {
+    set folder [file join $scratch later]
+    deck::assemble [deck::slurp [file join $cases deck_param.sp]] $folder /project {} {{.param top = 3}}
+    deck::run $folder
+    string trim [deck::slurp [file join $folder mid.txt]]
+} -result {mid = 1.5}
+
+test assemble-4 {a deck without .end fails} -body {
+    deck::assemble "title\nv1 a 0 1\n" [file join $scratch no_end] /project {}
+} -returnCodes error -match glob -result {deck: the deck for * has no .end line}
+
 test run-1 {a good deck runs in its folder and gives its answer} -body {
     set folder [file join $scratch good]
     deck::assemble [deck::slurp [file join $cases deck_good.sp]] $folder /project {}

@@ -161,6 +161,27 @@ test cross-3 {a falling edge is found on a falling record} -body {
     measure::cross_time {0 1 2 3} {2 2 1 1} 1.5 fall
 } -result 1.5
 
+# A row line from 3.0 V to 0.2 V over 0.1 to 0.4 s, back up at 0.8 s.
+set line_times {0 0.1 0.4 0.8 0.9 1.0}
+set line_levels {3.0 3.0 0.2 0.2 3.0 3.0}
+
+test half-1 {a line falls through half its swing at the known time} -body {
+    list [measure::half_swing $line_levels] \
+         [format %.4f [measure::half_fall $line_times $line_levels 0]]
+} -result {1.6 0.2500}
+
+test half-2 {the fall is searched after start, so a later fall is not found} -body {
+    measure::half_fall $line_times $line_levels 0.5
+} -returnCodes error -result {measure: no fall crossing of 1.6}
+
+test half-3 {a line that never falls below half its top has no swing} -body {
+    measure::half_fall $line_times {3.0 3.0 2.0 2.0 3.0 3.0} 0
+} -returnCodes error -result {measure: the line swings only from 2.0 to 3.0}
+
+test half-4 {an empty record fails} -body {
+    measure::half_swing {}
+} -returnCodes error -result {measure: an empty record has no swing}
+
 # Second-order step at 100 ns, 10 MHz natural frequency, damping 0.5:
 # overshoot exp(-pi 0.5 / sqrt(0.75)) = 16.30 %. The first undershoot after
 # the peak is 16.30 % squared, 2.66 %.

@@ -120,50 +120,135 @@ test follower-6 {unequal lists fail} -body {
 
 # C_FD readings made from known terms with the kit's junction grading:
 # c_const 4.6 fF, bottom 0.1 fF, side 0.7 fF, gate 3.1 fF, follower gain
-# 0.995 at AC.
-proc capacitance_sweep {c_const cj_bottom cj_side c_gate} {
+# 0.995 at AC, and a correction of cj_cor graded 0.3 from 0.6628 V below
+# vdcg = 3 V. Returns the columns of model_pixel's tables.
+proc capacitance_sweep {c_const cj_bottom cj_side c_gate {cj_cor 0.0}} {
     set levels [linspace 0.55 1.5 20]
-    set c_follows {}
-    set c_helds {}
-    set gains {}
+    set table [dict create fd $levels c_follow {} c_held {} gain_ac {} c_cor {}]
     foreach v $levels {
+        set correction [expr {$cj_cor * (1.0 + (3.0 - $v) / 0.6628) ** -0.3}]
         set rest [expr {$c_const + $cj_bottom * (1.0 + $v / 0.74373) ** -0.27424
-                        + $cj_side * (1.0 + $v / 1.597) ** -0.16571}]
-        lappend c_helds [expr {$rest + $c_gate}]
-        lappend c_follows [expr {$rest + $c_gate * (1.0 - 0.995)}]
-        lappend gains 0.995
+                        + $cj_side * (1.0 + $v / 1.597) ** -0.16571 + $correction}]
+        dict lappend table c_held [expr {$rest + $c_gate}]
+        dict lappend table c_follow [expr {$rest + $c_gate * (1.0 - 0.995)}]
+        dict lappend table gain_ac 0.995
+        dict lappend table c_cor $correction
     }
-    list $levels $c_follows $c_helds $gains
+    return $table
 }
 
+proc in_ff {terms names} {
+    lmap name $names { format %.4f [expr {1e15 * [dict get $terms $name]}] }
+}
+
+set no_correction {cj_cor 0.0 phi_cor 0.6628 m_cor 0.3 vdcg 3.0}
+
 test capacitance-1 {terms of a known sweep} -body {
-    lassign [capacitance_sweep 4.6e-15 0.1e-15 0.7e-15 3.1e-15] levels follows helds gains
-    set terms [fit::capacitance $levels $follows $helds $gains]
-    lmap name {c_const cj_bottom cj_side c_sf_gate} {
-        format %.4f [expr {1e15 * [dict get $terms $name]}]
-    }
-} -result {4.6000 0.1000 0.7000 3.1000}
+    set table [capacitance_sweep 4.6e-15 0.1e-15 0.7e-15 3.1e-15]
+    dict with table {}
+    set gate [fit::gate $c_follow $c_held $gain_ac]
+    set terms [fit::capacitance $fd $c_follow $gain_ac $gate $no_correction]
+    list [format %.4f [expr {1e15 * $gate}]] {*}[in_ff $terms {c_const cj_bottom cj_side}]
+} -result {3.1000 4.6000 0.1000 0.7000}
 
 test capacitance-2 {bottom and side swapped are told apart} -body {
-    lassign [capacitance_sweep 4.6e-15 0.7e-15 0.1e-15 3.1e-15] levels follows helds gains
-    set terms [fit::capacitance $levels $follows $helds $gains]
-    lmap name {cj_bottom cj_side} { format %.4f [expr {1e15 * [dict get $terms $name]}] }
+    set table [capacitance_sweep 4.6e-15 0.7e-15 0.1e-15 3.1e-15]
+    dict with table {}
+    in_ff [fit::capacitance $fd $c_follow $gain_ac 3.1e-15 $no_correction] {cj_bottom cj_side}
 } -result {0.7000 0.1000}
 
 test capacitance-3 {a held reading below the following one fails} -body {
-    lassign [capacitance_sweep 4.6e-15 0.1e-15 0.7e-15 3.1e-15] levels follows helds gains
-    fit::capacitance $levels $helds $follows $gains
+    set table [capacitance_sweep 4.6e-15 0.1e-15 0.7e-15 3.1e-15]
+    fit::gate [dict get $table c_held] [dict get $table c_follow] [dict get $table gain_ac]
 } -returnCodes error -match glob -result {fit: capacitance point * is not physical}
 
 test capacitance-4 {a short sweep fails} -body {
-    fit::capacitance {1.0 1.1} {5e-15 5e-15} {8e-15 8e-15} {0.99 0.99}
+    fit::capacitance {1.0 1.1} {5e-15 5e-15} {0.99 0.99} 3e-15 $no_correction
 } -returnCodes error -result {fit: capacitance sweep has 2 points, needs 5}
 
-test capacitance-5 {C_FD at a level adds the bootstrapped gate} -body {
-    set terms [dict merge $fit::junctions {c_const 4.6e-15 cj_bottom 0 cj_side 0
+test capacitance-5 {C_FD at a level adds the bootstrapped gate, and fdx in LCG alone} -body {
+    set terms [dict merge $fit::junctions $no_correction {c_fd 1.0e-15 c_fdx 3.6e-15
+        cj_fd_bottom 0 cj_fd_side 0 cj_fdx_bottom 0 cj_fdx_side 0
         c_sf_gate 3e-15 sf_a 0.01 sf_lambda 0 sf_vsd0 0.76 sf_vsd1 1.0}]
-    format %.4f [expr {1e15 * [fit::c_fd $terms 1.0]}]
-} -result 4.6297
+    list [format %.4f [expr {1e15 * [fit::c_fd $terms 1.0]}]] \
+         [format %.4f [expr {1e15 * [fit::c_fd $terms 1.0 0]}]]
+} -result {4.6297 1.0297}
+
+test capacitance-6 {the correction comes off before the junction fit} -body {
+    set table [capacitance_sweep 4.6e-15 0.1e-15 0.7e-15 3.1e-15 0.38e-15]
+    dict with table {}
+    set correction [fit::correction $fd $c_cor 3.0]
+    in_ff [fit::capacitance $fd $c_follow $gain_ac 3.1e-15 $correction] {c_const cj_bottom cj_side}
+} -result {4.6000 0.1000 0.7000}
+
+# -----------------------------------------------------------------------------
+# Correction junction
+# -----------------------------------------------------------------------------
+
+test correction-1 {size and grading of a known junction} -body {
+    set table [capacitance_sweep 0 0 0 1e-15 0.38e-15]
+    set terms [fit::correction [dict get $table fd] [dict get $table c_cor] 3.0]
+    list {*}[in_ff $terms cj_cor] [format %.4f [dict get $terms m_cor]] \
+         [dict get $terms phi_cor] [dict get $terms vdcg]
+} -result {0.3800 0.3000 0.6628 3.0}
+
+test correction-2 {twice the grading reads twice m} -body {
+    set levels [linspace 0.55 1.5 20]
+    set c_cors [lmap v $levels {expr {0.38e-15 * (1.0 + (3.0 - $v) / 0.6628) ** -0.6}}]
+    format %.4f [dict get [fit::correction $levels $c_cors 3.0] m_cor]
+} -result 0.6000
+
+test correction-3 {a junction whose capacitance falls as FD rises fails} -body {
+    set levels [linspace 0.55 1.5 20]
+    set c_cors [lmap v $levels {expr {0.38e-15 * (1.0 + (3.0 - $v) / 0.6628) ** 0.3}}]
+    fit::correction $levels $c_cors 3.0
+} -returnCodes error -match glob -result {fit: correction grading -0.* lies outside 0 to 1}
+
+test correction-4 {a level above vdcg fails} -body {
+    fit::correction {1.0 1.5 2.0 2.5 3.1} {1e-16 1e-16 1e-16 1e-16 1e-16} 3.0
+} -returnCodes error -match glob -result {fit: correction point (3.1 V, * is not a reverse-biased junction}
+
+test correction-5 {a failed reading fails} -body {
+    fit::correction {1.0 1.1 1.2 1.3 1.4} {1e-16 1e-16 -999 1e-16 1e-16} 3.0
+} -returnCodes error -match glob -result {fit: correction point (1.2 V, -999 F) *}
+
+# -----------------------------------------------------------------------------
+# Both modes
+# -----------------------------------------------------------------------------
+
+test pixel-1 {FD's own terms from HCG, what LCG adds as fdx} -body {
+    set hcg [capacitance_sweep 0.2e-15 0.05e-15 0.3e-15 3.1e-15 0.38e-15]
+    set lcg [capacitance_sweep 4.7e-15 0.15e-15 0.5e-15 3.1e-15 0.38e-15]
+    set terms [fit::pixel_capacitance $lcg $hcg 3.0]
+    list {*}[in_ff $terms {c_fd cj_fd_bottom cj_fd_side c_fdx cj_fdx_bottom cj_fdx_side
+                           c_sf_gate cj_cor}] [format %.4f [dict get $terms m_cor]]
+} -result {0.2000 0.0500 0.3000 4.5000 0.1000 0.2000 3.1000 0.3800 0.3000}
+
+test pixel-2 {the fit returns the sweeps' own C_FD in each mode} -body {
+    set hcg [capacitance_sweep 0.2e-15 0.05e-15 0.3e-15 3.1e-15 0.38e-15]
+    set lcg [capacitance_sweep 4.7e-15 0.15e-15 0.5e-15 3.1e-15 0.38e-15]
+    set terms [dict merge [fit::pixel_capacitance $lcg $hcg 3.0] \
+                   {sf_a 0.00503 sf_lambda 0 sf_vsd0 0.76 sf_vsd1 1.0}]
+    set worst 0.0
+    foreach table [list $lcg $hcg] joined {1 0} {
+        foreach v [dict get $table fd] c [dict get $table c_follow] {
+            set worst [expr {max($worst, abs([fit::c_fd $terms $v $joined] - $c))}]
+        }
+    }
+    expr {$worst < 1e-19}
+} -result 1
+
+test pixel-3 {the modes swapped give a negative fdx} -body {
+    set hcg [capacitance_sweep 0.2e-15 0.05e-15 0.3e-15 3.1e-15 0.38e-15]
+    set lcg [capacitance_sweep 4.7e-15 0.15e-15 0.5e-15 3.1e-15 0.38e-15]
+    in_ff [fit::pixel_capacitance $hcg $lcg 3.0] c_fdx
+} -result -4.5000
+
+test pixel-4 {a sweep without its correction column fails} -body {
+    set hcg [capacitance_sweep 0.2e-15 0.05e-15 0.3e-15 3.1e-15 0.38e-15]
+    set lcg [dict remove [capacitance_sweep 4.7e-15 0.15e-15 0.5e-15 3.1e-15 0.38e-15] c_cor]
+    fit::pixel_capacitance $lcg $hcg 3.0
+} -returnCodes error -match glob -result {measure: no column 'c_cor'*}
 
 # -----------------------------------------------------------------------------
 # Amplifier
@@ -289,7 +374,7 @@ test parameters-5 {the typical file holds every name the model reads} -body {
         }
     }
     list [expr {[llength $names] / 2}] $missing
-} -result {35 {}}
+} -result {51 {}}
 
 # -----------------------------------------------------------------------------
 # Block-run files
@@ -429,7 +514,8 @@ test lag-4 {no records fail} -body {
 
 # A row run record on a 1 ns grid to 9 us, with the edges of model_row.sp:
 # rst falls at 3 us and its line reaches 0 V 100 ns later; amp_rst falls at
-# 4.5 us; tx is high from 5 to 6 us and its line falls from 6.1 to 6.4 us.
+# 4.5 us; tx is high from 5 to 6 us and its line falls from 6.1 to 6.4 us;
+# dcg falls at dcg_fall and its line from 3.0 V to 0 V over 300 ns.
 # After each line is off the column settles with tau from final + lag. The
 # overexposed row recovers from below its final level.
 namespace eval row {
@@ -459,11 +545,12 @@ proc row::line {t high start end} {
     expr {$high * ($end - $t) / ($end - $start)}
 }
 
-proc row::record {final lag tau {fd_end 1.43} {rst_ramp 100e-9}} {
+proc row::record {final lag tau {fd_end 1.43} {rst_ramp 100e-9} {dcg_fall 2.9e-6}} {
     variable tx_off
     set rst_line_off [expr {3e-6 + $rst_ramp * (1.0 - 0.05 / 3.3)}]
     set tx_line_off [expr {6e-6 + $tx_off}]
-    set columns {time v(rst_l) v(tx_l) v(amp_rst_l) v(xdut.rst) v(xdut.tx) v(xdut.xpix.fd) v(col)}
+    set columns {time v(rst_l) v(tx_l) v(amp_rst_l) v(dcg_l) v(xdut.rst) v(xdut.tx) v(xdut.dcg)
+                 v(xdut.xpix.fd) v(col)}
     foreach name $columns {
         set values($name) {}
     }
@@ -489,6 +576,8 @@ proc row::record {final lag tau {fd_end 1.43} {rst_ramp 100e-9}} {
         lappend values(v(rst_l)) [command $t {3e-6 0}]
         lappend values(v(tx_l)) [command $t {0.5e-6 0 5e-6 1.2 6e-6 0}]
         lappend values(v(amp_rst_l)) [command $t {4.5e-6 0}]
+        lappend values(v(dcg_l)) [command $t [list $dcg_fall 0]]
+        lappend values(v(xdut.dcg)) [line $t 3.0 $dcg_fall [expr {$dcg_fall + 300e-9}]]
         lappend values(v(xdut.rst)) [line $t 3.3 3e-6 [expr {3e-6 + $rst_ramp}]]
         lappend values(v(xdut.tx)) [expr {$t < 0.5e-6 || ($t >= 5e-6) ? [line $t 3.3 6.1e-6 6.4e-6] : 0.0}]
         lappend values(v(xdut.xpix.fd)) $fd
@@ -549,6 +638,30 @@ test row-6 {amp_rst falling before the rst line is off fails} -body {
     fit::row_timing [row::record 2.18555 0.044 150e-9 1.43 2e-6] $full $over 1.45e-6
 } -returnCodes error -result {fit: amp_rst falls before the rst line is off in the row run}
 
+# The rst line falls through 1.65 V 50 ns after its command, the dcg line
+# through 1.5 V 150 ns after its own.
+test halves-1 {line half times of a known row} -body {
+    set halves [fit::line_halves [row::record 2.18555 0.044 150e-9]]
+    list [format %.2f [expr {1e9 * [dict get $halves rst_half]}]] \
+         [format %.2f [expr {1e9 * [dict get $halves dcg_half]}]]
+} -result {50.00 150.00}
+
+test halves-2 {each time is taken from its own command} -body {
+    set halves [fit::line_halves [row::record 2.18555 0.044 150e-9 1.43 300e-9 3.05e-6]]
+    list [format %.2f [expr {1e9 * [dict get $halves rst_half]}]] \
+         [format %.2f [expr {1e9 * [dict get $halves dcg_half]}]]
+} -result {150.00 150.00}
+
+test halves-3 {a dcg line that never falls fails} -body {
+    set record [row::record 2.18555 0.044 150e-9]
+    dict set record v(xdut.dcg) [lrepeat [llength [dict get $record time]] 3.0]
+    fit::line_halves $record
+} -returnCodes error -result {measure: the line swings only from 3.0 to 3.0}
+
+test halves-4 {a record without the dcg command fails} -body {
+    fit::line_halves [dict remove [row::record 2.18555 0.044 150e-9] v(dcg_l)]
+} -returnCodes error -match glob -result {measure: no column 'v(dcg_l)'*}
+
 # -----------------------------------------------------------------------------
 # Model in Icarus
 # -----------------------------------------------------------------------------
@@ -570,7 +683,7 @@ proc model_row {params args} {
     }
     set output [exec vvp -n $::model_binary +saslin_column=$params {*}$args 2>@1]
     set levels [dict create]
-    foreach name {fd col out sample settled reports} {
+    foreach name {fd fdx col out sample settled reports} {
         if {![regexp "\n$name = (${measure::number})\n" "\n$output\n" -> value]} {
             error "model: no number for $name in:\n$output"
         }
@@ -578,6 +691,7 @@ proc model_row {params args} {
     }
     regexp {last report: ([^\n]*)} $output -> message
     dict set levels message $message
+    dict set levels log $output
     return $levels
 }
 
@@ -679,5 +793,59 @@ foreach {name case fault} {
         model_row [file join $cases $case]
     } -returnCodes error -match glob -result $fault
 }
+
+# -----------------------------------------------------------------------------
+# Model in HCG
+# -----------------------------------------------------------------------------
+# model_known.params puts 1 fF of the 5 fF on FD alone, so 0.3 fC moves FD
+# by 0.3 V from its HCG reset level of 1.3 V. tx_lag_hcg is 0.1 V plus 0.025
+# of the swing and tau_column_hcg 300 ns. rst_half is 165 ns and dcg_half
+# 200 ns, so dcg must fall more than 35 ns before rst.
+
+test hcg-1 {an HCG row moves FD five times as far, its sample carries the HCG lag} -body {
+    set lcg [model_row $known +charge=0.3e-15]
+    set hcg [model_row $known +charge=0.3e-15 +hcg +dcg_fall=1900 +rst_fall=2000]
+    set lag [expr {-(0.1 + 0.025 * 0.3) * (300.0 * exp(-1050.0 / 300.0) - 25.0 * exp(-1050.0 / 25.0)) / 275.0}]
+    list [format %.4f [dict get $lcg fd]] [format %.4f [dict get $hcg fd]] \
+         [format %.4f [dict get $lcg settled]] [format %.4f [dict get $hcg settled]] \
+         [near [expr {[dict get $hcg sample] - [dict get $hcg settled]}] $lag 0.1e-3] \
+         [dict get $hcg reports] [string match "sample -3.* mV from its settled level*" [dict get $hcg message]]
+} -result {1.3400 1.0000 1.0800 1.3200 1 1 1}
+
+test hcg-2 {dcg 20 ns before rst leaves RST off first and is reported, 100 ns is not} -body {
+    set close [model_row $known +hcg +dcg_fall=1980 +rst_fall=2000]
+    set apart [model_row $known +hcg +dcg_fall=1900 +rst_fall=2000]
+    list [string match "*rst fell 20.0 ns after dcg, so RST went off before DG (35.0 ns needed)*" \
+              [dict get $close log]] \
+         [string match "*RST went off before DG*" [dict get $apart log]]
+} -result {1 0}
+
+test hcg-3 {dcg falling after rst is reported} -body {
+    set row [model_row $known +hcg +dcg_fall=3050]
+    string match "*dcg fell with rst low, so DG's channel charge stays on FD*" [dict get $row log]
+} -result 1
+
+test hcg-4 {an HCG reset leaves FD at its own level, an LCG one at the LCG level} -body {
+    list [format %.4f [dict get [model_row $known +hcg] fd]] [format %.4f [dict get [model_row $known] fd]]
+} -result {1.3000 1.4000}
+
+test hcg-5 {dcg rising with rst low joins FD and fdx at their shared level} -body {
+    set row [model_row $known +charge=0.3e-15 +hcg +dcg_rise=6500]
+    list [format %.4f [dict get $row fd]] [format %.4f [dict get $row fdx]] \
+         [string match "*dcg rose with rst low, FD and fdx share their charge at 1.3200 V*" [dict get $row log]]
+} -result {1.3200 1.3200 1}
+
+test hcg-6 {a full-scale HCG row at the typical corner stays inside the rails at gain 4} -body {
+    set parameters [fit::read_parameters $typical]
+    set row [model_row $typical +charge=0.6e-15 +gain=4 +hcg]
+    list [expr {[dict get $row fd] < [dict get $parameters fd_reset_hcg] - 0.5}] \
+         [expr {[dict get $row sample] >= [dict get $parameters out_low]
+                && [dict get $row sample] <= [dict get $parameters out_high]}]
+} -result {1 1}
+
+test hcg-7 {an overexposed HCG row stops at the HCG floor} -body {
+    set row [model_row $known +charge=3e-15 +hcg +shs=8450]
+    list [format %.4f [dict get $row fd]] [format %.3f [dict get $row col]]
+} -result {-0.2500 0.600}
 
 cleanupTests
