@@ -8,9 +8,11 @@ module sequencer (
     input  logic       rst_n,
     input  logic       start,
     input  logic [1:0] gain,
+    input  logic       hcg,
     output logic       rst,
     output logic       tx,
     output logic       sel,
+    output logic       dcg,
     output logic       amp_rst,
     output logic       shs,
     output logic       en_g2,
@@ -37,6 +39,10 @@ module sequencer (
     localparam logic [7:0] LAST_CLOCK      = ROW_CLOCKS - 8'd1;
     localparam logic [7:0] SHS_CLOCK       = RELEASE_START - 8'd1;
 
+    // DG opens two clocks before rst falls, while RST still holds fdx at
+    // vrst, so that DG's channel charge leaves through fdx and not FD.
+    localparam logic [7:0] DCG_FALL        = SETTLE_START - 8'd2;
+
     // -------------------------------------------------------------------------
     // Output levels, {sel, rst, tx, amp_rst, shs}
     // -------------------------------------------------------------------------
@@ -58,6 +64,11 @@ module sequencer (
             return 5'b01110;
     endfunction
 
+    // dcg is low only inside a high conversion gain row
+    function automatic logic dcg_level(input logic [7:0] position, input logic high_gain);
+        return !(high_gain && position >= DCG_FALL && position < RELEASE_START);
+    endfunction
+
     // Codes 00 and 11 both give gain 1.
     function automatic logic [1:0] gain_enables(input logic [1:0] code);
         case (code)
@@ -72,6 +83,7 @@ module sequencer (
     // -------------------------------------------------------------------------
     logic [7:0] position;
     logic [4:0] levels;
+    logic       row_hcg;
     logic       row_done;
 
     assign {sel, rst, tx, amp_rst, shs} = levels;
@@ -82,19 +94,26 @@ module sequencer (
             busy           <= 1'b0;
             position       <= '0;
             levels         <= LEVELS_RESET;
+            row_hcg        <= 1'b0;
+            dcg            <= 1'b1;
             {en_g2, en_g4} <= 2'b00;
         end else if (row_done && start) begin
             busy           <= 1'b1;
             position       <= '0;
             levels         <= row_levels(8'd0);
+            row_hcg        <= hcg;
+            dcg            <= dcg_level(8'd0, hcg);
             {en_g2, en_g4} <= gain_enables(gain);
         end else if (row_done) begin
             busy           <= 1'b0;
             position       <= '0;
             levels         <= LEVELS_IDLE;
+            row_hcg        <= 1'b0;
+            dcg            <= 1'b1;
         end else begin
             position       <= position + 8'd1;
             levels         <= row_levels(position + 8'd1);
+            dcg            <= dcg_level(position + 8'd1, row_hcg);
         end
     end
 

@@ -29,6 +29,8 @@ vvp -n "$work/sequencer_tb.vvp" +saslin_column="$parameters" > "$work/sequencer_
     || give_up "sequencer_tb stopped" "$work/sequencer_tb.log"
 failures=$(tail -n 1 "$work/sequencer_tb.log" | sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p')
 [ -n "$failures" ] || give_up "sequencer_tb printed no failure count last" "$work/sequencer_tb.log"
+unsettled=$(tail -n 2 "$work/sequencer_tb.log" | sed -n 's/^hcg_unsettled_rows = \([0-9][0-9]*\)$/\1/p')
+[ -n "$unsettled" ] || give_up "sequencer_tb printed no unsettled HCG row count" "$work/sequencer_tb.log"
 
 # -----------------------------------------------------------------------------
 # Reset test
@@ -44,7 +46,9 @@ unknown=$(tail -n 1 "$work/sequencer_reset_tb.log" | sed -n 's/^unknown_outputs 
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
-# Failed checks go to stderr, so stdout holds the two figures alone.
-grep -h -e '^FAIL' -e '^UNKNOWN' "$work/sequencer_tb.log" "$work/sequencer_reset_tb.log" >&2
+# Failed checks and unsettled HCG reads go to stderr, so stdout holds the
+# figures alone.
+grep -h -e '^FAIL' -e '^UNSETTLED' -e '^UNKNOWN' "$work/sequencer_tb.log" "$work/sequencer_reset_tb.log" >&2
 echo "failures = $failures"
+echo "hcg_unsettled_rows = $unsettled"
 echo "unknown_outputs = $unknown"

@@ -11,16 +11,19 @@ module sequencer_reset_tb;
     logic       rst_n = 1'bx;
     logic       start = 1'bx;
     logic [1:0] gain  = 2'bxx;
-    logic       rst, tx, sel, amp_rst, shs, en_g2, en_g4, busy;
+    logic       hcg   = 1'bx;
+    logic       rst, tx, sel, dcg, amp_rst, shs, en_g2, en_g4, busy;
 
     sequencer dut (
         .clk     (clk),
         .rst_n   (rst_n),
         .start   (start),
         .gain    (gain),
+        .hcg     (hcg),
         .rst     (rst),
         .tx      (tx),
         .sel     (sel),
+        .dcg     (dcg),
         .amp_rst (amp_rst),
         .shs     (shs),
         .en_g2   (en_g2),
@@ -35,14 +38,14 @@ module sequencer_reset_tb;
     int checks          = 0;
 
     function automatic void count_unknown(input string moment);
-        logic [7:0] outputs;
-        outputs = {rst, tx, sel, amp_rst, shs, en_g2, en_g4, busy};
+        logic [8:0] outputs;
+        outputs = {rst, tx, sel, dcg, amp_rst, shs, en_g2, en_g4, busy};
         checks++;
-        for (int bit_index = 0; bit_index < 8; bit_index++)
+        for (int bit_index = 0; bit_index < 9; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 unknown_outputs++;
         if ($isunknown(outputs))
-            $display("UNKNOWN at %0.3f ns %s: rst tx sel amp_rst shs en_g2 en_g4 busy are %b",
+            $display("UNKNOWN at %0.3f ns %s: rst tx sel dcg amp_rst shs en_g2 en_g4 busy are %b",
                      $realtime, moment, outputs);
     endfunction
 
@@ -54,12 +57,13 @@ module sequencer_reset_tb;
         #20 rst_n = 1'b0;
         #1 count_unknown("after rst_n fell");
 
-        // clock running, start and gain still unknown
+        // clock running, start, gain and hcg still unknown
         repeat (8) begin
             #(PERIOD / 2.0) clk = 1'b1;
             #1 count_unknown("after a clock edge in reset");
             start = ~start;
             gain  = ~gain;
+            hcg   = ~hcg;
             #(PERIOD / 2.0 - 1.0) clk = 1'b0;
         end
 
@@ -71,6 +75,7 @@ module sequencer_reset_tb;
         // released with start low
         start = 1'b0;
         gain  = 2'b00;
+        hcg   = 1'b0;
         #(PERIOD / 2.0) rst_n = 1'b1;
         repeat (4) begin
             #(PERIOD / 2.0) clk = 1'b1;

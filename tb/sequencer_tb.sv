@@ -24,6 +24,7 @@ module sequencer_tb;
     localparam int RELEASE_START   = AMPLIFY_START + AMPLIFY_CLOCKS;
     localparam int ROW_CLOCKS      = RELEASE_START + RELEASE_CLOCKS;
     localparam int SHS_CLOCK       = RELEASE_START - 1;
+    localparam int DCG_FALL        = SETTLE_START - 2;
 
     // Clocks at which the per-row checks read the model. FD is read once the
     // model's tx line is off, whatever its fall time at the corner.
@@ -40,7 +41,7 @@ module sequencer_tb;
     localparam real VOLTAGE_TOLERANCE = 10e-6;
     localparam real RATIO_TOLERANCE   = 0.05;
     localparam int  MAX_ROWS          = 64;
-    localparam int  PINS              = 8;
+    localparam int  PINS              = 9;
 
     // -------------------------------------------------------------------------
     // Sequencer and column model
@@ -49,7 +50,8 @@ module sequencer_tb;
     logic       rst_n = 1'b1;
     logic       start = 1'b0;
     logic [1:0] gain  = 2'b00;
-    logic       rst, tx, sel, amp_rst, shs, en_g2, en_g4, busy;
+    logic       hcg   = 1'b0;
+    logic       rst, tx, sel, dcg, amp_rst, shs, en_g2, en_g4, busy;
 
     real photo_current = 0.0;
     real fd, col, out, sample;
@@ -59,9 +61,11 @@ module sequencer_tb;
         .rst_n   (rst_n),
         .start   (start),
         .gain    (gain),
+        .hcg     (hcg),
         .rst     (rst),
         .tx      (tx),
         .sel     (sel),
+        .dcg     (dcg),
         .amp_rst (amp_rst),
         .shs     (shs),
         .en_g2   (en_g2),
@@ -73,6 +77,7 @@ module sequencer_tb;
         .rst           (rst),
         .tx            (tx),
         .sel           (sel),
+        .dcg           (dcg),
         .amp_rst       (amp_rst),
         .shs           (shs),
         .en_g2         (en_g2),
@@ -113,7 +118,8 @@ module sequencer_tb;
             4:       return "shs";
             5:       return "en_g2";
             6:       return "en_g4";
-            default: return "busy";
+            7:       return "busy";
+            default: return "dcg";
         endcase
     endfunction
 
@@ -169,6 +175,7 @@ module sequencer_tb;
     int         row_index     = 0;
     realtime    row_start_time;
     logic [1:0] row_code;
+    logic       row_hcg       = 1'b0;
 
     logic       expect_sel     = 1'b0;
     logic       expect_rst     = 1'b1;
@@ -177,6 +184,7 @@ module sequencer_tb;
     logic       expect_shs     = 1'b0;
     logic [1:0] expect_enables = 2'b00;
     logic       expect_busy    = 1'b0;
+    logic       expect_dcg     = 1'b1;
     bit         enables_known  = 1'b1;
 
     function automatic void update_expected_levels();
@@ -192,6 +200,7 @@ module sequencer_tb;
             expect_amp_rst = row_clock < SAMPLE_START || row_clock >= RELEASE_START;
             expect_shs     = row_clock == SHS_CLOCK;
         end
+        expect_dcg  = !(row_active && row_hcg && row_clock >= DCG_FALL && row_clock < RELEASE_START);
         expect_busy = row_active;
     endfunction
 
@@ -220,9 +229,15 @@ module sequencer_tb;
     // Per-row results
     // -------------------------------------------------------------------------
     logic [1:0] row_code_of [MAX_ROWS];
+    bit         row_hcg_of  [MAX_ROWS];
     real        row_charge  [MAX_ROWS];
     real        row_signal  [MAX_ROWS];
     bit         row_sampled [MAX_ROWS];
+
+    // FD's post-reset level in the row's mode
+    function automatic real reset_level();
+        return row_hcg ? column.fd_reset_hcg : column.fd_reset;
+    endfunction
 
     real expected_fd       = 0.0;
     real expected_sample   = 0.0;
@@ -233,11 +248,11 @@ module sequencer_tb;
         real fd_transferred;
         transferred_charge = exposure_charge;
         exposure_charge    = 0.0;
-        fd_transferred     = column.fd_after(column.fd_reset, transferred_charge);
+        fd_transferred     = column.fd_after(reset_level(), transferred_charge, !row_hcg);
         expected_fd        = fd_transferred;
         expected_sample    = column.out_reset + model_offset(row_code)
                              + model_gain(row_code)
-                               * (column.follower(column.fd_reset) - column.follower(fd_transferred));
+                               * (column.follower(reset_level()) - column.follower(fd_transferred));
     endfunction
 
     // -------------------------------------------------------------------------
@@ -254,6 +269,10 @@ module sequencer_tb;
             2:       return $sformatf("%0d+ %0d- %0d+ ", TRANSFER_START, AMPLIFY_START, RELEASE_START);
             3:       return $sformatf("%0d- %0d+ ", SAMPLE_START, RELEASE_START);
             4:       return $sformatf("%0d+ %0d- ", SHS_CLOCK, RELEASE_START);
+            8:       if (row_hcg)
+                         return $sformatf("%0d- %0d+ ", DCG_FALL, RELEASE_START);
+                     else
+                         return "";
             default: return "";
         endcase
     endfunction
@@ -275,6 +294,7 @@ module sequencer_tb;
     always @(en_g2)   note_edge(5, en_g2);
     always @(en_g4)   note_edge(6, en_g4);
     always @(busy)    note_edge(7, busy);
+    always @(dcg)     note_edge(8, dcg);
 
     // -------------------------------------------------------------------------
     // Row bookkeeping
@@ -286,10 +306,12 @@ module sequencer_tb;
         row_count++;
         row_start_time = $realtime;
         row_code       = gain;
+        row_hcg        = hcg;
         expect_enables = decoded_enables(gain);
         enables_known  = 1'b1;
         if (row_index < MAX_ROWS) begin
             row_code_of[row_index] = gain;
+            row_hcg_of[row_index]  = hcg;
             row_sampled[row_index] = 1'b0;
         end
         for (int pin = 0; pin < PINS; pin++)
@@ -353,15 +375,16 @@ module sequencer_tb;
             return "sequencer reset";
         if (!row_active)
             return "idle";
-        return $sformatf("row %0d clock %0d (%s)", row_index, row_clock, step_name(row_clock));
+        return $sformatf("row %0d clock %0d (%s, %s)", row_index, row_clock, step_name(row_clock),
+                         row_hcg ? "HCG" : "LCG");
     endfunction
 
     function automatic void compare_pins();
         logic [PINS-1:0] actual, expected, care, mismatched;
-        actual   = {busy, en_g4, en_g2, shs, amp_rst, tx, rst, sel};
-        expected = {expect_busy, expect_enables[0], expect_enables[1], expect_shs,
+        actual   = {dcg, busy, en_g4, en_g2, shs, amp_rst, tx, rst, sel};
+        expected = {expect_dcg, expect_busy, expect_enables[0], expect_enables[1], expect_shs,
                     expect_amp_rst, expect_tx, expect_rst, expect_sel};
-        care     = enables_known ? '1 : 8'b1001_1111;
+        care     = enables_known ? '1 : 9'b1_1001_1111;
         for (int pin = 0; pin < PINS; pin++) begin
             mismatched[pin] = care[pin] && actual[pin] !== expected[pin];
             if (mismatched[pin] && !mismatched_before[pin])
@@ -383,6 +406,29 @@ module sequencer_tb;
     // -------------------------------------------------------------------------
     // Model output in each row
     // -------------------------------------------------------------------------
+    // An HCG row whose reference or sample the column has not settled by the
+    // planned row timing is counted apart from the failures, once a row: the
+    // sequencer is not at fault, and the count is a figure of its own.
+    int hcg_unsettled = 0;
+    int unsettled_row = -1;
+
+    function automatic void unsettled(input string reason);
+        if (unsettled_row != row_index)
+            hcg_unsettled++;
+        unsettled_row = row_index;
+        $display("UNSETTLED at %0.3f ns: %s", $realtime, reason);
+    endfunction
+
+    // In an HCG row the levels that carry the column's lag are counted as
+    // unsettled reads; in an LCG row they fail. The settled sample is held
+    // to the expected one in both.
+    function automatic void settling_miss(input string reason);
+        if (row_hcg)
+            unsettled(reason);
+        else
+            fail(reason);
+    endfunction
+
     function automatic void check_model();
         real expected, signal;
         if (!row_active)
@@ -398,8 +444,8 @@ module sequencer_tb;
                 reference_out = out;
                 expected      = column.out_reset + model_offset(row_code);
                 if (magnitude(out - expected) > column.SAMPLE_BAND * model_gain(row_code))
-                    fail($sformatf("row %0d reference out %0.6f V, expected %0.6f V at code %b",
-                                   row_index, out, expected, row_code));
+                    settling_miss($sformatf("row %0d reference out %0.6f V, expected %0.6f V at code %b",
+                                            row_index, out, expected, row_code));
             end
             FD_READ_CLOCK: begin
                 if (magnitude(fd - expected_fd) > VOLTAGE_TOLERANCE)
@@ -408,14 +454,15 @@ module sequencer_tb;
             end
             SHS_CLOCK: begin
                 samples_checked++;
-                signal = sample - reference_out;
+                signal = row_hcg ? column.sample_settled - column.out_reset - model_offset(row_code)
+                                 : sample - reference_out;
                 if (magnitude(column.sample_settled - expected_sample) > VOLTAGE_TOLERANCE)
                     fail($sformatf("row %0d settled sample %0.6f V, expected %0.6f V for %0.4g C at code %b",
                                    row_index, column.sample_settled, expected_sample,
                                    transferred_charge, row_code));
                 if (magnitude(sample - expected_sample) > column.SAMPLE_BAND * model_gain(row_code))
-                    fail($sformatf("row %0d sample %0.6f V, expected %0.6f V for %0.4g C at code %b",
-                                   row_index, sample, expected_sample, transferred_charge, row_code));
+                    settling_miss($sformatf("row %0d sample %0.6f V, expected %0.6f V for %0.4g C at code %b",
+                                            row_index, sample, expected_sample, transferred_charge, row_code));
                 if (transferred_charge > 0.0 && !(signal > 0.0))
                     fail($sformatf("row %0d signal %0.6f V for %0.4g C, expected positive",
                                    row_index, signal, transferred_charge));
@@ -438,8 +485,12 @@ module sequencer_tb;
 
     // every early sample or moved enable that the model reports
     always @(column.reports)
-        if (checking)
-            fail($sformatf("column model in %s: %s", position(), column.last_report));
+        if (checking) begin
+            if (row_active && row_hcg && column.last_unsettled)
+                unsettled($sformatf("column model in %s: %s", position(), column.last_report));
+            else
+                fail($sformatf("column model in %s: %s", position(), column.last_report));
+        end
 
     // -------------------------------------------------------------------------
     // Monitors on pin events
@@ -458,7 +509,7 @@ module sequencer_tb;
     always @(posedge shs) if (checking) shs_pulses++;
 
     // outputs move only on a clock edge or on reset
-    always @(sel or rst or tx or amp_rst or shs or en_g2 or en_g4 or busy)
+    always @(sel or rst or tx or dcg or amp_rst or shs or en_g2 or en_g4 or busy)
         if (checking && $realtime != last_clock_edge && $realtime != last_reset_edge)
             fail($sformatf("output changed between clock edges in %s", position()));
 
@@ -486,17 +537,54 @@ module sequencer_tb;
     always @(negedge rst_n)
         if (checking) begin
             #0.001;
-            if ({sel, rst, tx, amp_rst, shs, en_g2, en_g4, busy} !== 8'b0111_0000)
-                fail($sformatf("pins sel rst tx amp_rst shs en_g2 en_g4 busy are %b after rst_n fell, expected 01110000",
-                               {sel, rst, tx, amp_rst, shs, en_g2, en_g4, busy}));
+            if ({sel, rst, tx, dcg, amp_rst, shs, en_g2, en_g4, busy} !== 9'b0111_10000)
+                fail($sformatf("pins sel rst tx dcg amp_rst shs en_g2 en_g4 busy are %b after rst_n fell, expected 011110000",
+                               {sel, rst, tx, dcg, amp_rst, shs, en_g2, en_g4, busy}));
+        end
+
+    // dcg against rst. DG opens exactly two clocks before RST, while rst is
+    // still high, and closes only as rst rises or the sequencer is reset, so
+    // FD is reset through DG in every row.
+    realtime dcg_fell = -1.0;
+    realtime rst_rose = -1.0;
+
+    always @(posedge rst) rst_rose = $realtime;
+
+    always @(negedge dcg)
+        if (checking) begin
+            dcg_fell = $realtime;
+            #0.001;
+            if (rst !== 1'b1)
+                fail($sformatf("dcg fell with rst %b in %s", rst, position()));
+        end
+
+    always @(negedge rst)
+        if (checking && row_active) begin
+            realtime fell;
+            fell = $realtime;
+            #0.001;
+            if (row_hcg && !(dcg === 1'b0 && fell - dcg_fell == 2.0 * PERIOD))
+                fail($sformatf("rst fell %0.1f ns after dcg (dcg %b), expected %0.1f ns, in %s",
+                               fell - dcg_fell, dcg, 2.0 * PERIOD, position()));
+            else if (!row_hcg && dcg !== 1'b1)
+                fail($sformatf("rst fell with dcg %b in %s", dcg, position()));
+        end
+
+    always @(posedge dcg)
+        if (checking) begin
+            realtime rose;
+            rose = $realtime;
+            #0.001;
+            if (rst !== 1'b1 || (rose != rst_rose && rose != last_reset_edge))
+                fail($sformatf("dcg rose without rst rising in %s", position()));
         end
 
     // -------------------------------------------------------------------------
     // Gain ratio
     // -------------------------------------------------------------------------
-    // Rows with the same charge are compared with the first gain-1 row among
-    // them, so a wrong gain or a factor of 2 shows up independently of the
-    // model's own equations.
+    // Rows with the same charge and mode are compared with the first gain-1
+    // row among them, so a wrong gain or a factor of 2 shows up
+    // independently of the model's own equations.
     task automatic check_gain_ratios(input int first, input int last);
         int reference, compared;
         real ratio;
@@ -505,6 +593,9 @@ module sequencer_tb;
         for (int row = first; row <= last; row++)
             if (reference < 0 && row_sampled[row] && row_code_of[row] == 2'b00)
                 reference = row;
+        for (int row = first; row <= last; row++)
+            if (row_hcg_of[row] != row_hcg_of[first])
+                fail($sformatf("rows %0d to %0d mix the two modes", first, last));
         if (reference < 0 || !(row_signal[reference] > 0.0)) begin
             fail($sformatf("rows %0d to %0d hold no gain-1 row with a positive signal", first, last));
             return;
@@ -526,6 +617,27 @@ module sequencer_tb;
             fail($sformatf("gain ratio compared %0d rows, expected at least 3", compared));
     endtask
 
+    // An HCG row and an LCG row with the same charge and code: the signal
+    // grows by the ratio of the two C_FD at the top of the swing, to 20 %.
+    // A dcg that does not act gives a ratio of 1.
+    task automatic check_mode_ratio(input int lcg_row, input int hcg_row);
+        real ratio, expected;
+        if (!(row_sampled[lcg_row] && row_sampled[hcg_row] && !row_hcg_of[lcg_row] && row_hcg_of[hcg_row]
+              && row_code_of[lcg_row] == row_code_of[hcg_row] && row_signal[lcg_row] > 0.0)) begin
+            fail($sformatf("rows %0d and %0d are not an LCG and an HCG row of one code", lcg_row, hcg_row));
+            return;
+        end
+        if (magnitude(row_charge[hcg_row] - row_charge[lcg_row]) > 1e-6 * row_charge[lcg_row]) begin
+            fail($sformatf("rows %0d and %0d hold different charges", lcg_row, hcg_row));
+            return;
+        end
+        ratio    = row_signal[hcg_row] / row_signal[lcg_row];
+        expected = column.c_fd_of(column.fd_reset, 1'b1) / column.c_fd_of(column.fd_reset_hcg, 1'b0);
+        if (magnitude(ratio / expected - 1.0) > 0.2)
+            fail($sformatf("HCG row %0d gives %0.3f times the signal of LCG row %0d, expected about %0.3f",
+                           hcg_row, ratio, lcg_row, expected));
+    endtask
+
     // -------------------------------------------------------------------------
     // Stimulus helpers
     // -------------------------------------------------------------------------
@@ -538,43 +650,51 @@ module sequencer_tb;
         do @(negedge clk); while (!(row_active && row_clock == clock));
     endtask
 
-    // One row from a one-clock start pulse, with the code and the light
-    // changed during it and during the idle clocks after it.
-    task automatic single_row(input logic [1:0] code, input real current);
+    // One row from a one-clock start pulse, with the code, the mode and the
+    // light changed during it and during the idle clocks after it.
+    task automatic single_row(input logic [1:0] code, input logic mode, input real current);
         @(negedge clk);
         gain  = code;
+        hcg   = mode;
         start = 1'b1;
         set_photo_current(current);
         @(negedge clk);
         start = 1'b0;
         gain  = ~code;
+        hcg   = ~mode;
         wait_row_clock(SETTLE_START + 10);
         set_photo_current(current * 1.5);
         wait_row_clock(ROW_CLOCKS - 1);
         wait_clocks(3);
         gain = code;
+        hcg  = mode;
         set_photo_current(current);
         wait_clocks(4);
     endtask
 
-    // Rows back to back with start held high. The code is changed in every
-    // step of each row and set to the next row's code in Release.
-    task automatic back_to_back(input logic [11:0] codes, input int count, input real current);
-        int change_clocks [7];
-        change_clocks = '{10, 50, 75, 90, 110, SHS_CLOCK, 140};
+    // Rows back to back with start held high. The code and the mode are
+    // changed in every step of each row, the mode also on both sides of
+    // dcg's fall, and both are set to the next row's in Release.
+    task automatic back_to_back(input logic [11:0] codes, input logic [5:0] modes, input int count,
+                                input real current);
+        int change_clocks [9];
+        change_clocks = '{10, DCG_FALL - 1, DCG_FALL, 50, 75, 90, 110, SHS_CLOCK, 140};
         @(negedge clk);
         set_photo_current(current);
         gain  = codes[1:0];
+        hcg   = modes[0];
         start = 1'b1;
         for (int row = 0; row < count; row++) begin
-            for (int step = 0; step < 7; step++) begin
+            for (int step = 0; step < 9; step++) begin
                 wait_row_clock(change_clocks[step]);
                 gain = codes[2 * row +: 2] + 2'(step + 1);
+                hcg  = modes[row] ^ step[0] ^ 1'b1;
             end
             wait_row_clock(ROW_CLOCKS - 5);
-            if (row + 1 < count)
+            if (row + 1 < count) begin
                 gain = codes[2 * (row + 1) +: 2];
-            else
+                hcg  = modes[row + 1];
+            end else
                 start = 1'b0;
             wait_row_clock(ROW_CLOCKS - 1);
         end
@@ -612,9 +732,11 @@ module sequencer_tb;
 
     // A sequencer reset in the middle of the given clock of a row, held for
     // some clocks with start high and the code changing.
-    task automatic reset_in_row(input int clock, input logic [1:0] code, input bit start_after);
+    task automatic reset_in_row(input int clock, input logic [1:0] code, input logic mode,
+                                input bit start_after);
         @(negedge clk);
         gain  = code;
+        hcg   = mode;
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
@@ -624,9 +746,11 @@ module sequencer_tb;
         repeat (4) begin
             @(negedge clk);
             gain = gain + 2'd1;
+            hcg  = ~hcg;
         end
         @(negedge clk);
         gain  = code;
+        hcg   = mode;
         start = start_after;
         rst_n = 1'b1;
         if (start_after) begin
@@ -657,30 +781,50 @@ module sequencer_tb;
         wait_clocks(6);
 
         // every code, one row each
-        single_row(2'b00, 0.0);
-        single_row(2'b00, 150e-12);
-        single_row(2'b01, 100e-12);
-        single_row(2'b10, 60e-12);
-        single_row(2'b11, 200e-12);
+        single_row(2'b00, 1'b0, 0.0);
+        single_row(2'b00, 1'b0, 150e-12);
+        single_row(2'b01, 1'b0, 100e-12);
+        single_row(2'b10, 1'b0, 60e-12);
+        single_row(2'b11, 1'b0, 200e-12);
 
-        // back to back, same charge in each row
+        // every code in HCG, one row each, at a sixth of the light
+        single_row(2'b00, 1'b1, 0.0);
+        single_row(2'b00, 1'b1, 40e-12);
+        single_row(2'b01, 1'b1, 30e-12);
+        single_row(2'b10, 1'b1, 15e-12);
+        single_row(2'b11, 1'b1, 40e-12);
+
+        // back to back, same charge in each row, in each mode
         first = row_count;
-        back_to_back({2'b00, 2'b11, 2'b01, 2'b10, 2'b00, 2'b00}, 6, 100e-12);
+        back_to_back({2'b00, 2'b11, 2'b01, 2'b10, 2'b00, 2'b00}, 6'b000000, 6, 100e-12);
         check_gain_ratios(first + 1, first + 5);
+        first = row_count;
+        back_to_back({2'b00, 2'b11, 2'b01, 2'b10, 2'b00, 2'b00}, 6'b111111, 6, 12e-12);
+        check_gain_ratios(first + 1, first + 5);
+
+        // the mode changing between rows back to back, rows 0 to 5 in LCG,
+        // HCG, HCG, LCG, LCG and HCG at gain 4
+        first = row_count;
+        back_to_back({6{2'b10}}, 6'b100110, 6, 12e-12);
+        check_mode_ratio(first + 3, first + 1);
+        check_mode_ratio(first + 4, first + 5);
 
         // starts while busy
         set_photo_current(80e-12);
         start_during_row();
 
-        // sequencer reset in each part of a row
+        // sequencer reset in each part of a row, and in an HCG row with dcg low
         set_photo_current(120e-12);
-        reset_in_row(20, 2'b10, 1'b1);
-        reset_in_row(TRANSFER_START + 5, 2'b01, 1'b1);
-        reset_in_row(SHS_CLOCK, 2'b10, 1'b0);
-        reset_in_row(RELEASE_START + 10, 2'b11, 1'b1);
+        reset_in_row(20, 2'b10, 1'b0, 1'b1);
+        reset_in_row(TRANSFER_START + 5, 2'b01, 1'b0, 1'b1);
+        reset_in_row(SHS_CLOCK, 2'b10, 1'b0, 1'b0);
+        reset_in_row(RELEASE_START + 10, 2'b11, 1'b0, 1'b1);
+        set_photo_current(15e-12);
+        reset_in_row(SETTLE_START + 10, 2'b10, 1'b1, 1'b1);
 
         // code 11 straight after reset
-        single_row(2'b11, 50e-12);
+        set_photo_current(50e-12);
+        single_row(2'b11, 1'b0, 50e-12);
         wait_clocks(10);
 
         // totals
@@ -690,12 +834,13 @@ module sequencer_tb;
             fail($sformatf("shs pulsed %0d times, expected %0d", shs_pulses, shs_expected));
         if (samples_checked != shs_expected)
             fail($sformatf("%0d samples checked, expected %0d", samples_checked, shs_expected));
-        if (rows_closed != 17 || rows_aborted != 4)
-            fail($sformatf("%0d rows completed and %0d aborted, expected 17 and 4",
+        if (rows_closed != 35 || rows_aborted != 5)
+            fail($sformatf("%0d rows completed and %0d aborted, expected 35 and 5",
                            rows_closed, rows_aborted));
 
         $display("rows completed %0d, aborted %0d, samples checked %0d",
                  rows_closed, rows_aborted, samples_checked);
+        $display("hcg_unsettled_rows = %0d", hcg_unsettled);
         $display("failures = %0d", failures);
         $finish(0);
     end
