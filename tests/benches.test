@@ -22,6 +22,8 @@ proc post {script files} {
     return [list $status $output]
 }
 
+namespace eval chain {}
+
 # Value of one figure in a script's output, or an error if it is absent.
 proc figure {output name} {
     if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
@@ -151,6 +153,140 @@ test charge-6 {a swing of neither mode fails} -body {
         charge_nl_tx_good.txt charge_nl_tx.txt charge_nl_mode_odd.txt charge_nl_mode.txt}] status output
     list $status [string match "*neither*" $output]
 } -result {1 1}
+
+# -----------------------------------------------------------------------------
+# chain
+# -----------------------------------------------------------------------------
+
+# A chain record of six rows, 8 us apart from 4.25 us, on a 10 ns grid. In
+# each row FD falls by step from 1.45 V in the transfer step and out rises
+# by gain times that, times 1 + error / 100; rst falls from 3.3 V over
+# 330 ns at 2 us into the row. An HCG row has dcg falling from 3.0 V over
+# 300 ns at dcg_fall into the row, so half its swing comes 115 ns before
+# rst's at 1.9 us; in an LCG row dcg stays at 3.0 V unless dip sets the
+# depth of a 100 ns dip at 3 us. rows holds {gain hcg step error dcg_fall
+# dip} for each row.
+proc chain::ramp {t start length from to} {
+    if {$t <= $start} {
+        return $from
+    }
+    if {$t >= $start + $length} {
+        return $to
+    }
+    expr {$from + ($to - $from) * ($t - $start) / $length}
+}
+
+proc chain::level {t edges} {
+    set level 0.0
+    foreach {edge to from} $edges {
+        set level [ramp $t $edge 10e-9 $from $to]
+        if {$t < $edge + 10e-9} {
+            break
+        }
+    }
+    return $level
+}
+
+proc chain::record {path rows} {
+    set columns {time v(out) v(xdut.xpix.fd) v(xdut.tx) v(shs_l) v(xdut.rst) v(xdut.dcg)}
+    set channel [open $path w]
+    puts $channel [join $columns " "]
+    for {set k 0} {$k <= 5230} {incr k} {
+        set t [expr {$k * 10e-9}]
+        set index [expr {int(floor(($t - 4.25e-6) / 8e-6))}]
+        set index [expr {$index < 0 ? 0 : $index > 5 ? 5 : $index}]
+        lassign [lindex $rows $index] gain hcg step error dcg_fall dip
+        set s [expr {$t - 4.25e-6 - 8e-6 * $index}]
+        set fd 1.45
+        set out 1.0
+        if {$s >= 5.0e-6 && $s < 6.5e-6} {
+            set fd [expr {1.45 - $step}]
+            set out [expr {1.0 + $gain * $step * (1.0 + $error / 100.0)}]
+        }
+        set tx [expr {($s >= 4.0e-6 && $s < 5.0e-6) || $s >= 6.5e-6 || $s < 0 ? 3.3
+                      : $s >= 5.0e-6 && $s < 5.33e-6 ? 3.3 * (5.33e-6 - $s) / 0.33e-6 : 0.0}]
+        set shs [expr {$s >= 6.45e-6 && $s < 6.5e-6 ? 1.2 : 0.0}]
+        set rst [expr {$s < 2.0e-6 || $s >= 6.5e-6 ? 3.3 : [ramp $s 2.0e-6 0.33e-6 3.3 0.0]}]
+        set dcg 3.0
+        if {$hcg && $s >= 0 && $s < 6.5e-6} {
+            set dcg [ramp $s $dcg_fall 0.3e-6 3.0 0.0]
+        } elseif {$dip ne {} && $s >= 3.0e-6 && $s < 3.1e-6} {
+            set dcg [expr {3.0 - $dip}]
+        }
+        puts $channel [join [list $t $out $fd $tx $shs $rst $dcg] " "]
+    }
+    close $channel
+}
+
+# Runs chain.tcl on a written record; rows as for chain::record.
+proc chain::post {rows} {
+    global root env
+    set folder [makeDirectory chain_[clock clicks]]
+    record [file join $folder chain.txt] $rows
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches chain.tcl] 2>@1} output]
+    removeDirectory [file tail $folder]
+    return [list $status $output]
+}
+
+namespace eval chain {
+    variable known {
+        {1 0 0.76 0.5  {} {}}
+        {2 0 0.38 -1.0 {} {}}
+        {4 0 0.19 0.75 {} {}}
+        {1 0 0.76 0.25 {} {}}
+        {4 1 0.15 -2.5 1.9e-6 {}}
+        {4 0 0.19 1.5  {} {}}
+    }
+}
+
+test chain-1 {errors, dcg lead and the worst row of a known record} -body {
+    set output [lindex [chain::post $chain::known] 1]
+    lmap name {row1_error_pct row2_error_pct row5_hcg row5_dcg_lead_ns row5_fd_step_v
+               row6_error_pct gain_error_pct} {figure $output $name}
+} -result {0.500 1.000 1 115.0 0.1500 1.500 2.500}
+
+test chain-2 {the worst row is found in the first row as in the last} -body {
+    set first [lreplace $chain::known 0 0 {1 0 0.76 -3.25 {} {}}]
+    set last [lreplace $chain::known 5 5 {4 0 0.19 3.75 {} {}}]
+    list [figure [lindex [chain::post $first] 1] gain_error_pct] \
+         [figure [lindex [chain::post $last] 1] gain_error_pct]
+} -result {3.250 3.750}
+
+test chain-3 {dcg falling after rst in the HCG row prints no figure} -body {
+    lassign [chain::post [lreplace $chain::known 4 4 {4 1 0.15 -2.5 2.1e-6 {}}]] status output
+    list $status [regexp {gain_error_pct =} $output] [string match "*dcg falling*after rst*" $output]
+} -result {1 0 1}
+
+test chain-4 {dcg dipping through half its swing in an LCG row prints no figure} -body {
+    lassign [chain::post [lreplace $chain::known 5 5 {4 0 0.19 1.5 {} 2.0}]] status output
+    list $status [regexp {gain_error_pct =} $output] [string match "*row 6 (LCG) has dcg low*" $output]
+} -result {1 0 1}
+
+test chain-5 {a dip that stays above half the swing is not an edge} -body {
+    figure [lindex [chain::post [lreplace $chain::known 5 5 {4 0 0.19 1.5 {} 1.0}]] 1] gain_error_pct
+} -result 2.500
+
+test chain-6 {a dcg that never falls prints no figure} -body {
+    lassign [chain::post [lreplace $chain::known 4 4 {4 0 0.15 -2.5 {} {}}]] status output
+    lassign [chain::post [lreplace $chain::known 4 4 {4 1 0.15 -2.5 1.9e-6 {}}]] good
+    list $status [regexp {gain_error_pct =} $output] $good
+} -result {1 0 0}
+
+test chain-7 {a record without the dcg line fails} -body {
+    set folder [makeDirectory chain_short]
+    chain::record [file join $folder full.txt] $chain::known
+    set lines [split [string trim [tcltest::viewFile full.txt $folder]] "\n"]
+    set channel [open [file join $folder chain.txt] w]
+    foreach line $lines {
+        puts $channel [join [lrange [regexp -all -inline {\S+} $line] 0 end-1] " "]
+    }
+    close $channel
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches chain.tcl] 2>@1} output]
+    removeDirectory chain_short
+    list $status [regexp {gain_error_pct =} $output] [string match "*no column 'v(xdut.dcg)'*" $output]
+} -result {1 0 1}
 
 # -----------------------------------------------------------------------------
 # Benches that read tables: a failed run leaves none, or a broken one
