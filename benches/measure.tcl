@@ -182,6 +182,26 @@ proc measure::cross_time {ts ys level direction {start -1e99}} {
     error "measure: no $direction crossing of $level"
 }
 
+# Half the swing of a row line over its record, the midpoint of its
+# highest and lowest levels. A line that never falls below half its highest
+# level has no swing to cross, so noise can't pass for an edge.
+proc measure::half_swing {ys} {
+    if {[llength $ys] == 0} {
+        error "measure: an empty record has no swing"
+    }
+    set high [tcl::mathfunc::max {*}$ys]
+    set low [tcl::mathfunc::min {*}$ys]
+    if {$high <= 0 || $high - $low < 0.5 * $high} {
+        error "measure: the line swings only from $low to $high"
+    }
+    return [expr {0.5 * ($high + $low)}]
+}
+
+# First time after start where a line falls through half its swing.
+proc measure::half_fall {ts ys start} {
+    return [cross_time $ts $ys [half_swing $ys] fall $start]
+}
+
 # Time from t0 to the last exit from a band of +/- band around the final
 # value (the last sample), interpolated between the samples either side.
 proc measure::settle_time {ts ys t0 band} {
@@ -371,11 +391,12 @@ proc measure::read_values {path what} {
     return $values
 }
 
-# Reads the figures a deck printed to a file, one 'name = number' line each.
-# Returns a dict of the names asked for. A name that is missing, given twice
-# or still at the preset failure value fails.
-proc measure::read_figures {path names} {
-    set values [read_values $path "figure record"]
+# Reads the figures a run printed to a file, one 'name = number' line each,
+# and returns a dict of the names asked for. A name that is missing, given
+# twice or still at the preset failure value fails, whatever side of a
+# limit -999 lies on. what names the file in errors.
+proc measure::read_figures {path names {what "figure record"}} {
+    set values [read_values $path $what]
     set figures [dict create]
     foreach name $names {
         if {![dict exists $values $name]} {
@@ -383,10 +404,10 @@ proc measure::read_figures {path names} {
         }
         set found [dict get $values $name]
         if {[llength $found] != 1} {
-            error "measure: $path holds $name [llength $found] times"
+            error "measure: $path gives $name [llength $found] times"
         }
         if {[lindex $found 0] == $measure::failed} {
-            error "measure: the measurement of $name failed ($path)"
+            error "measure: $path holds a failed measurement of $name"
         }
         dict set figures $name [lindex $found 0]
     }
