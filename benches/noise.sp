@@ -15,8 +15,11 @@ noise estimate of the column at gain 4
 * uncorrelated, so correlated flicker is counted twice.
 * Both noise runs dump their contributions; noise.tcl splits each term
 * between the amplifier's own devices and the column, its bias and the rest.
-* FD, pd and the summing node have no DC path in these states. Inductors of
-* 1 GH set their DC levels; they are open above a few Hz and have no noise.
+* FD, fdx, pd and the summing node have no DC path in these states. Inductors
+* of 1 GH set their DC levels; they are open above a few Hz and have no noise.
+* In HCG (hcg = 1) dcg is low in both configurations, so FD and fdx each need
+* their own. C_FD is read from the FD injection and turns the FD-referred
+* noise into electrons.
 
 .include $ROOT/spice/column_amp.spice
 .include $ROOT/spice/saslin_column.spice
@@ -24,6 +27,8 @@ noise estimate of the column at gain 4
 .param inv_beta = 5.5
 .param row_load = 100f
 .param gain_col = 4.0
+.param hcg      = 0
+.csparam hcg_mode = {hcg}
 
 * supplies and bench levels
 vdd     vdd      0    {vdd}
@@ -40,25 +45,34 @@ rvdcg   vdcg_src vdcg 1k
 cvdcg   vdcg     vss  10p
 iref_r  iref_r   vss  5u
 iref_a  iref_a   vss  5u
+vdcgl   dcgl     vss  {vddl * (1 - hcg)}
 
 * reset configuration
-xr      pd_r col_r out_r vss vss vddl vddl vddl vddl vddl vrst vref vdcg iref_r vddl vdd vss
+xr      pd_r col_r out_r vss vss vddl dcgl vddl vddl vddl vrst vref vdcg iref_r vddl vdd vss
 +       saslin_column row_load={row_load}
 ccol_r  col_r    vss  2p
 cout_r  out_r    vss  1p
 lfd_r   xr.xpix.fd vrst 1e9
+lfdx_r  xr.xpix.fdx vrst 1e9
 lpd_r   pd_r     vrst 1e9
 bq      qn       vss  v = {inv_beta} * v(xr.xamp.sum) - {gain_col} / 4 * (v(col_r) + v(xr.xamp.in2) + 2 * v(xr.xamp.in4)) - v(out_r)
 
 * amplify configuration
-xa      pd_a col_a out_a vss vss vddl vddl vss vddl vddl vrst vref vdcg iref_a vddl vdd vss
+xa      pd_a col_a out_a vss vss vddl dcgl vss vddl vddl vrst vref vdcg iref_a vddl vdd vss
 +       saslin_column row_load={row_load}
 ccol_a  col_a    vss  2p
 cout_a  out_a    vss  1p
 lfd_a   xa.xpix.fd vrst 1e9
+lfdx_a  xa.xpix.fdx vrst 1e9
 lpd_a   pd_a     vrst 1e9
 lsum_a  out_a    xa.xamp.sum 1e9
 ifd_a   vss      xa.xpix.fd dc 0 ac 0
+
+* ngspice gives each diode the shot noise of its gmin current as well as
+* its own, and at the correction junction's 1.5 V reverse bias that alone
+* reads as about 50 electrons at FD. gmin is lowered so that the junction
+* keeps only its own noise. At tt no other contribution moved.
+.option gmin=1e-18
 
 .control
 set num_threads=1
@@ -71,16 +85,18 @@ ac lin 1 10k 10k
 let inv_beta_out = abs(v(out_a) / v(vref))
 set inv_beta = "$&inv_beta_out"
 
-* column and FD to output at 10 kHz
+* column and FD to output, and C_FD from the 1 A injection, at 10 kHz
 alter @vvref[acmag] = 0
 alter @ifd_a[acmag] = 1
 ac lin 1 10k 10k
 let gain_col_out = abs(v(out_a) / v(col_a))
 let gain_fd_out = abs(v(out_a) / v(xa.xpix.fd))
 let follower_out = abs(v(col_a) / v(xa.xpix.fd))
+let cfd_fd = imag(1 / v(xa.xpix.fd)) / (2 * pi * 1e4)
 set gain_col = "$&gain_col_out"
 set gain_fd = "$&gain_fd_out"
-print gain_col_out gain_fd_out follower_out
+set cfd = "$&cfd_fd"
+print gain_col_out gain_fd_out follower_out cfd_fd
 alterparam inv_beta = $inv_beta
 alterparam gain_col = $gain_col
 reset
@@ -102,6 +118,8 @@ echo "inv_beta = $inv_beta" > noise_values.txt
 echo "gain_fd = $gain_fd" >> noise_values.txt
 echo "reset_total = $reset_total" >> noise_values.txt
 echo "amplify_total = $amplify_total" >> noise_values.txt
+echo "cfd = $cfd" >> noise_values.txt
+echo "hcg = $&hcg_mode" >> noise_values.txt
 
 * both densities referred to FD for the datasheet, from the spectrum plots
 setplot previous

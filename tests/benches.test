@@ -95,11 +95,11 @@ test row-driver-3 {swapped fall crossings fail} -body {
 # noise
 # -----------------------------------------------------------------------------
 
-test noise-post-1 {totals referred to FD add in quadrature} -body {
+test noise-post-1 {totals referred to FD add in quadrature, in uV and electrons} -body {
     set output [lindex [post noise.tcl {noise_values_good.txt noise_values.txt
         noise_parts_good.txt noise_reset_parts.txt noise_parts_good.txt noise_amplify_parts.txt}] 1]
-    lmap name {reset_uv amplify_uv fd_noise_uv dynamic_range_db} {figure $output $name}
-} -result {153.34 117.45 193.15 72.344}
+    lmap name {reset_uv amplify_uv fd_noise_uv cfd_ff fd_noise_e dynamic_range_db} {figure $output $name}
+} -result {153.34 117.45 193.15 5.5000 6.631 72.344}
 
 test noise-post-2 {a total that was never set prints no figure} -body {
     lassign [post noise.tcl {noise_values_garbled.txt noise_values.txt
@@ -109,6 +109,23 @@ test noise-post-2 {a total that was never set prints no figure} -body {
 
 test noise-post-3 {a gain of zero fails} -body {
     lindex [post noise.tcl {noise_values_no_gain.txt noise_values.txt
+        noise_parts_good.txt noise_reset_parts.txt noise_parts_good.txt noise_amplify_parts.txt}] 0
+} -result 1
+
+test noise-post-4 {HCG's smaller C_FD gives fewer electrons for the same uV, and no LCG dynamic range} -body {
+    set output [lindex [post noise.tcl {noise_values_hcg.txt noise_values.txt
+        noise_parts_good.txt noise_reset_parts.txt noise_parts_good.txt noise_amplify_parts.txt}] 1]
+    list [figure $output fd_noise_uv] [figure $output fd_noise_e] [regexp {dynamic_range_db =} $output]
+} -result {193.15 1.447 0}
+
+test noise-post-5 {a record without C_FD prints no electrons} -body {
+    lassign [post noise.tcl {noise_values_no_cfd.txt noise_values.txt
+        noise_parts_good.txt noise_reset_parts.txt noise_parts_good.txt noise_amplify_parts.txt}] status output
+    list $status [regexp {fd_noise_e =} $output]
+} -result {1 0}
+
+test noise-post-6 {a mode of neither gain fails} -body {
+    lindex [post noise.tcl {noise_values_odd_mode.txt noise_values.txt
         noise_parts_good.txt noise_reset_parts.txt noise_parts_good.txt noise_amplify_parts.txt}] 0
 } -result 1
 
@@ -151,6 +168,151 @@ test charge-6 {a swing of neither mode fails} -body {
         charge_nl_tx_good.txt charge_nl_tx.txt charge_nl_mode_odd.txt charge_nl_mode.txt}] status output
     list $status [string match "*neither*" $output]
 } -result {1 1}
+
+# -----------------------------------------------------------------------------
+# cfd
+# -----------------------------------------------------------------------------
+
+test cfd-1 {each mode's C_FD at its highest level, and its spread} -body {
+    set output [lindex [post cfd.tcl {cfd_descending.txt cfd.txt}] 1]
+    lmap name {cfd_lcg_ff cfd_lcg_reset_v cfd_lcg_spread_pct cfd_hcg_ff cfd_hcg_reset_v
+               cfd_hcg_min_ff cfd_hcg_max_ff cfd_hcg_spread_pct} {figure $output $name}
+} -result {5.7000 1.470 0.702 1.2000 1.370 1.0000 1.2000 16.667}
+
+test cfd-2 {the post-reset level is the highest wherever it comes in the record} -body {
+    set output [lindex [post cfd.tcl {cfd_ascending.txt cfd.txt}] 1]
+    lmap name {cfd_lcg_ff cfd_hcg_ff cfd_hcg_min_ff} {figure $output $name}
+} -result {5.7000 1.2000 1.0000}
+
+test cfd-3 {a record without HCG prints no HCG figure} -body {
+    lassign [post cfd.tcl {cfd_lcg_only.txt cfd.txt}] status output
+    list $status [regexp {cfd_hcg_ff =} $output]
+} -result {1 0}
+
+test cfd-4 {a value that is not a number fails} -body {
+    lindex [post cfd.tcl {cfd_garbled.txt cfd.txt}] 0
+} -result 1
+
+test cfd-5 {a failed value fails} -body {
+    lassign [post cfd.tcl {cfd_failed.txt cfd.txt}] status output
+    list $status [regexp {cfd_hcg_ff =} $output]
+} -result {1 0}
+
+test cfd-6 {a negative capacitance fails} -body {
+    lindex [post cfd.tcl {cfd_negative.txt cfd.txt}] 0
+} -result 1
+
+test cfd-7 {a mode of neither gain fails} -body {
+    lindex [post cfd.tcl {cfd_odd_mode.txt cfd.txt}] 0
+} -result 1
+
+test cfd-8 {no record fails} -body {
+    lindex [post cfd.tcl {}] 0
+} -result 1
+
+# -----------------------------------------------------------------------------
+# supply_step
+# -----------------------------------------------------------------------------
+
+test supply-step-1 {each gain through its own conversion; gain 1 is worse} -body {
+    set output [lindex [post supply_step.tcl {supply_step_gain1_worse.txt supply_step.txt}] 1]
+    lmap name {out_uv_per_e_gain1 error_gain1_e fd_error_gain1_e out_uv_per_e_gain4 error_gain4_e
+               stepped_rail error_e} {figure $output $name}
+} -result {27.5000 -7.2727 -0.3636 110.0000 -2.0000 0 7.2727}
+
+test supply-step-2 {gain 4 worse, and its runs first} -body {
+    set output [lindex [post supply_step.tcl {supply_step_gain4_worse.txt supply_step.txt}] 1]
+    lmap name {error_gain1_e error_gain4_e error_e} {figure $output $name}
+} -result {-7.2727 -8.0000 8.0000}
+
+test supply-step-3 {a step that reads as signal is positive} -body {
+    set output [lindex [post supply_step.tcl {supply_step_vrst.txt supply_step.txt}] 1]
+    lmap name {stepped_rail error_gain1_e error_gain4_e error_e} {figure $output $name}
+} -result {1 1.0000 1.0000 1.0000}
+
+test supply-step-4 {a failed value prints no error} -body {
+    lassign [post supply_step.tcl {supply_step_failed.txt supply_step.txt}] status output
+    list $status [regexp {error_e =} $output]
+} -result {1 0}
+
+test supply-step-5 {a missing stepped run fails} -body {
+    lassign [post supply_step.tcl {supply_step_no_step.txt supply_step.txt}] status output
+    list $status [string match "*no step run at gain 4*" $output]
+} -result {1 1}
+
+test supply-step-6 {an output that falls with charge fails} -body {
+    lindex [post supply_step.tcl {supply_step_sign.txt supply_step.txt}] 0
+} -result 1
+
+test supply-step-7 {a value the deck never set fails} -body {
+    lindex [post supply_step.tcl {supply_step_garbled.txt supply_step.txt}] 0
+} -result 1
+
+test supply-step-8 {a record without its rail fails} -body {
+    lindex [post supply_step.tcl {supply_step_no_rail.txt supply_step.txt}] 0
+} -result 1
+
+test supply-step-9 {no record fails} -body {
+    lindex [post supply_step.tcl {}] 0
+} -result 1
+
+# -----------------------------------------------------------------------------
+# uncorrected: a deck run without the correction junction
+# -----------------------------------------------------------------------------
+
+# Runs benches/uncorrected.tcl on the known-answer deck with the cells and
+# parameters given. Returns the status, the output and the netlist it wrote.
+proc uncorrected {cells parameters} {
+    global root cases env
+    set folder [makeDirectory uncorrected_[clock clicks]]
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_HEADER [file join $cases uncorrected_header.spice] \
+                       SIGNOFF_NETLIST [file join $cases $cells] SIGNOFF_DIR $folder]
+    array set env $parameters
+    set status [catch {exec tclsh [file join $root benches uncorrected.tcl] \
+                           [file join $cases uncorrected_deck.sp] \
+                           [file join $cases uncorrected_post.tcl] 2>@1} output]
+    set written {}
+    if {[file exists [file join $folder cells_uncorrected.spice]]} {
+        set channel [open [file join $folder cells_uncorrected.spice] r]
+        set written [read $channel]
+        close $channel
+    }
+    array unset env SIGNOFF_*
+    array set env $saved
+    removeDirectory [file tail $folder]
+    return [list $status $output $written]
+}
+
+test uncorrected-1 {correction 0 drops the pixel's junction and nothing else} -body {
+    lassign [uncorrected uncorrected_cells.spice {SIGNOFF_CORRECTION 0 SIGNOFF_HCG 1}] status output written
+    list $status [regexp {XDCOR} $written] [regexp {XD1 fd vdcg dpantenna} $written] \
+        [regexp {XMTX fd tx pd} $written] [regexp {XMSF drain fd col} $written]
+} -result {0 0 1 1 1}
+
+test uncorrected-2 {the row's mode reaches the deck's own .param, the rest stays} -body {
+    lassign [uncorrected uncorrected_cells.spice {SIGNOFF_CORRECTION 0 SIGNOFF_HCG 1}] status output
+    list [figure $output mode] [figure $output span]
+} -result {1.000000e+00 8.000000e-01}
+
+test uncorrected-3 {correction 1 runs the cells as simulated} -body {
+    lassign [uncorrected uncorrected_cells.spice {SIGNOFF_CORRECTION 1 SIGNOFF_HCG 0}] status output written
+    list $status $written [figure $output mode]
+} -result {0 {} 0.000000e+00}
+
+test uncorrected-4 {two junctions from fd to vdcg fail} -body {
+    lassign [uncorrected uncorrected_two.spice {SIGNOFF_CORRECTION 0}] status output
+    list $status [string match "*2 dpantenna*" $output]
+} -result {1 1}
+
+test uncorrected-5 {a junction facing the other way is not dropped, so the run fails} -body {
+    lassign [uncorrected uncorrected_none.spice {SIGNOFF_CORRECTION 0}] status output
+    list $status [string match "*0 dpantenna*" $output]
+} -result {1 1}
+
+test uncorrected-6 {a correction of neither 0 nor 1 fails} -body {
+    lindex [uncorrected uncorrected_cells.spice {SIGNOFF_CORRECTION 0.5}] 0
+} -result 1
 
 # -----------------------------------------------------------------------------
 # Benches that read tables: a failed run leaves none, or a broken one

@@ -1,0 +1,2 @@
+* corner header of a known answer
+.param hcg=1
