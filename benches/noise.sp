@@ -69,9 +69,10 @@ lsum_a  out_a    xa.xamp.sum 1e9
 ifd_a   vss      xa.xpix.fd dc 0 ac 0
 
 * ngspice gives each diode the shot noise of its gmin current as well as
-* its own, and at the correction junction's 1.5 V reverse bias that alone
-* reads as about 50 electrons at FD. gmin is lowered so that the junction
-* keeps only its own noise. At tt no other contribution moved.
+* its own. At the correction junction's 1.5 V reverse bias the default gmin
+* alone read as about 50 electrons at FD, and the configuration's 1e-15 S
+* still raised the HCG figure at tt from 1.93 to 2.57 electrons, so this
+* deck lowers gmin further. At tt no other contribution moved.
 .option gmin=1e-18
 
 .control
