@@ -9,7 +9,7 @@ whole column with its sequencer
 * 4.25, 12.25, 20.25 and 28.25 us, with gain codes 00, 01, 10 and 11 and
 * charges of full, half, quarter and full scale, so every row moves the
 * output by about the same amount. Two rows at gain 4 follow at 36.25 and
-* 44.25 us: an HCG row with a thirty-second of full scale, which moves FD by
+* 44.25 us: an HCG row with a fortieth of full scale, which moves FD by
 * about 0.15 V, then an LCG row at quarter scale. hcg goes high in the middle
 * of the row before the HCG row and low in its middle, where it must not
 * act. The photodiode charge arrives 0.1 to 0.9 us into each transfer step;
@@ -18,7 +18,7 @@ whole column with its sequencer
 .include $ROOT/spice/column_amp.spice
 .include $ROOT/spice/saslin_column.spice
 
-.param charge_fs = 4.4e-15
+.param charge_fs = 5.6e-15
 .param row_load = 100f
 
 * supplies and bench levels
@@ -89,7 +89,7 @@ isig    pd       vss  pwl(0 0
 +       16350n 0 16360n {charge_fs / 1.58u} 17140n {charge_fs / 1.58u} 17150n 0
 +       24350n 0 24360n {charge_fs / 3.16u} 25140n {charge_fs / 3.16u} 25150n 0
 +       32350n 0 32360n {charge_fs / 0.79u} 33140n {charge_fs / 0.79u} 33150n 0
-+       40350n 0 40360n {charge_fs / 25.28u} 41140n {charge_fs / 25.28u} 41150n 0
++       40350n 0 40360n {charge_fs / 31.6u} 41140n {charge_fs / 31.6u} 41150n 0
 +       48350n 0 48360n {charge_fs / 3.16u} 49140n {charge_fs / 3.16u} 49150n 0)
 
 xdut    pd col out rst_l tx_l sel_l dcg_l amp_rst_l en_g2_l en_g4_l vrst vref vdcg iref vddl vdd vss

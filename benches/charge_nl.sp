@@ -5,9 +5,10 @@ charge nonlinearity of the column at gain 1
 * One row per charge. The full-scale charge is found first at this corner,
 * as the one that moves FD by the mode's swing from its post-reset level
 * (0.8 V in LCG, 0.6 V in HCG); then eleven rows run from zero to full scale.
-* In HCG (hcg = 1) dcg falls 0.1 us before rst, as the sequencer drives it. A failed meas leaves -999 behind, which
-* the post script refuses. The tx edges of the last row are timed from the
-* bench's command edges, so they include the shifter and driver delays.
+* In HCG (hcg = 1) dcg falls 0.1 us before rst, as the sequencer drives it.
+* A failed meas leaves -999 behind, which the post script refuses. The tx
+* edges of the last row are timed from the bench's command edges, so they
+* include the shifter and driver delays.
 
 .include $ROOT/spice/column_amp.spice
 .include $ROOT/spice/saslin_column.spice
