@@ -15,10 +15,14 @@ iref    iref     vss  5u
 vvref   vref_src vss  1.0
 rvref   vref_src vref 1k
 cvref   vref     vss  10p
+vvdcg   vdcg_src vss  3.0
+rvdcg   vdcg_src vdcg 1k
+cvdcg   vdcg     vss  10p
 
 * control, released from reset at 1 us, gain 4 throughout
-vrst    rst_src  vss  pwl(0 {vdd} 1u {vdd} 1.002u 0)
-vrstb   rstb_src vss  pwl(0 0 1u 0 1.002u {vdd})
+* amp_rst swings to vdcg (3.0 V), as its level shifter in the column does
+vrst    rst_src  vss  pwl(0 3.0 1u 3.0 1.002u 0)
+vrstb   rstb_src vss  pwl(0 0 1u 0 1.002u 3.0)
 vg2     g2_src   vss  {vdd}
 vg2b    g2b_src  vss  0
 rrst    rst_src  amp_rst   500
@@ -36,7 +40,7 @@ ccol    col      vss  2p
 * amplifier, 1 pF load
 xbias   iref vbp vbpc vbn vbnc vdd vss bias_tree
 xamp    col out vref amp_rst amp_rst_b en_g2 en_g2_b en_g4 en_g4_b
-+       vbp vbpc vbn vbnc vdd vss column_amp
++       vbp vbpc vbn vbnc vdd vss vdcg column_amp
 cload   out      vss  1p
 
 .option method=gear reltol=1e-4

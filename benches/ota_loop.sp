@@ -15,6 +15,9 @@ vss     vss      0    0
 vvref   vref_src vss  1.0
 rvref   vref_src vref 1k
 cvref   vref     vss  10p
+vvdcg   vdcg_src vss  3.0
+rvdcg   vdcg_src vdcg 1k
+cvdcg   vdcg     vss  10p
 vhi     hi       vss  {vdd}
 
 * amplify phase, gain 1
@@ -23,7 +26,7 @@ vcol_a  cola_src vss  2.3
 rcol_a  cola_src col_a 20k
 ccol_a  col_a    vss  2p
 xbias_a iref_a vbp_a vbpc_a vbn_a vbnc_a vdd vss bias_tree
-xamp_a  col_a out_a vref vss hi vss hi vss hi vbp_a vbpc_a vbn_a vbnc_a vdd vss
+xamp_a  col_a out_a vref vss hi vss hi vss hi vbp_a vbpc_a vbn_a vbnc_a vdd vss vdcg
 +       sum_a inn_a vref column_amp_probe
 vt_a    inn_a    sum_a  dc 0 ac 1
 it_a    vss      sum_a  dc 0 ac 0
@@ -36,7 +39,7 @@ vcol_r  colr_src vss  2.3
 rcol_r  colr_src col_r 20k
 ccol_r  col_r    vss  2p
 xbias_r iref_r vbp_r vbpc_r vbn_r vbnc_r vdd vss bias_tree
-xamp_r  col_r out_r vref hi vss vss hi vss hi vbp_r vbpc_r vbn_r vbnc_r vdd vss
+xamp_r  col_r out_r vref vdcg vss vss hi vss hi vbp_r vbpc_r vbn_r vbnc_r vdd vss vdcg
 +       sum_r inn_r vref column_amp_probe
 vt_r    inn_r    sum_r  dc 0 ac 1
 it_r    vss      sum_r  dc 0 ac 0

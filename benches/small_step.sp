@@ -21,11 +21,15 @@ vhi     hi       vss  {vdd}
 vvref   vref_src vss  1.0
 rvref   vref_src vref 1k
 cvref   vref     vss  10p
+vvdcg   vdcg_src vss  3.0
+rvdcg   vdcg_src vdcg 1k
+cvdcg   vdcg     vss  10p
 
 * amplify phase: released from reset at 1 us, en_g2 and en_g4 low
 iref_a  iref_a   vss  5u
-vrst    rst_src  vss  pwl(0 {vdd} 1u {vdd} 1.002u 0)
-vrstb   rstb_src vss  pwl(0 0 1u 0 1.002u {vdd})
+* amp_rst swings to vdcg (3.0 V), as its level shifter in the column does
+vrst    rst_src  vss  pwl(0 3.0 1u 3.0 1.002u 0)
+vrstb   rstb_src vss  pwl(0 0 1u 0 1.002u 3.0)
 rrst    rst_src  amp_rst   500
 rrstb   rstb_src amp_rst_b 500
 rg2     vss      en_g2     500
@@ -37,7 +41,7 @@ rcol    col_src  col  100
 ccol    col      vss  2p
 xbias_a iref_a vbp_a vbpc_a vbn_a vbnc_a vdd vss bias_tree
 xamp    col out vref amp_rst amp_rst_b en_g2 en_g2_b en_g4 en_g4_b
-+       vbp_a vbpc_a vbn_a vbnc_a vdd vss column_amp
++       vbp_a vbpc_a vbn_a vbnc_a vdd vss vdcg column_amp
 cload   out      vss  1p
 
 * reset phase: unity feedback through the reset switch, OTA input stepped
@@ -48,7 +52,7 @@ vcol_r  colr_src vss  2.3
 rcol_r  colr_src col_r 20k
 ccol_r  col_r    vss  2p
 xbias_r iref_r vbp_r vbpc_r vbn_r vbnc_r vdd vss bias_tree
-xamp_r  col_r out_r vref hi vss vss hi vss hi vbp_r vbpc_r vbn_r vbnc_r vdd vss
+xamp_r  col_r out_r vref vdcg vss vss hi vss hi vbp_r vbpc_r vbn_r vbnc_r vdd vss vdcg
 +       sum_r sum_r inp_r column_amp_probe
 cload_r out_r    vss  1p
 

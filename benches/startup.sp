@@ -30,7 +30,7 @@ ccol    col      vss  2p
 
 * amplifier held in reset at gain 1
 xamp    col out vref vdd_amp vss vss vdd_amp vss vdd_amp
-+       vbp vbpc vbn vbnc vdd_amp vss column_amp
++       vbp vbpc vbn vbnc vdd_amp vss vdcg column_amp
 cload   out      vss  1p
 
 .option method=gear reltol=1e-4

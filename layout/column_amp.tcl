@@ -34,13 +34,13 @@ set switches {
 # -----------------------------------------------------------------------------
 
 set ports {col out vref amp_rst amp_rst_b en_g2 en_g2_b en_g4 en_g4_b
-           vbp vbpc vbn vbnc vdd vss}
+           vbp vbpc vbn vbnc vdd vss vquiet}
 
 # Trunks from the left, each moving net between quiet ones. The summing
 # node has no trunk here: it runs straight down from the array beside the
 # switches to the input pair, and no other net's line crosses it.
 set trunks {vbp tail vdd vss fa vbn fb vbnc mg vbpc pa amp_rst pb
-            amp_rst_b en_g2 col en_g2_b in2 en_g4 in4 en_g4_b vref out}
+            amp_rst_b vquiet en_g2 col en_g2_b in2 en_g4 in4 en_g4_b vref out}
 
 set trunk_pitch 1.0
 set gap_cap     3.4
@@ -299,13 +299,15 @@ set y [pair_rows M12 {M1 M2} pmos {fa fb} {tail tail} {vref sum} tail [expr {$y 
 # Switches, one to a row
 # -----------------------------------------------------------------------------
 
+# MRP's well is on vquiet: it faces the summing node, which floats through
+# the read, so it must not follow vdd.
 set last ""
 foreach {name type w l drain source gate} $switches {
-    if {$type ne $last} { set y [expr {$y + $well_gap}] }
-    set last $type
+    set well [expr {$name eq "MRP" ? "vquiet" : ($type eq "pmos" ? "vdd" : "vss")}]
+    if {$well ne $last} { set y [expr {$y + $well_gap}] }
+    set last $well
     set size($name) [list $w $l 1 1 1]
-    set y [pair_rows $name $name $type $drain $source $gate \
-        [expr {$type eq "pmos" ? "vdd" : "vss"}] $y \
+    set y [pair_rows $name $name $type $drain $source $gate $well $y \
         [expr {$name in {MRP MRN} ? "apart" : "switch"}]]
 }
 

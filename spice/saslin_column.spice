@@ -26,13 +26,14 @@ xbias  iref vbp vbpc vbn vbnc vdd vss bias_tree
 
 * amplifier
 xamp   col out vref amp_rst amp_rst_b en_g2 en_g2_b en_g4 en_g4_b
-+      vbp vbpc vbn vbnc vdd vss column_amp
++      vbp vbpc vbn vbnc vdd vss vdcg column_amp
 
-* level shifters, vddl to vdd
+* level shifters, vddl to vdd. amp_rst swings to vdcg: the reset switch's
+* gates face the summing node, which must not follow vdd during the read.
 xlrst  rst_l     rst_h   rst_b     vddl vdd vss level_shifter
 xltx   tx_l      tx_h    tx_b      vddl vdd vss level_shifter
 xlsel  sel_l     sel     sel_b     vddl vdd vss level_shifter
-xlamp  amp_rst_l amp_rst amp_rst_b vddl vdd vss level_shifter
+xlamp  amp_rst_l amp_rst amp_rst_b vddl vdcg vss level_shifter
 xlg2   en_g2_l   en_g2   en_g2_b   vddl vdd vss level_shifter
 xlg4   en_g4_l   en_g4   en_g4_b   vddl vdd vss level_shifter
 xldcg  dcg_l     dcg_h   dcg_b     vddl vdd vss level_shifter

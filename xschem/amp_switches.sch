@@ -21,13 +21,16 @@ C {lab_pin.sym} 160 0 2 0 {name=l4 lab=vss}
 N 520 -30 520 -60 {lab=sum}
 N 520 30 520 60 {lab=out}
 N 480 0 440 0 {lab=amp_rst_b}
-N 520 0 560 0 {lab=vdd}
+N 520 0 560 0 {lab=vquiet}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=MRP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {opposite-sign injection against MRN} 570 20 0 0 0.2 0.2 {}
+T {Its well and its gate's high level are on vquiet, not vdd: both face the
+summing node, which floats through the read, and on vdd a 10 mV step moved
+the output by 140 uV} 570 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -60 0 0 {name=l5 lab=sum}
 C {lab_pin.sym} 520 60 0 0 {name=l6 lab=out}
 C {lab_pin.sym} 440 0 0 0 {name=l7 lab=amp_rst_b}
-C {lab_pin.sym} 560 0 2 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 560 0 2 0 {name=l8 lab=vquiet}
 
 T {gain-2 unit: column or vref} 60 200 0 0 0.25 0.25 {}
 N 120 270 120 240 {lab=col}
@@ -127,3 +130,4 @@ C {ipin.sym} -300 320 0 0 {name=p11 lab=en_g4}
 C {ipin.sym} -300 350 0 0 {name=p12 lab=en_g4_b}
 C {iopin.sym} -300 400 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -300 430 0 0 {name=p14 lab=vss}
+C {iopin.sym} -300 460 0 0 {name=p15 lab=vquiet}

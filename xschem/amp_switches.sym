@@ -21,6 +21,7 @@ B 5 -102.5 77.5 -97.5 82.5 {name=en_g4 dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=en_g4_b dir=in}
 B 5 97.5 -142.5 102.5 -137.5 {name=vdd dir=inout}
 B 5 97.5 137.5 102.5 142.5 {name=vss dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=vquiet dir=inout}
 P 4 5 -100 -160 100 -160 100 160 -100 160 -100 -160 {}
 T {@symname} -40 -5 0 0 0.2 0.2 {}
 T {@name} -40 -180 0 0 0.2 0.2 {}

@@ -47,11 +47,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=MR l=2u w=15u ng=2 m=1 model=s
 T {five vbp units of 3u/2u per 1 uA,
 reference diode. The high Vov lowers
 the gm of every vbp copy} 130 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -250 0 0 {name=MRF l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {about 60 kOhm, gate on vss.
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -250 0 0 {name=MRF l=2u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {about 20 kOhm, gate on vss.
 Keeps iref and vbp apart and filters vbp
-(0.25 us with MDEC). Longer, it held the
-first row after power-up off its level} 130 -320 0 0 0.2 0.2 {}
+(about 20 ns with MDEC). Slower, vbp lagged
+a vdd step by tens of uV at shs, and the
+column current with it} 130 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MPA l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {two vbp units} 330 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -250 0 0 {name=MNC l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -102,8 +103,8 @@ C {lab_pin.sym} 760 -200 0 1 {name=l28 lab=np}
 C {lab_pin.sym} 680 -150 0 0 {name=l29 lab=vbn}
 C {lab_pin.sym} 760 -150 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 720 -90 0 0 {name=l31 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=MDEC l=30u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {gate capacitor, about 3 pF to vdd.
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=MDEC l=15u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gate capacitor, about 1 pF to vdd.
 Without it the vbp node noise reaches
 the column through the column source} 950 -470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -400 0 0 {name=l32 lab=vbp}
