@@ -475,3 +475,25 @@ names the drawn pixel.
    0.4 um follower, 0.7 mV in the last 50 ns; the LCG noise at ff_hot rose
    from 229 to 242 uV and the HCG nonlinearity is 0.07 to 0.14 % at tt,
    ff_hot and ss_cold.
+
+8.9 Supply step through the amplifier's reset switch
+   The supply-step bench (10 mV on vdd 0.95 us before shs) first read 5.6
+   to 7.3 electrons in LCG and 1.4 to 1.7 in HCG at the four corners,
+   against 1. FD itself moved 0.2 to 0.8 electrons. The reset switch's
+   PMOS across Cf had its n-well on vdd and its gate driven to vdd while
+   open, and both face the summing node, which floats through the read:
+   141 of the 164 uV at the output at tt. Fix: that PMOS in a well of its
+   own on a new column_amp port, vquiet, tied to vdcg in the column, and
+   the amp_rst level shifter supplied from vdcg, so the gate swings to
+   vdcg too. LCG then read 1.17 electrons at tt.
+
+8.10 Column current following vbp after a supply step
+   The rest of the LCG error was the same in electrons at gains 1 and 4,
+   so it lay ahead of the amplifier: vbp followed the 10 mV step only to
+   within 64 uV at first, through MDEC against its wiring to vss, and came
+   back through MRF with a time constant near 0.4 us, so at shs the column
+   source still carried about 0.4 nA more and col read 17 uV high. First
+   attempt: MDEC 15 by 15 um (about 1 pF), 0.53 electrons at tt but 1.12
+   at ss_hot. Fix: MDEC 15 by 15 um and MRF 1.5 um wide (about 20 kOhm),
+   0.30 electrons at tt and 0.46 at ss_hot, with the noise at ff_hot
+   unchanged (240 uV) and start-up at ss_cold in 1.3 us.
