@@ -54,7 +54,7 @@ save v(xpl.fd) v(xph.fd)
 set lcg_top = "$&top_l"
 set hcg_top = "$&top_h"
 echo "hcg fd cfd" > cfd.txt
-foreach below 0 0.2 0.4 0.6 0.8
+foreach below 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8
   alterparam below = $below
   reset
   ac lin 1 10k 10k
@@ -64,7 +64,7 @@ foreach below 0 0.2 0.4 0.6 0.8
   let c_lcg = imag(1 / v(xpl.fd)) / w
   let c_hcg = imag(1 / v(xph.fd)) / w
   echo "0 $&level_l $&c_lcg" >> cfd.txt
-  if $below < 0.7
+  if $below < 0.61
     echo "1 $&level_h $&c_hcg" >> cfd.txt
   end
   destroy all

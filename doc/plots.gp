@@ -1,8 +1,9 @@
 # =============================================================================
 # plots.gp  datasheet curves from the benches' tables
 # =============================================================================
-# Called by plots.sh with charge_dir, step_dir, loop_dir and noise_dir set to
-# the run folders, and doc_dir to the folder the pictures go to.
+# Called by plots.sh with charge_dir, step_dir, loop_dir, noise_dir, cfd_dir
+# and bare_dir set to the run folders, and doc_dir to the folder the
+# pictures go to.
 
 set grid
 set autoscale xfix
@@ -15,6 +16,8 @@ step_band       = step_dir."/amp_step_band.txt"
 step_settled    = step_dir."/amp_step_settled.txt"
 loop_table      = loop_dir."/loop_gain.txt"
 noise_table     = noise_dir."/noise_density.txt"
+cfd_table       = cfd_dir."/cfd.txt"
+bare_table      = bare_dir."/cfd.txt"
 
 # -----------------------------------------------------------------------------
 # Charge transfer and residual, gain 1
@@ -113,5 +116,27 @@ set key top right
 plot noise_table skip 1 using 1:($2 * 1e9) with lines lw 1.5 lc rgb "dark-red" title "reset, frozen on the summing node", \
      noise_table skip 1 using 1:($3 * 1e9) with lines lw 1.5 lc rgb "gray40" title "amplify, sampled output", \
      noise_table skip 1 using 1:($4 * 1e9) with lines lw 2 lc rgb "navy" title "sum of squares"
+
+unset title
+unset logscale
+set format y "%g"
+
+# -----------------------------------------------------------------------------
+# C_FD against the FD level in each mode, with and without the correction
+# -----------------------------------------------------------------------------
+
+set terminal pngcairo size 640,480 font "sans,9" enhanced
+set output doc_dir."/cfd_modes.png"
+set multiplot layout 2,1 title "C_{FD} over each mode's swing, follower working, tt"
+set xlabel "FD level (V)"
+set ylabel "C_{FD} (fF)"
+set key bottom right
+set title "LCG (DG on)"
+plot cfd_table skip 1 using ($1 == 0 ? $2 : 1/0):($3 * 1e15) with linespoints pt 7 ps 0.6 lc rgb "navy" title "with the correction", \
+     bare_table skip 1 using ($1 == 0 ? $2 : 1/0):($3 * 1e15) with linespoints pt 6 ps 0.6 lc rgb "gray40" title "without"
+set title "HCG (DG off)"
+plot cfd_table skip 1 using ($1 == 1 ? $2 : 1/0):($3 * 1e15) with linespoints pt 7 ps 0.6 lc rgb "navy" title "with the correction", \
+     bare_table skip 1 using ($1 == 1 ? $2 : 1/0):($3 * 1e15) with linespoints pt 6 ps 0.6 lc rgb "gray40" title "without"
+unset multiplot
 
 unset output

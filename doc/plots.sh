@@ -30,16 +30,20 @@ run charge_nl --at row_load=100f
 run settling
 run ota_loop
 run noise
+run cfd
+run cfd_uncorrected --at correction=0
 
 charge_dir=$runs/charge_nl/spec/charge_nl/tt_row_load_100f
 step_dir=$runs/settling/spec/settling/tt
 loop_dir=$runs/ota_loop/spec/ota_loop/tt
 noise_dir=$runs/noise/spec/noise/tt
+cfd_dir=$runs/cfd/spec/cfd/tt
+bare_dir=$runs/cfd_uncorrected/spec/cfd_uncorrected/tt_correction_0
 
 for table in "$charge_dir/charge_nl_curve.txt" "$charge_dir/charge_nl_residual.txt" \
              "$step_dir/amp_step_wave.txt" "$step_dir/amp_step_band.txt" \
              "$step_dir/amp_step_settled.txt" "$loop_dir/loop_gain.txt" \
-             "$noise_dir/noise_density.txt"; do
+             "$noise_dir/noise_density.txt" "$cfd_dir/cfd.txt" "$bare_dir/cfd.txt"; do
     if [ ! -s "$table" ]; then
         echo "plots: no table $table" >&2
         exit 1
@@ -50,7 +54,7 @@ done
 # Pictures
 # -----------------------------------------------------------------------------
 
-gnuplot -e "charge_dir='$charge_dir'; step_dir='$step_dir'; loop_dir='$loop_dir'; noise_dir='$noise_dir'; doc_dir='doc'" \
+gnuplot -e "charge_dir='$charge_dir'; step_dir='$step_dir'; loop_dir='$loop_dir'; noise_dir='$noise_dir'; cfd_dir='$cfd_dir'; bare_dir='$bare_dir'; doc_dir='doc'" \
     doc/plots.gp
 
 # -----------------------------------------------------------------------------
@@ -80,6 +84,12 @@ phase_margin_deg=$(figure ota_loop phase_margin_deg)
 reset_uv=$(figure noise reset_uv)
 amplify_uv=$(figure noise amplify_uv)
 fd_noise_uv=$(figure noise fd_noise_uv)
+cfd_lcg_ff=$(figure cfd cfd_lcg_ff)
+cfd_hcg_ff=$(figure cfd cfd_hcg_ff)
+cfd_lcg_spread=$(figure cfd cfd_lcg_spread_pct)
+cfd_hcg_spread=$(figure cfd cfd_hcg_spread_pct)
+bare_lcg_spread=$(figure cfd_uncorrected cfd_lcg_spread_pct)
+bare_hcg_spread=$(figure cfd_uncorrected cfd_hcg_spread_pct)
 
 commit=$(git rev-parse --short HEAD)
 if [ -n "$(git status --porcelain -- benches spice xschem layout rtl signoff doc/plots.gp doc/plots.sh)" ]; then
@@ -101,8 +111,9 @@ The pictures, their benches and their tables are listed below.
 | gain4_step.png | Column and output for the falling column step at gain 4, and the output against the settling band of 0.1 % of its step | settling (amp_step.sp) | amp_step_wave.txt, amp_step_band.txt, amp_step_settled.txt |
 | loop_gain.png | Magnitude and phase of the amplify-phase loop gain at gain 1 by two injections | ota_loop | loop_gain.txt |
 | noise_density.png | Noise density referred to FD of the frozen reset charge and of the sampled output at gain 4, and their sum of squares | noise | noise_density.txt |
+| cfd_modes.png | C_FD against the FD level over each mode's swing, with the correction junction and without it | cfd, and cfd_uncorrected with correction = 0 | cfd.txt of each |
 
-The step wave is resampled onto a coarser time step for the picture, while the settling figure is taken from the full record. The noise curves are .noise densities of two frozen configurations, as in the noise bench.
+The run without the correction is the cfd bench on the same extracted pixel with its dpantenna left out of the netlist. The step wave is resampled onto a coarser time step for the picture, while the settling figure is taken from the full record. The noise curves are .noise densities of two frozen configurations, as in the noise bench.
 
 ## 2. Figures of the same runs
 
@@ -122,6 +133,10 @@ The figures that the same runs printed are given below.
 | noise_density.png | reset term at FD (uV rms) | $reset_uv |
 | noise_density.png | amplify term at FD (uV rms) | $amplify_uv |
 | noise_density.png | noise at FD (uV rms) | $fd_noise_uv |
+| cfd_modes.png | LCG C_FD at the post-reset level (fF) | $cfd_lcg_ff |
+| cfd_modes.png | HCG C_FD at the post-reset level (fF) | $cfd_hcg_ff |
+| cfd_modes.png | LCG spread over 0.8 V, with and without the correction (%) | $cfd_lcg_spread, $bare_lcg_spread |
+| cfd_modes.png | HCG spread over 0.6 V, with and without the correction (%) | $cfd_hcg_spread, $bare_hcg_spread |
 EOF
 
 ls -l doc/charge_transfer.png doc/gain4_step.png doc/loop_gain.png doc/noise_density.png
