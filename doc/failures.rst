@@ -497,3 +497,15 @@ names the drawn pixel.
    at ss_hot. Fix: MDEC 15 by 15 um and MRF 1.5 um wide (about 20 kOhm),
    0.30 electrons at tt and 0.46 at ss_hot, with the noise at ff_hot
    unchanged (240 uV) and start-up at ss_cold in 1.3 us.
+
+8.11 Model tests tied to the old C_FD
+   After the typical model parameters were regenerated with the drawn
+   pixel, two model tests failed: they took 13.2 and 39.6 fC as three and
+   nine times full scale and 4.4 fC as past full scale at gain 4, figures
+   of the 5.85 fF C_FD. With fdx and the capacitor's wiring the typical
+   LCG C_FD is near 7.9 fF, so 13.2 fC left FD at -0.19 V, above its floor,
+   and 4.4 fC gave 3.246 V at gain 4, below the output limit. The
+   parameters were committed without running the test suite. Fix: the
+   tests take their charges from the typical parameters (the C_FD a 1 fC
+   row shows, the floor and the output headroom), and the test suite runs
+   before any parameter file is committed.

@@ -745,11 +745,25 @@ test model-7 {full scale at gain 4 stops at the output limit} -body {
     list [format %.4f [dict get $row sample]] [format %.4f [dict get $row out]]
 } -result {3.3000 3.3000}
 
-test model-8 {overexposed rows at the typical corner are finite and clipped} -body {
-    set parameters [fit::read_parameters $typical]
+# The overexposed charges are taken from the typical parameters, not fixed:
+# C_FD in the low conversion gain mode is what a 1 fC row shows at FD, and
+# q_floor the charge that takes FD from its reset level to its floor.
+proc typical_charges {params} {
+    set parameters [fit::read_parameters $params]
+    set small [model_row $params +charge=1e-15]
+    set c_fd [expr {1e-15 / ([dict get $parameters fd_reset] - [dict get $small fd])}]
+    set q_floor [expr {$c_fd * ([dict get $parameters fd_reset] - [dict get $parameters fd_floor])}]
+    # the charge that swings the gain-4 output one and a half times its headroom
+    set q_gain4 [expr {1.5 * $c_fd * ([dict get $parameters out_high] - [dict get $parameters out_reset])
+                       / [dict get $parameters gain4]}]
+    list $parameters $q_floor $q_gain4
+}
+
+test model-8 {three and nine times the floor charge at the typical corner are finite and clipped} -body {
+    lassign [typical_charges $typical] parameters q_floor
     set results {}
-    foreach charge {13.2e-15 39.6e-15} gain {1 4} {
-        set row [model_row $typical +charge=$charge +gain=$gain]
+    foreach multiple {3 9} gain {1 4} {
+        set row [model_row $typical +charge=[expr {$multiple * $q_floor}] +gain=$gain]
         lappend results [expr {[dict get $row fd] == [format %.9f [dict get $parameters fd_floor]]}] \
             [expr {[dict get $row sample] >= [dict get $parameters out_low]
                    && [dict get $row sample] <= [dict get $parameters out_high]}]
@@ -757,12 +771,13 @@ test model-8 {overexposed rows at the typical corner are finite and clipped} -bo
     set results
 } -result {1 1 1 1}
 
-test model-9 {full scale at gain 4 stays inside the rails at the typical corner} -body {
-    set parameters [fit::read_parameters $typical]
-    set row [model_row $typical +charge=4.4e-15 +gain=4]
-    list [expr {[dict get $row sample] == [format %.9f [dict get $parameters out_high]]}] \
+test model-9 {past full scale at gain 4 the typical sample stops at the output limit, inside the rails} -body {
+    lassign [typical_charges $typical] parameters q_floor q_gain4
+    set row [model_row $typical +charge=$q_gain4 +gain=4]
+    list [expr {$q_gain4 < $q_floor}] \
+         [expr {[dict get $row sample] == [format %.9f [dict get $parameters out_high]]}] \
          [expr {[dict get $row sample] > 0.0 && [dict get $row sample] < 3.3 + 1e-3}]
-} -result {1 1}
+} -result {1 1 1}
 
 test model-10 {an enable that leaves in amplify moves out by C (col - vref) up} -body {
     set row [model_row $known +gain=2 +move=6500 +moved_gain=1]
