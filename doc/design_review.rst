@@ -315,3 +315,114 @@ column source.
        ramp; the project's post-reset rows raised to 1.42 V.
      - fd_reset_level rows in R1: 1.467 V or more at every corner and both
        row loads, with the extracted pixel.
+
+6 Review of the plan beyond the specification
+=============================================
+
+The plan for the pixel and column source layouts and for the dual
+conversion gain mode was read by hand calculation before any circuit was
+built (P1 to P5), and the drawn pixel and column source were read again once
+they were signed off (D1 to D6). R4 is ``signoff run signoff/saslin.toml``
+on commit a3af581 and R5 the same command on signoff/column_amp.toml,
+pixel.toml, column_source.toml and pixel_tile.toml on the same commit; both
+simulate the drawn pixel, column source and column amplifier extracted.
+Several fixes below differ from the plan, because the first build failed;
+the design failure log, section 8, gives each attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A combined dynamic range of LCG full well over HCG noise was
+       promised, but the mode is chosen per row and no charge is read at
+       both gains.
+     - serious
+     - Each mode holds its own row's figures; one exposure read at both
+       gains needs a second column amplifier and is not built.
+     - HCG rows at gain 4 and the LCG rows in R4; the datasheet gives each
+       mode's figures apart.
+   * - P2
+     - The HCG noise in electrons is column voltage noise times C_FD, so
+       2.5 electrons needs C_FD of at most 1.8 fF; a correction well on
+       vdd would have taken 0.55 fF of it.
+     - serious
+     - C_FD budget 1.8 fF. The correction is a 0.6 by 0.6 um dpantenna on
+       FD, sized from the HCG C_FD sweep, in an n-well on vdcg rather than
+       vrst, because FD rises 0.5 V above vrst while TX is open in HCG
+       (failure log, 8.2).
+     - hcg_cfd 1.069 to 1.079 fF and hcg_noise_e 1.69 to 2.53 electrons
+       in R4 (row 3.0, aim 2.0, met at tt and ss_cold).
+   * - P3
+     - DG falling with rst leaves its channel charge on FD alone, and the
+       HCG post-reset level falls to about 1.2 V.
+     - serious
+     - dcg falls two clocks before rst through a ramp driver, and DG is a
+       0.15 um dogbone, which halves its overlap (failure log, 8.1). FD to
+       dcg and to rst wiring at most 0.02 fF.
+     - hcg_fd_reset_level 1.416 V or more at every corner and both row
+       loads in R4; pixel_fd_dcg_wiring 0.0073 fF and pixel_fd_rst_wiring
+       below Magic's threshold in R5; the chain checks dcg against rst
+       (lead 100 to 126 ns).
+   * - P5
+     - A correction well on vdd puts 27 % of a vdd movement between the
+       samples on FD.
+     - serious
+     - The well is on vdcg, a quiet level of its own. The amplifier's
+       reset switch and the column bias also let vdd through and were
+       mended (failure log, 8.9 and 8.10).
+     - supply_step_lcg 0.30 to 0.46 electrons and supply_step_hcg 0.07 to
+       0.13 electrons in R4 (row 1).
+   * - D1
+     - The column source was 6.58 um wide against the 5.80 um pitch, its
+       vdd on the pixel's vrst track and its col off the pixel's.
+     - serious
+     - Column source redrawn at 5.80 um with col, vrst and vss on the
+       pixel's tracks and vdd on its own; a 2 by 2 tile of pixels over
+       their column sources, placed as instances. The first tile read
+       3.3 % of crosstalk through the pixel's fdx strap (failure log, 8.7).
+     - pixel_tile.toml in R5: DRC and LVS clean, tile_crosstalk 0.028 to
+       0.031 % (row 0.1 %); column_source_charge_nonlinearity 0.034 to
+       0.038 %.
+   * - D2
+     - DG is on through every LCG read; with dcg at vdd a 10 mV vdd step
+       between the samples is about 42 electrons.
+     - serious
+     - dcg's driver is supplied from vdcg, a quiet level of its own (3.0 V
+       through 1 kOhm and 10 pF on the bench), not left floating, because
+       a floating row line couples every pixel's FD to the row's mean
+       signal. The planted fault dcg_driver_on_vdd supplies it from vdd.
+     - supply_step_lcg in R4; the fault is caught by that row in R4.
+   * - D3
+     - FD's wiring to sel (0.019 fF) alone is 1.2 electrons for the same
+       step.
+     - serious
+     - Gate row at the top of the cell with FD leaving downwards, RS moved
+       off the follower's axis, a vss guard row between sel and FD, and
+       a vss plane under the capacitor (failure log, 8.4 and 8.7).
+     - pixel_fd_sel_wiring below Magic's threshold in R5 (fdx to sel
+       0.0038 fF); supply-step rows in R4.
+   * - D4
+     - The HCG C_FD budget against the drawn pixel: about 0.8 to 1.1 fF
+       expected, the correction to be sized from a fit.
+     - note
+     - Sized from the HCG C_FD sweep before any trial (failure log, 8.2);
+       FD's wiring is FD's alone.
+     - hcg_cfd and hcg_charge_nonlinearity 0.065 to 0.117 % in R4, 0.257
+       to 0.332 % without the correction (stretch row, printed).
+   * - D5
+     - The fault fd_cap_on_column reran the model bench at every corner.
+     - minor
+     - The fault lands the capacitor's vss plate on col and is aimed at
+       hcg_off_cfd, the LCG capacitance of the short cfd bench.
+     - Caught in R4 by hcg_off_cfd, whose bench runs one row per corner.
+   * - D6
+     - The settling budget left out the input units.
+     - minor
+     - Corrected in the plan.
+     - None needed.

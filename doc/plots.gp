@@ -119,7 +119,9 @@ plot noise_table skip 1 using 1:($2 * 1e9) with lines lw 1.5 lc rgb "dark-red" t
 
 unset title
 unset logscale
+set format x "%g"
 set format y "%g"
+set autoscale x
 
 # -----------------------------------------------------------------------------
 # C_FD against the FD level in each mode, with and without the correction
@@ -132,11 +134,11 @@ set xlabel "FD level (V)"
 set ylabel "C_{FD} (fF)"
 set key bottom right
 set title "LCG (DG on)"
-plot cfd_table skip 1 using ($1 == 0 ? $2 : 1/0):($3 * 1e15) with linespoints pt 7 ps 0.6 lc rgb "navy" title "with the correction", \
-     bare_table skip 1 using ($1 == 0 ? $2 : 1/0):($3 * 1e15) with linespoints pt 6 ps 0.6 lc rgb "gray40" title "without"
+plot cfd_table skip 1 using ($1 == 0 ? $2 : 1/0):($3 * 1e15) with points pt 7 ps 0.7 lc rgb "navy" title "with the correction", \
+     bare_table skip 1 using ($1 == 0 ? $2 : 1/0):($3 * 1e15) with points pt 6 ps 0.7 lc rgb "gray40" title "without"
 set title "HCG (DG off)"
-plot cfd_table skip 1 using ($1 == 1 ? $2 : 1/0):($3 * 1e15) with linespoints pt 7 ps 0.6 lc rgb "navy" title "with the correction", \
-     bare_table skip 1 using ($1 == 1 ? $2 : 1/0):($3 * 1e15) with linespoints pt 6 ps 0.6 lc rgb "gray40" title "without"
+plot cfd_table skip 1 using ($1 == 1 ? $2 : 1/0):($3 * 1e15) with points pt 7 ps 0.7 lc rgb "navy" title "with the correction", \
+     bare_table skip 1 using ($1 == 1 ? $2 : 1/0):($3 * 1e15) with points pt 6 ps 0.7 lc rgb "gray40" title "without"
 unset multiplot
 
 unset output

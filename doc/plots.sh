@@ -38,7 +38,7 @@ step_dir=$runs/settling/spec/settling/tt
 loop_dir=$runs/ota_loop/spec/ota_loop/tt
 noise_dir=$runs/noise/spec/noise/tt
 cfd_dir=$runs/cfd/spec/cfd/tt
-bare_dir=$runs/cfd_uncorrected/spec/cfd_uncorrected/tt_correction_0
+bare_dir=$runs/cfd_uncorrected/spec/cfd_uncorrected/tt_correction_0.0
 
 for table in "$charge_dir/charge_nl_curve.txt" "$charge_dir/charge_nl_residual.txt" \
              "$step_dir/amp_step_wave.txt" "$step_dir/amp_step_band.txt" \
