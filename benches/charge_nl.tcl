@@ -34,8 +34,9 @@ if {abs($fd_swing - $target) > 0.01} {
     error "charge_nl: full scale moves FD by $fd_swing V, not $target V"
 }
 
-# C_FD at the top of the swing, from the first charge step
-set cfd [expr {[lindex $charges 1] / ([lindex $fd_ref 1] - [lindex $fd_sig 1])}]
+# C_FD at the top of the swing, from the first charge step: the step of
+# FD's signal level, so that TX's feedthrough at zero charge stays out
+set cfd [expr {([lindex $charges 1] - [lindex $charges 0]) / ([lindex $fd_sig 0] - [lindex $fd_sig 1])}]
 
 puts [format "full_scale_fc = %.4f" [expr {[lindex $charges end] * 1e15}]]
 puts [format "fd_swing_v = %.4f" $fd_swing]

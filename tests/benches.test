@@ -171,6 +171,12 @@ test charge-6 {a swing of neither mode fails} -body {
     list $status [string match "*neither*" $output]
 } -result {1 1}
 
+test charge-7 {C_FD is the first step of FD's signal level, with TX's 25 mV feedthrough left out} -body {
+    set output [lindex [post charge_nl.tcl {charge_nl_feedthrough.txt charge_nl.txt
+        charge_nl_tx_good.txt charge_nl_tx.txt charge_nl_mode_hcg.txt charge_nl_mode.txt}] 1]
+    lmap name {cfd_ff fd_swing_v nonlinearity_pct} {figure $output $name}
+} -result {1.200 0.6000 0.0000}
+
 # -----------------------------------------------------------------------------
 # chain
 # -----------------------------------------------------------------------------
