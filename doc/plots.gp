@@ -132,7 +132,7 @@ set output doc_dir."/cfd_modes.png"
 set multiplot layout 2,1 title "C_{FD} over each mode's swing, follower working, tt"
 set xlabel "FD level (V)"
 set ylabel "C_{FD} (fF)"
-set key bottom right
+set key right center
 set title "LCG (DG on)"
 plot cfd_table skip 1 using ($1 == 0 ? $2 : 1/0):($3 * 1e15) with points pt 7 ps 0.7 lc rgb "navy" title "with the correction", \
      bare_table skip 1 using ($1 == 0 ? $2 : 1/0):($3 * 1e15) with points pt 6 ps 0.7 lc rgb "gray40" title "without"
