@@ -7,8 +7,10 @@ FD capacitance of the pixel for the model
 * Pixel a follows with its column on the cascoded source. Pixel b is the same
 * with its column held at a's DC level but quiet at AC, so the difference
 * of the two readings is the follower's gate-source capacitance times its
-* gain. Pixel a's correction junction returns through a source of its own,
-* whose current gives that junction's capacitance alone.
+* gain. Pixel b's vdcg returns through a source of its own, whose current
+* gives FD's capacitance to vdcg: the correction junction and FD's wiring to
+* vdcg. It is read on b, because a's column follows FD and its own wiring
+* to vdcg would add about 0.16 fF that does not load FD.
 *
 * In LCG dcg is at its 3.0 V line level and rst is off, so FD and fdx are
 * one node. In HCG dcg is low and rst on, so fdx sits at vrst behind DG.
@@ -54,7 +56,7 @@ iacb    vss      xpb.fd dc 0 ac 1
 set num_threads=1
 
 * C_FD and the correction at each level, 10 kHz, LCG then HCG
-save v(xpa.fd) v(xpb.fd) v(cola) i(vvdcga)
+save v(xpa.fd) v(xpb.fd) v(cola) i(vvdcgb)
 foreach mode 0 1
   alterparam hcg = $mode
   set file = model_cfd_{$mode}.txt
@@ -67,7 +69,7 @@ foreach mode 0 1
     let c_follow = imag(1 / v(xpa.fd)) / w
     let c_held = imag(1 / v(xpb.fd)) / w
     let gain_ac = real(v(cola) / v(xpa.fd))
-    let c_cor = imag(i(vvdcga) / v(xpa.fd)) / w
+    let c_cor = imag(i(vvdcgb) / v(xpb.fd)) / w
     echo "$level $&c_follow $&c_held $&gain_ac $&c_cor" >> $file
     destroy all
   end

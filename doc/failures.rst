@@ -509,3 +509,17 @@ names the drawn pixel.
    tests take their charges from the typical parameters (the C_FD a 1 fC
    row shows, the floor and the output headroom), and the test suite runs
    before any parameter file is committed.
+
+8.12 Correction junction fitted with the column's wiring
+   The model bench printed a correction junction of 0.545 to 0.555 fF at
+   the HCG post-reset level, while the cfd bench with and without the
+   junction differed by about 0.26 fF (``make datasheet``, tt). The
+   junction's capacitance was read from the current of pixel a's vdcg
+   source against FD, and pixel a's column follows FD: its extracted
+   wiring to vdcg (0.164 fF) and FD's own (0.065 fF) came in with it. The
+   fit read it in LCG, where fdx's wiring to vdcg (0.050 fF) came in too.
+   The model's C_FD was right in total, because the constant term took up
+   the difference, and so were both agreements. Fix: the current read on
+   pixel b, whose column is quiet, and fitted from the HCG sweep. It gives
+   0.338 fF at tt, the junction and FD's own wiring to vdcg; the
+   agreements are unchanged (0.0033 and 0.1005 % at tt).

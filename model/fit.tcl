@@ -246,10 +246,12 @@ proc fit::capacitance {levels c_follows gains c_sf_gate correction} {
 # fd, c_follow, c_held, gain_ac and c_cor. HCG is FD alone; what LCG adds
 # is fdx, joined to FD through DG. fdx's junction terms also take up the
 # small voltage dependence of DG's channel and of the capacitor, so they
-# need not match the sizes of its diffusions.
+# need not match the sizes of its diffusions. The correction is FD's
+# capacitance to vdcg read in HCG, where fdx sits at vrst behind DG, so
+# that fdx's own wiring to vdcg stays in fdx's terms.
 proc fit::pixel_capacitance {lcg hcg vdcg} {
     variable junctions
-    set correction [correction [measure::column $lcg fd] [measure::column $lcg c_cor] $vdcg]
+    set correction [correction [measure::column $hcg fd] [measure::column $hcg c_cor] $vdcg]
     set c_sf_gate [gate \
         [concat [measure::column $lcg c_follow] [measure::column $hcg c_follow]] \
         [concat [measure::column $lcg c_held] [measure::column $hcg c_held]] \

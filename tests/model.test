@@ -244,11 +244,19 @@ test pixel-3 {the modes swapped give a negative fdx} -body {
     in_ff [fit::pixel_capacitance $hcg $lcg 3.0] c_fdx
 } -result -4.5000
 
-test pixel-4 {a sweep without its correction column fails} -body {
-    set hcg [capacitance_sweep 0.2e-15 0.05e-15 0.3e-15 3.1e-15 0.38e-15]
-    set lcg [dict remove [capacitance_sweep 4.7e-15 0.15e-15 0.5e-15 3.1e-15 0.38e-15] c_cor]
+test pixel-4 {an HCG sweep without its correction column fails} -body {
+    set hcg [dict remove [capacitance_sweep 0.2e-15 0.05e-15 0.3e-15 3.1e-15 0.38e-15] c_cor]
+    set lcg [capacitance_sweep 4.7e-15 0.15e-15 0.5e-15 3.1e-15 0.38e-15]
     fit::pixel_capacitance $lcg $hcg 3.0
 } -returnCodes error -match glob -result {measure: no column 'c_cor'*}
+
+test pixel-5 {the correction is read in HCG: 0.05 fF of fdx wiring to vdcg in LCG's column stays out} -body {
+    set hcg [capacitance_sweep 0.2e-15 0.05e-15 0.3e-15 3.1e-15 0.38e-15]
+    set lcg [capacitance_sweep 4.7e-15 0.15e-15 0.5e-15 3.1e-15 0.38e-15]
+    dict set lcg c_cor [lmap c [dict get $lcg c_cor] {expr {$c + 0.05e-15}}]
+    set terms [fit::pixel_capacitance $lcg $hcg 3.0]
+    list {*}[in_ff $terms {c_fd c_fdx cj_cor}] [format %.4f [dict get $terms m_cor]]
+} -result {0.2000 4.5000 0.3800 0.3000}
 
 # -----------------------------------------------------------------------------
 # Amplifier
