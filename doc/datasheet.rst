@@ -13,43 +13,64 @@ saslin is one 4T pixel and its column readout for quantitative imaging, built
 from sg13_hv devices at 3.3 V on IHP SG13G2. The floating diffusion (FD) is
 read by a PMOS source follower in its own n-well with the bulk tied to its
 source, so the follower has no body effect and its gain stays flat over the
-0.8 V FD swing. The charge nonlinearity at gain 1 is 0.042 % of full scale at
-typical, against a limit of 1.5 % (run R1 of section 5.1).
+FD swing. The charge nonlinearity at gain 1 is 0.035 % of full scale at
+typical, against a limit of 1.5 % (run R4 of section 5.1).
+
+The pixel has two conversion gain modes, chosen row by row. In the low
+conversion gain mode (LCG, the default) the DCG switch DG joins FD to fdx,
+which carries a cap_cmim, and C_FD is 7.5 to 8.3 fF. In the high conversion
+gain mode (HCG) DG is open, FD keeps only its junctions, its wiring and the
+gates on it, and C_FD is 1.07 to 1.08 fF, so the read noise is 1.7 to 2.5
+electrons against 10 to 12 in LCG. That capacitance falls as FD rises,
+because it is mostly n+ junction. A p+ diffusion on FD in an n-well on vdcg
+(DCOR, a 0.6 by 0.6 um dpantenna) adds a capacitance that rises with the FD
+level, and so corrects C_FD in the charge domain: its spread over the HCG
+swing is 0.22 % with the correction and 1.87 % without it (run R7).
 
 The follower drives the column line, which is loaded by a cascoded PMOS
 current source of 2 uA. A folded-cascode OTA with cap_cmim units performs
 correlated double sampling (CDS) with gains of 1, 2 and 4. The gain is set on
 the input side, so the feedback factor is the same at every gain. A
-SystemVerilog sequencer on the 1.2 V core supply times each row, and six
-level shifters bring its outputs to 3.3 V. The transfer and reset lines are
-each driven by a tx_driver, whose falling slope is set inside the driver and
-not by the row load, and whose line never rises above vdd.
+SystemVerilog sequencer on the 1.2 V core supply times each row, and seven
+level shifters bring its outputs to 3.3 V. The transfer, reset and
+conversion gain lines are each driven by a tx_driver, whose falling slope is
+set inside the driver and not by the row load, and whose line never rises
+above its supply. The dcg line and the amplifier's reset switch are
+supplied from vdcg, a quiet level of their own, because both face a node
+that floats through the read.
 
 The block diagram is given below.
 
 ::
 
-    pd --TX--+-- FD --| SF pmos, well = col |-- col --+-- Cin --+-- OTA -- out
-             |   |             | drain          |         |  Cf -+    |
-           RST  cap_cmim      RS -- vss    column source   reset switch
-             |                            (cascoded pmos, 2 uA)
-           vrst
+    pd --TX--+-- FD --+-- SF pmos (well = col) -- col --+-- Cin --+-- OTA -- out
+             |        |    | drain                       |         |  Cf -+    |
+            DG       DCOR  RS -- vss          column source   reset switch (well = vdcg)
+             |   (p+ in n-well on vdcg)     (cascoded pmos, 2 uA)
+            fdx --- cap_cmim to vss
+             |
+            RST -- vrst
     bias_tree (iref 5 uA) -- vbp vbpc vbn vbnc -- column source, OTA, row drivers
-    sequencer (vddl) -- level shifters -- rst tx sel amp_rst en_g2 en_g4
-                              tx, rst -- tx_driver -- TX and RST gates
+    sequencer (vddl) -- level shifters -- rst tx sel dcg amp_rst en_g2 en_g4
+          tx, rst -- tx_driver from vdd -- TX and RST gates
+          dcg     -- tx_driver from vdcg -- DG gate
 
-The pixel carries 4.35 fF of cap_cmim on FD, so the junction and overlap
-terms are a small part of C_FD (about 5.65 fF at typical with the drawn
-pixel, 28.3 uV per electron). Three blocks are drawn, each by one Magic
-script: the pixel (5.80 by 8.90 um), the column source (6.58 by 23.48 um)
-and the column amplifier (OTA, capacitor array and switches, 27,808 um2).
-Their layouts are shown below (``make layout-plot``), the amplifier first.
+Four blocks are drawn, each by one Magic script that sources the shared
+drawing helpers (layout/draw.tcl): the pixel (5.80 by 11.80 um), the column
+source at the same 5.80 um pitch (5.80 by 20.60 um, with col, vrst and vss
+on the pixel's tracks and vdd on its own), the column amplifier (OTA,
+capacitor array and switches, 92.2 by 309.4 um) and a tile of 2 by 2
+pixels over their two column sources, placed as instances (11.60 by
+44.20 um). Their layouts are shown below (``make layout-plot``), the
+amplifier first.
 
 .. image:: column_amp_layout.png
 
 .. image:: pixel_layout.png
 
 .. image:: column_source_layout.png
+
+.. image:: pixel_tile_layout.png
 
 2 Pins
 ======
@@ -66,16 +87,24 @@ out        analog amplifier output; 1 pF in the benches
 rst_l      input  FD reset, 1.2 V logic
 tx_l       input  transfer, 1.2 V logic
 sel_l      input  row select, 1.2 V logic
+dcg_l      input  conversion gain: high joins fdx to FD (LCG), low leaves FD
+                  alone (HCG); 1.2 V logic
 amp_rst_l  input  amplifier reset (CDS reference), 1.2 V logic
 en_g2_l    input  gain enable, second input unit, 1.2 V logic
 en_g4_l    input  gain enable, third and fourth input units, 1.2 V logic
 vrst       supply FD reset level, 1.5 V
 vref       supply amplifier reference, 1.0 V
+vdcg       supply quiet level, 3.0 V: high level of the dcg line, well of the
+                  correction junction, well and gate swing of the amplifier's
+                  reset switch (section 7.3)
 iref       bias   5 uA drawn out of the pin (diode-connected PMOS to vdd)
 vddl       supply 1.2 V logic supply of the level shifter inputs
 vdd        supply 3.3 V analog supply
 vss        supply ground
 ========== ====== ============================================================
+
+The pixel alone (subcircuit pixel) has the pins pd, tx, rst, sel, dcg,
+vdcg, vrst, col and vss.
 
 The sequencer (module sequencer, 1.2 V standard cells) has the pins in the
 following table.
@@ -87,9 +116,11 @@ clk        input  20 MHz clock, one step of 50 ns
 rst_n      input  asynchronous reset, active low
 start      input  starts a row at the next clock; held high, rows follow back to back
 gain[1:0]  input  gain code, read at the start of a row
+hcg        input  conversion gain mode, read at the start of a row: 1 for HCG
 rst, tx,   output row controls to the level shifters
 sel,
 amp_rst
+dcg        output conversion gain line, high except inside an HCG row
 shs        output sample strobe for the converter, high in the last Amplify clock
 en_g2,     output decoded gain enables (thermometer code)
 en_g4
@@ -117,15 +148,19 @@ The bench conditions are given in the following table.
 ======================= ===================================================
 Condition               Value
 ======================= ===================================================
-vrst, vref sources      1.5 V and 1.0 V, each through 1 kOhm with 10 pF
+vrst, vref, vdcg        1.5 V, 1.0 V and 3.0 V, each through 1 kOhm with
+sources                 10 pF at the pin, at every corner
 iref                    5 uA
 Logic inputs            1.2 V domain, 2 kOhm drivers with 1 ns edges
 Column line load        2 pF and an estimated 50 fF of wiring
 Output load             1 pF
 Row lines (rst, tx,     100 fF each, and 20 fF and 2 pF in the row-load and
-sel)                    row-peak rows
+sel, dcg)               row-peak rows
 Clock                   20 MHz
 ======================= ===================================================
+
+vdcg stays at 3.0 V at every corner, so at ss_cold and ss_hot it is the vdd
+of 3.0 V and at ff_hot 0.6 V below vdd.
 
 4 Row sequence and timing
 =========================
@@ -136,35 +171,44 @@ Clock                   20 MHz
 A row takes 160 clocks (8 us). tx stays low from the start of a row until
 Transfer, so the charge integrated since the last Release is read. The
 photodiode is reset in Release, which starts its next exposure. The steps
-are listed in the following table.
+are listed in the following table; dcg is the same in every step of an LCG
+row.
 
-============== ====== ====== ==============================================
+============== ====== ====== ============================================
 Step           Clocks Length Levels
-============== ====== ====== ==============================================
-FD reset       40     2.0 us sel, rst, amp_rst high, tx low; enables load
+============== ====== ====== ============================================
+FD reset       40     2.0 us sel, rst, amp_rst high, tx low; enables load.
+                             dcg high; in an HCG row it falls two clocks
+                             before the end of the step, while rst still
+                             holds fdx at vrst
 Column settles 30     1.5 us rst low, amp_rst high
 Reset sample   10     0.5 us amp_rst low; the reference is read 50 ns
                              before tx rises
 Transfer       20     1.0 us tx high
 Amplify        30     1.5 us tx low; shs high in the last clock
-Release        30     1.5 us sel low; rst, tx and amp_rst high
-Idle                         rst and amp_rst high, tx low (pd integrates)
-Reset (rst_n)                rst, tx and amp_rst high (pd held in reset),
-                             gain 1
-============== ====== ====== ==============================================
+Release        30     1.5 us sel low; rst, tx, dcg and amp_rst high
+Idle                         rst, dcg and amp_rst high, tx low (pd
+                             integrates)
+Reset (rst_n)                rst, tx, dcg and amp_rst high (pd held in
+                             reset), gain 1, LCG
+============== ====== ====== ============================================
 
 tx rises within 3.2 to 29 ns and falls at 9.0 to 11.1 V/us through its
 tx_driver. It is below 50 mV 0.32 to 0.37 us after the fall command, so at
 least 1.08 us before shs, at every corner and every row load from 20 fF to
-2 pF (charge_nl bench, run R1 of section 5.1). rst falls through a driver of
-the same cell at the same slope. Neither line rises more than 4.9 mV above
-vdd as its fall starts (row_driver bench, R1).
+2 pF (charge_nl bench, R4). rst falls through a driver of the same cell at
+the same slope, and dcg through one supplied from vdcg. Neither tx nor rst
+rises more than 4.9 mV above vdd as its fall starts (row_driver bench, R4).
+In the chain bench's HCG row dcg falls 100 to 126 ns before rst at the
+pixel (R4); DG is then open before RST, so DG's channel charge leaves
+through fdx.
 
-4.2 Gain code
--------------
+4.2 Gain code and mode
+----------------------
 
 The gain code is decoded as in the following table. The enables change only
-at the start of a row, while amp_rst is high.
+at the start of a row, while amp_rst is high. The hcg input is read at the
+same clock as the gain code, and any gain may be used in either mode.
 
 ====== ===== ===== ====
 Code   en_g2 en_g4 Gain
@@ -186,22 +230,50 @@ Each figure below names its run and its netlist. "Extracted" means that the
 pixel, the column source and the column amplifier were simulated from their
 extracted layouts (capacitance only) and every other block from its
 schematic with estimated wire loads. "Schematic" means that no block of the
-bench was drawn. "Model" figures come from the real-number model. The runs
-are listed in the following table.
+bench was drawn. "Model" figures come from the real-number model. signoff's
+own tables mark every such row "on the schematic", because each bench also
+holds blocks without a layout. The runs are listed in the following table;
+R1 to R3 are earlier runs, on the design before the conversion gain modes,
+that the design review record cites for its earlier findings.
 
 ==== =======================================================================
 Run  What was run
 ==== =======================================================================
-R1   ``signoff run signoff/saslin.toml`` on commit 3020313, all four
-     corners, with its seven planted faults: SIGNOFF PASS
-R2   ``signoff run`` of signoff/column_amp.toml, pixel.toml and
-     column_source.toml on commit ccef73b: SIGNOFF PASS for each
-R3   ``make crossings`` on commit 888dd7c (the crossed-corner record)
-R4   ``make datasheet`` on commit 3fb3c78 (the curves of section 6)
-R5   ``make sweep`` on commit 58c5671 (doc/model_sweep.md)
-R6   ``signoff sim`` of the sequencer_flow bench on commit 5e15a86, whose
-     log gives the cell count and core; rtl/ and flow/ are unchanged since
+R4   ``signoff run signoff/saslin.toml`` on commit a3af581, all four
+     corners: every row of the specification and every project row met at
+     every corner. Five of its six planted faults were caught; the patch of
+     the sixth (follower_bulk_on_vss) no longer applied to the redrawn
+     pixel, so the verdict was SIGNOFF FAIL. The patch was mended in commit
+     340d694 and is run again by every ``make test``.
+R5   ``signoff run`` of signoff/column_amp.toml, column_source.toml,
+     pixel.toml and pixel_tile.toml on commit a3af581: SIGNOFF PASS for
+     three; pixel.toml met every row, but its fault patch no longer applied
+     (SIGNOFF FAIL)
+R6   The same four configurations by ``make test`` on commit 340d694, whose
+     working tree held edits in doc/ only (its saslin.toml run was stopped
+     and is not used): SIGNOFF PASS for each, the pixel's fault caught by
+     LVS
+R7   ``make datasheet`` on commit a9fa14e (the curves of section 6 and
+     doc/plots.md)
+R8   ``make crossings`` on commit a9fa14e (the crossed-corner record)
+R9   ``make sweep`` on commit a9fa14e (doc/model_sweep.md)
+R10  ``make flow`` on commit a9fa14e (the sequencer's cells and core)
+R11  ``signoff sim signoff/saslin.toml supply_step --corner tt`` with
+     ``--at rail=1`` (vrst) and ``--at rail=2`` (vdcg), each with
+     ``--at hcg=0`` and ``--at hcg=1``, on commit 340d694: four runs
+R12  ``make model-params`` on commit 0f29cec: the model bench at tt, which
+     wrote model/typical.params
 ==== =======================================================================
+
+Between a3af581 and 0f29cec the circuits and layouts are unchanged. The
+cfd bench's grid of FD levels changed (340d694), the charge_nl bench's
+printed C_FD figure no longer holds TX's feedthrough (cc46d2d), and the
+model bench reads FD's capacitance to vdcg on the pixel whose column is
+quiet, in HCG (f88e685, design failure log 8.12). None of these carries a
+row value that R4 reports, apart from the model's: at tt R12 gives the
+same model figures as R4, except the HCG agreement (0.1005 % against
+0.1006 %) and the correction term, which R4 read as 0.551 fF with the
+column's and fdx's wiring to vdcg in it.
 
 5.2 Charge path
 ---------------
@@ -212,79 +284,133 @@ over the four corners; typ is tt.
 ================================ ======== ======== ======== ===== ========= ===
 Parameter                        Min      Typ      Max      Unit  Netlist   Run
 ================================ ======== ======== ======== ===== ========= ===
-Charge nonlinearity, gain 1      0.039    0.042    0.046    %     extracted R1
+**LCG**
+Charge nonlinearity, gain 1      0.0347   0.0348   0.0385   %     extracted R4
 (limit 1.5, stretch 0.7)
-Charge nonlinearity, row lines   0.038    0.041    0.048    %     extracted R1
-of 20 fF and 2 pF
-Charge nonlinearity, pixel alone 0.038             0.047    %     extracted R2
-Charge nonlinearity, column      0.052             0.055    %     extracted R2
+Charge nonlinearity, row lines   0.0353   0.0353   0.0401   %     extracted R4
+of 20 fF and 2 pF, worse of two
+Charge nonlinearity, pixel alone 0.0339            0.0376   %     extracted R6
+Charge nonlinearity, column      0.034             0.0382   %     extracted R6
 source alone
-Full-scale charge (0.8 V on FD)  4.34     4.68     5.02     fC    extracted R1
-C_FD at the top of the swing     5.18     5.65     6.14     fF    extracted R1
-Conversion gain (q / C_FD)       26.1     28.3     30.9     uV/e-           R1
-FD after reset release, both     1.467    1.468    1.471    V     extracted R1
+Full-scale charge (0.8 V on FD)  6.09     6.42     6.76     fC    extracted R4
+C_FD at the post-reset level     7.49     7.89     8.30     fF    extracted R4
+(1.47 V; project limit 4.5 min)
+C_FD spread over the 0.8 V swing 0.380    0.380    0.397    %     extracted R4
+Conversion gain (q / C_FD)       19.30    20.31    21.39    uV/e-           R4
+FD after reset release, both     1.4761   1.4765   1.4778   V     extracted R4
 row loads (project limit 1.42)
-Output swing at full scale,      0.7936   0.7941   0.7943   V     extracted R1
+Output swing at full scale,      0.7901   0.7905   0.7908   V     extracted R4
 gain 1
-Follower nonlinearity, PMOS               0.0027            %     extracted R1
-Follower nonlinearity, NMOS twin          0.170             %     schematic R1
-Follower ratio (limit 0.5)                0.016                   extracted R1
-Chain gain error, worst of four  0.71     0.74     0.80     %     extracted R1
-rows (limit 5)
+Follower nonlinearity, PMOS               0.0037            %     extracted R4
+Follower nonlinearity, NMOS twin          0.170             %     schematic R4
+Follower ratio (limit 0.5)                0.022                   extracted R4
+Chain gain error, worst of the   1.16     1.19     1.24     %     extracted R4
+five LCG rows
+**HCG**
+Charge nonlinearity, gain 1,     0.065    0.091    0.117    %     extracted R4
+0.6 V swing (project limit 0.2)
+Same, row lines of 20 fF and     0.071    0.088    0.124    %     extracted R4
+2 pF, worse of two
+Same without the correction      0.257    0.257    0.332    %     extracted R4
+junction (stretch 0.2, missed)
+Full-scale charge (0.6 V on FD)  0.673    0.683    0.698    fC    extracted R4
+C_FD at the post-reset level     1.069    1.070    1.079    fF    extracted R4
+(1.37 V; project limit 1.8)
+C_FD spread over the 0.6 V swing 0.163    0.216    0.270    %     extracted R4
+C_FD spread without the                   1.869             %     extracted R7
+correction
+Conversion gain (q / C_FD)       148.4    149.7    149.9    uV/e-           R4
+FD after reset release, both     1.4164   1.4202   1.4248   V     extracted R4
+row loads (project limit 1.3)
+Output swing at full scale,      0.5906   0.5917   0.5923   V     extracted R4
+gain 1
+Chain gain error, HCG row at     2.07     2.51     3.23     %     extracted R4
+gain 4 (limit 5)
+dcg fall before rst fall, chain  100.4    114.3    126.2    ns    extracted R4
 ================================ ======== ======== ======== ===== ========= ===
 
-The conversion gain is q over the C_FD figure of the same run. The pixel and
-column source alone are their configurations' runs with every other block
-as a schematic fixture (R2). The chain runs the sequencer in co-simulation
-over four rows (gain 1 at full scale, gain 2 at half, gain 4 at a quarter,
-gain 1 again), and its gain error compares the output step with the gain
-times the FD step of each row.
+The conversion gain is q over the C_FD of the cfd bench in the same run.
+The spreads are the range of C_FD over the mode's swing, from an AC run at
+each FD level with the follower working, as a share of C_FD at the
+post-reset level. The pixel and column source alone are their
+configurations' runs with every other block as a schematic fixture (R6).
+The chain runs the sequencer in co-simulation over six rows: LCG at gain 1
+at full scale, gain 2 at half, gain 4 at a quarter, gain 1 again, then an
+HCG row at gain 4 at a small charge and an LCG row at gain 4. Its gain
+error compares the output step with the gain times the FD step of each row.
+The HCG row's larger error is the column still settling at shs (section
+8).
 
-5.3 Column amplifier
---------------------
+5.3 Column amplifier and noise
+------------------------------
 
-The amplifier figures are given in the following table.
+The amplifier and noise figures are given in the following table.
 
 ================================ ======== ======== ======== ===== ========= ===
 Parameter                        Min      Typ      Max      Unit  Netlist   Run
 ================================ ======== ======== ======== ===== ========= ===
-Gain-4 error, mean - 3 sigma,    -0.679   -0.653   -0.637   %     extracted R1
+Gain-4 error, mean - 3 sigma,    -0.601   -0.577   -0.561   %     extracted R4
 30 samples (limit +/-1)
-Gain-4 error, mean + 3 sigma     0.132    0.159    0.177    %     extracted R1
-Gain-4 error, sigma              0.135    0.135    0.136    %     extracted R1
-Settling to 0.1 % at gain 4      377.6    381.9    396.0    ns    extracted R1
+Gain-4 error, mean + 3 sigma     0.131    0.156    0.174    %     extracted R4
+Gain-4 error, sigma              0.122    0.122    0.122    %     extracted R4
+Settling to 0.1 % at gain 4      379.2    382.5    396.1    ns    extracted R4
 (limit 500)
-Phase margin, gain 1 (limit 60)  85.2     85.5     86.1     deg   extracted R1
-Phase margin, reset phase        63.8     64.3     64.7     deg   extracted R1
-Noise at FD, gain 4 (.noise      177      197      226      uV    extracted R1
+Phase margin, gain 1 (limit 60)  85.2     85.5     86.1     deg   extracted R4
+Phase margin, reset phase        63.8     63.9     64.4     deg   extracted R4
+**LCG noise**
+Noise at FD, gain 4 (.noise      192.8    212.3    240.3    uV    extracted R4
 estimate, limit 400)
-Dynamic range (stretch 70)       70.97    72.15    73.11    dB    extracted R1
-Extracted sum-to-out coupling             1.395             fF    extracted R2
-(Cf's own share 1.252)
+Noise at FD in electrons         9.97     10.45    12.14    e-    extracted R4
+Dynamic range over 0.8 V         70.45    71.52    72.36    dB    extracted R4
+(stretch 70)
+**HCG noise**
+Noise at FD, gain 4 (.noise      253.1    280.6    375.4    uV    extracted R4
+estimate)
+Noise at FD in electrons         1.69     1.88     2.53     e-    extracted R4
+(project limit 3.0, aim 2.0)
 ================================ ======== ======== ======== ===== ========= ===
 
 The noise is an estimate from .noise of two frozen configurations, because
 ngspice has no periodic noise analysis. It is the charge frozen on the
 summing node when amp_rst falls, referred to the column through Cin, added
 in power to the output noise of the amplify configuration at gain 4, both
-referred to FD through the gain and the follower gain.
+referred to FD through the gain and the follower gain. In electrons it is
+multiplied by the C_FD of the same run. In HCG the column's share is larger
+(168 uV in each configuration at tt, against 107 uV in LCG): the
+follower's gate-source capacitance is then comparable with C_FD, so FD
+follows part of col's movement and the follower holds the column source's
+noise down less.
 
 5.4 Supply and bias
 -------------------
 
-The supply and bias figures are given in the following table.
+The supply and bias figures are given in the following table. The supply
+step is 10 mV on vdd in 1 ns, 0.95 us before shs, so that it falls between
+the reference sample and shs; its error is the change of the sample
+referred to FD in electrons, the larger of gains 1 and 4.
 
 ================================ ======== ======== ======== ===== ========= ===
 Parameter                        Min      Typ      Max      Unit  Netlist   Run
 ================================ ======== ======== ======== ===== ========= ===
-Column supply current from vdd,           91.3              uA    extracted R1
+Column supply current from vdd,           91.2              uA    extracted R4
 mean over a row (limit 120)
-OTA current                      72.5     72.6     72.8     uA    extracted R1
-Bias start-up after a 10 us      1.20     1.52     2.31     us    extracted R1
+OTA current                      72.50    72.65    72.77    uA    extracted R4
+Bias start-up after a 10 us      0.83     0.84     1.33     us    extracted R4
 supply ramp (limit 50)
-Level shifter delay, ss, -20 C,                    2.68     ns    schematic R1
+Level shifter delay, ss, -20 C,                    2.68     ns    schematic R4
 vddl 1.08 V, vdd 3.6 V (limit 10)
+10 mV vdd step, LCG (project     0.30     0.30     0.46     e-    extracted R4
+limit 1)
+10 mV vdd step, HCG (project     0.067    0.075    0.129    e-    extracted R4
+limit 1)
+10 mV vrst step, LCG                      7.35              e-    extracted R11
+10 mV vrst step, HCG                      1.15              e-    extracted R11
+10 mV vdcg step, LCG                      47.2              e-    extracted R11
+10 mV vdcg step, HCG                      23.6              e-    extracted R11
 ================================ ======== ======== ======== ===== ========= ===
+
+The current drawn from vdcg (the dcg driver, the amp_rst level shifter and
+the reset switch's well) was not measured.
 
 5.5 Model
 ---------
@@ -293,51 +419,69 @@ The real-number model follows the capacitance sum of Table 1 and equations
 12 to 16 of "Linearity analysis of a CMOS image sensor" (Wang and
 Theuwissen). Its C_FD is a constant part plus bottom and sidewall junction
 terms, with the kit's built-in potentials and grading, and the follower's
-gate-source capacitance bootstrapped by its gain. The follower gain keeps the
+gate-source capacitance bootstrapped by its gain. It takes the mode: FD
+alone in HCG, FD and fdx joined through DG in LCG, each node with its own
+constant and junction terms, and the correction junction with its own
+built-in potential and grading, against vdcg. The follower gain keeps the
 channel-length term and has no body term. The model bench fits these terms
-at each corner from an AC run of the pixel and a DC sweep of the follower,
-takes the amplifier's gain and offset at each setting from a staircase on the
-extracted column amplifier, and compares the model with the transistors on
-the charge_nl grid.
+at each corner from AC runs of the pixel in each mode, from the
+correction junction's own current, and from a DC sweep of the follower,
+takes the amplifier's gain and offset at each setting from a staircase on
+the extracted column amplifier, and compares the model with the transistors
+on the charge_nl grid of each mode.
 
 For chip simulation the model also behaves where the circuit saturates or
 is driven too fast. FD stops at the level where the photodiode and FD stop
 taking charge, the column and the output at the levels that the block runs
 measure, so an overexposed pixel gives finite, clipped levels. The sample
 settles from the measured tx and rst turn-off times, the column's time
-constant and the amplifier's, all first order. A sample taken before the
-tx line is off, or further from its settled value than 0.1 % of the FD
-swing referred through the gain, is reported as an error, as is an
+constant in each mode and the amplifier's, all first order. A sample taken
+before the tx line is off, or further from its settled value than 0.1 % of
+the FD swing referred through the gain, is reported as an error, as is an
 amp_rst fall before the column has settled. The summing node keeps each
 input unit's plate level from the moment amp_rst falls, so a gain enable
 that moves in the amplify step shifts the output as the circuit does, and
-it is reported. A row run of the whole column at each corner gives these
-figures. The model's figures are given in the following table.
+it is reported. The model's figures are given in the following table.
 
 ================================ ======== ======== ======== ===== ========= ===
 Parameter                        Min      Typ      Max      Unit  Netlist   Run
 ================================ ======== ======== ======== ===== ========= ===
-Agreement of the nonlinearity    0.0036   0.0086   0.0086   %     model     R1
-curves (limit 0.2)
-Model C_FD at the reset level    5.33     5.74     6.15     fF    model     R1
-Model follower gain at the       0.99567  0.99572  0.99576        model     R1
+Agreement of the LCG             0.0025   0.0033   0.0037   %     model     R4
+nonlinearity curves (limit 0.2)
+Agreement of the HCG             0.080    0.101    0.132    %     model     R4
+nonlinearity curves (project
+limit 0.2)
+Model C_FD at the reset level,   7.49     7.89     8.30     fF    model     R4
+LCG
+Model C_FD at the reset level,   1.072    1.075    1.084    fF    model     R4
+HCG
+Model capacitance of FD to vdcg,           0.338             fF    model     R12
+HCG reset level (junction and
+FD's wiring)
+Model follower gain at the       0.99120  0.99127  0.99130        model     R4
 reset level
-Model charge nonlinearity        0.038    0.042    0.048    %     model     R1
-Model full-scale swing, gain 1   0.806    0.808    0.809    V     model     R1
-tx line off after its command    326      330      334      ns    extracted R1
-Column time constant             145      156      174      ns    extracted R1
-Amplifier time constant          15.7     17.1     19.8     ns    extracted R1
+Model charge nonlinearity, LCG   0.032    0.033    0.036    %     model     R4
+Model charge nonlinearity, HCG   0.015    0.021    0.027    %     model     R4
+Model full-scale swing, gain 1,  0.8015   0.8025   0.8031   V     model     R4
+LCG
+Model full-scale swing, gain 1,  0.617    0.627    0.637    V     model     R4
+HCG
+tx line off after its command    326      330      334      ns    extracted R4
+Column time constant, LCG        138      144      162      ns    extracted R4
+Column time constant, HCG        224      231      261      ns    extracted R4
+Amplifier time constant          15.7     17.1     19.8     ns    extracted R4
 ================================ ======== ======== ======== ===== ========= ===
 
-The model's full-scale swing is 1.6 to 1.8 % above the transistors' at every
-corner, while the two nonlinearity curves agree within 0.009 % of full
-scale. Part of the signal charge stays on the pd node and in the TX channel
-when the slow TX fall ends, and the model does not carry it. The full
-linearity of 101 charges through the model at every corner, with the
-transistors at tt, is recorded in doc/model_sweep.md (R5). Over those 101
-charges at tt the transistors give 0.047 %, the model 0.047 %, and the two
-curves differ by at most 0.009 % of full scale. The model gives 0.042 to
-0.054 % over the corners.
+The model's full-scale swing is 1.4 to 1.6 % above the transistors' in LCG
+and 4.4 to 7.6 % above in HCG, while the nonlinearity curves agree within
+0.004 % and 0.132 % of full scale. Part of the signal charge stays on the
+pd node and in the TX channel when the slow TX fall ends, and the model
+does not carry it; in HCG that charge is a larger share of the 0.6 V swing.
+The model reports 7 to 11 of the 11 samples of its HCG grid at the four
+corners as taken before the column has settled: the column's HCG time
+constant leaves more than 0.1 % of the swing at shs. The full linearity of
+101 charges through the model at every corner, with the transistors at tt,
+is recorded in doc/model_sweep.md (R9), in LCG.
 
 5.6 Sequencer
 -------------
@@ -347,31 +491,37 @@ The sequencer figures are given in the following table.
 =============================================== ============ ===
 Parameter                                       Value        Run
 =============================================== ============ ===
-Failed checks of the self-checking testbench    0            R1
-Unknown outputs after reset with unknown inputs 0            R1
-Routing violations                              0            R1
-Worst setup slack, slow and fast, 5 % derate    38.38 ns     R1
-Worst hold slack, slow and fast, 5 % derate     0.195 ns     R1
-Cells (flip-flops)                              113 (16)     R6
-Core                                            100.8 x 102.1 um R6
+Failed checks of the self-checking testbench    0            R4
+HCG rows that the model reports unsettled       15 (printed) R4
+Unknown outputs after reset with unknown inputs 0            R4
+Routing violations                              0            R4
+Worst setup slack, slow and fast, 5 % derate    38.41 ns     R4
+Worst hold slack, slow and fast, 5 % derate     0.173 ns     R4
+Cells after synthesis (flip-flops)              97 (18)      R10
+Core                                            100.8 x 102.1 um R10
 =============================================== ============ ===
 
 The testbench drives the sequencer and, through its pins, the real-number
 model at its typical parameters. It checks the step lengths, tx low from
 row start until Transfer, the photodiode reset in Release and in sequencer
 reset, the decode of every gain code, enables that change only while
-amp_rst is high, back-to-back rows, a reset in the middle of a row and the
-sampled output against the charge times the gain. It fails on every error
-that the model reports, so a sequencer whose steps are all half as long
-fails it (a planted fault of R1).
+amp_rst is high, dcg high in every LCG row and in reset, dcg falling two
+clocks before rst in an HCG row and rising at Release, the mode read at row
+start, back-to-back rows, a reset in the middle of a row and the sampled
+output against the charge times the gain. It fails on every error that the
+model reports in an LCG row, so a sequencer whose steps are all half as
+long fails it (a planted fault of R4). In HCG rows the model's unsettled
+reports are counted and printed, not failed, for the reason given in
+section 5.5.
 
 6 Curves
 ========
 
 The curves below are drawn by ``make datasheet`` (doc/plots.sh and
-doc/plots.gp) from the tables that the benches wrote in run R4 at tt, and
+doc/plots.gp) from the tables that the benches wrote in run R7 at tt, and
 doc/plots.md lists them with the figures of the same runs. The charge
-transfer at gain 1 and its residual from the best-fit line are shown below.
+transfer at gain 1 in LCG and its residual from the best-fit line are shown
+below.
 
 .. image:: charge_transfer.png
 
@@ -384,12 +534,20 @@ The loop gain at gain 1 (Tian's two-injection method) is shown below.
 
 .. image:: loop_gain.png
 
-The noise density referred to FD at gain 4 is shown below.
+The noise density referred to FD at gain 4 in LCG is shown below.
 
 .. image:: noise_density.png
 
+C_FD against the FD level in each mode, with the correction junction and
+with the junction left out of the netlist, is shown below. In LCG the
+junction adds about 0.26 fF and halves the spread (0.38 % against 0.69 %);
+in HCG it adds about 0.26 fF to about 0.81 fF and takes the spread from
+1.87 % to 0.22 %.
+
+.. image:: cfd_modes.png
+
 The residual curves of the model and the transistors over 101 charges at tt
-(R5, ``make sweep``) are shown below.
+(R9, ``make sweep``) are shown below.
 
 .. image:: model_residual.png
 
@@ -399,49 +557,99 @@ The residual curves of the model and the transistors over 101 charges at tt
 7.1 Row-line load
 -----------------
 
-The rst, tx and sel lines of a row carry one small gate for each pixel. The
-figures of section 5 hold for 20 fF (one pixel) to 2 pF (1,000 pixels) on
-each line. Each of tx and rst is ramped down by its own tx_driver through a
-97 fF cap_cmim from the pull-down gate to the line, charged by the driver's
-own 1 uA mirror branch, so the slope stays between 9.0 and 11.1 V/us over
-that range (R1). The slope is slow enough that TX channel charge does not
-spill back into pd, and the line is low at least 1.08 us before shs. While
-a line is high its pull-down gate waits at a replica of its threshold, and
-the pull-up turns off over about 15 ns, so the line does not rise above
-vdd when its fall starts. Each driver holds about 4 uA in its pull-down
-while its line is high. A line of more than 2 pF was not run. At larger
-loads the rise lengthens first (29 ns at 2 pF, ss_hot), and the fall ends
-later by about 0.03 us for each 2 pF.
+The rst, tx, sel and dcg lines of a row carry one small gate for each
+pixel. The figures of section 5 hold for 20 fF (one pixel) to 2 pF (1,000
+pixels) on each line. Each of tx and rst is ramped down by its own
+tx_driver through a 97 fF cap_cmim from the pull-down gate to the line,
+charged by the driver's own 1 uA mirror branch, so the slope stays between
+9.0 and 11.1 V/us over that range (R4). The slope is slow enough that TX
+channel charge does not spill back into pd, and the line is low at least
+1.08 us before shs. While a line is high its pull-down gate waits at a
+replica of its threshold, and the pull-up turns off over about 15 ns, so
+the line does not rise above vdd when its fall starts. Each driver holds
+about 4 uA in its pull-down while its line is high. A line of more than
+2 pF was not run. At larger loads the rise lengthens first (29 ns at 2 pF,
+ss_hot), and the fall ends later by about 0.03 us for each 2 pF.
 
 7.2 vrst and vref
 -----------------
 
-Every figure was taken with vrst and vref driven through 1 kOhm with 10 pF
-to ground at the pin. vrst charges FD and the pd node at each reset, a few
-femtocoulombs, so its droop is negligible with that source. vref takes the
-charge of the parked input units when the gain enables switch at the start
-of a row and the OTA's non-inverting input. A source of much higher
-impedance, or one shared by many columns, was not run; it must settle the
-reference within the Column settles step (1.5 us) to hold the CDS reference.
+Every figure was taken with vrst, vref and vdcg driven through 1 kOhm with
+10 pF to ground at the pin. vrst charges fdx, FD and the pd node at each
+reset, a few femtocoulombs, so its droop is negligible with that source.
+vref takes the charge of the parked input units when the gain enables
+switch at the start of a row and the OTA's non-inverting input. A source of
+much higher impedance, or one shared by many columns, was not run; it must
+settle the reference within the Column settles step (1.5 us) to hold the
+CDS reference.
+
+vrst is also coupled to FD through RST's drain and fdx's wiring while RST
+is off: a 10 mV step on vrst between the reference sample and shs gives
+7.35 electrons in LCG and 1.15 in HCG at tt (R11). To hold that error below
+one electron, vrst may move by at most 1.3 mV in LCG and 8.7 mV in HCG
+between the two samples of a row, about 2.5 us apart.
+
+7.3 The HCG mode and vdcg
+-------------------------
+
+A row is read in HCG when the sequencer's hcg input is high at row start.
+DG then opens two clocks before rst falls, while RST still holds fdx at
+vrst, and closes again at Release, so fdx is reset with FD at the end of
+every row and the next row may be in either mode. The mode is chosen row
+by row: one exposure is read at one gain only, because reading it at both
+would need a second column amplifier.
+
+HCG trades full well for noise. At tt the HCG full scale is 0.683 fC
+(4,260 electrons) against LCG's 6.42 fC (40,070 electrons), and the noise
+1.88 against 10.45 electrons, so HCG's dynamic range is about 67 dB and
+LCG's 72 dB (R4; the HCG figure is the ratio of those two printed figures,
+not a row). HCG is the mode for low signals, up to about a tenth of LCG's
+full scale; its charge nonlinearity is 0.065 to 0.117 % over its 0.6 V
+swing.
+
+vdcg sets the dcg line's high level, the correction junction's well and
+the amplifier reset switch's well and gate swing. All three face a node
+that floats through the read, so vdcg must be quiet: a 10 mV step on vdcg
+between the reference sample and shs gives 47.2 electrons in LCG and 23.6
+in HCG at tt (R11), through DG's gate in LCG, the junction in HCG and the
+reset switch in both. To hold that error below one electron, vdcg may move
+by at most 0.21 mV in LCG and 0.42 mV in HCG between the two samples of a
+row. vdcg carries no signal current during the read; it is a reference
+level, to be filtered or regulated as such and not taken from vdd. It
+must stay at least 0.9 V above FD in every phase, so that the correction
+junction stays reverse-biased (design failure log, 8.2); 3.0 V was run at
+every corner.
 
 8 Not met or not built
 ======================
 
 Every row of the specification is built and met at every corner, with
-margins of at least 20 % on settling (396.0 ns against a 400 ns target) and
-on the gain-4 bound (-0.679 % against a 0.8 % target). The following limits
+margins of at least 20 % on settling (396.1 ns against a 400 ns target) and
+on the gain-4 bound (-0.601 % against a 0.8 % target), and every HCG and
+supply-step row of the project is met at every corner. The following limits
 of this datasheet are stated plainly.
 
+- The drawn pixel's FD wiring is 0.728 fF against the plan's 0.5 fF (R6's
+  pixel_wiring command). It is on signoff/pending with its attempts.
+- The HCG noise aim of 2.0 electrons is missed at ss_hot (2.53) and ff_hot
+  (2.45); the project row of 3.0 is met at every corner.
+- The HCG charge nonlinearity without the correction junction (0.257 to
+  0.332 %) misses its stretch row of 0.2 %; the row shows what the
+  junction does, and the product, with the junction, meets 0.2 %.
+- In HCG the column settles more slowly than in LCG (time constant 224 to
+  261 ns against 138 to 162 ns), and the sample at shs is not settled to
+  0.1 % of the swing: the chain's HCG row reads 1.0 to 2.0 % more gain
+  error than its LCG rows, and the model reports its HCG samples as
+  unsettled. The row timing is the same in both modes; a longer Amplify
+  step in HCG rows was not built.
+- The model's absolute gain is 1.4 to 1.6 % above the transistors' in LCG
+  and 4.4 to 7.6 % in HCG (section 5.5).
+- vdcg and, in LCG, vrst are sensitive rails (section 7); no regulator for
+  vdcg is part of the design.
 - The noise figures are .noise estimates of two frozen configurations, not
   a periodic noise analysis.
-- The drawn pixel's FD wiring is 1.364 fF against the plan's 0.5 fF. It is
-  on signoff/pending with its attempts.
 - The bias tree, the level shifters and the row drivers are simulated from
-  schematics with estimated wire loads. The column source (6.58 um) is wider
-  than the pixel pitch (5.80 um), and no array of pixels was drawn or
-  checked at its cell edges.
+  schematics with estimated wire loads; they are not drawn.
 - The sequencer's flow reports were read from the stock flow. Its GDS was
   not put through the kit's DRC or LVS, and signoff's own timing of the
   routed netlist was not run.
-- The model's absolute gain is 1.6 to 1.8 % above the transistors'
-  (section 5.5).

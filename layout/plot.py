@@ -1,8 +1,9 @@
 # =============================================================================
-# plot.py  render the column_amp layout to a small PNG
+# plot.py  render a drawn cell's layout to a small PNG
 # =============================================================================
-# The PNG is generated from build/layout/column_amp.gds by `make layout-plot`;
-# edit the layout script, not the picture.
+# usage: plot.py GDS PNG [WIDTH]
+# Each PNG is generated from its cell's GDS in build/layout by
+# `make layout-plot`; edit the layout script, not the picture.
 
 import sys
 
