@@ -523,3 +523,10 @@ names the drawn pixel.
    pixel b, whose column is quiet, and fitted from the HCG sweep. It gives
    0.338 fF at tt, the junction and FD's own wiring to vdcg; the
    agreements are unchanged (0.0033 and 0.1005 % at tt).
+
+8.13 Crossed-corner record always marked with local changes
+   The header of doc/crossings_table.md named every run "with local
+   changes", also from a clean tree: the recipe asked git for changes
+   after the redirect had emptied the table. The model parameter recipe
+   had met the same fault and reads the commit first. Fix: the crossings
+   recipe reads the commit before the run as well.
