@@ -10,8 +10,9 @@ The sign-off corners move process, supply and temperature together. The
 specification's ranges (vdd 3.0 to 3.6 V, -20 to 85 C) also allow the
 crossings between them, and each block's shortest bench is run at those
 crossings outside CI. This record quotes signoff's own table of one run of
-``make crossings`` (run R3 of the datasheet), made on the final design with
-the drawn pixel, column source and column amplifier extracted.
+``make crossings`` (run R8 of the datasheet), made on the design with both
+conversion gain modes, with the drawn pixel, column source and column
+amplifier extracted. Its benches run in LCG, the mode of the locked rows.
 
 1 Corners
 =========
@@ -80,16 +81,15 @@ the loop-gain rows gate.
 3 Results
 =========
 
-The run of commit 888dd7c ended in SIGNOFF PASS in 8 min 9 s on 8 cores.
-Its working tree held edits to documents only (this record, the datasheet,
-the README, the failure log and signoff/pending), which signoff's header
-line calls local changes. Every row was met at every crossing, the stretch
-rows included, and no block stopped working. The smallest margins are the
-stretch dynamic range (70.84 dB at ss_bcs_hot_3v0), the reset-phase margin
-(63.4 degrees at ss_bcs_cold_3v6) and settling against the 400 ns target
-(393.7 ns at ff_wcs_hot_3v0). signoff marks every row "on the schematic"
-because each bench also holds blocks without a layout; the pixel, the
-column source and the column amplifier ran extracted.
+The run of commit 36dae4a ended in SIGNOFF PASS in 11 min 38 s on 8 cores,
+which ``make sweep`` shared for the whole run. Its working tree was clean.
+Every row was met at every crossing, the stretch rows included, and no
+block stopped working. The smallest margins are the stretch dynamic range
+(70.21 dB at ss_bcs_hot_3v0), the reset-phase margin (62.7 degrees at
+ss_bcs_cold_3v6) and settling against the 400 ns target (394.1 ns at
+ff_wcs_hot_3v0). signoff marks every row "on the schematic" because each
+bench also holds blocks without a layout; the pixel, the column source and
+the column amplifier ran extracted.
 
 The table below is signoff's own, as ``make crossings`` wrote it.
 

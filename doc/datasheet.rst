@@ -255,9 +255,9 @@ R6   The same four configurations by ``make test`` on commit 340d694, whose
      LVS
 R7   ``make datasheet`` on commit a9fa14e (the curves of section 6 and
      doc/plots.md)
-R8   ``make crossings`` on commit a9fa14e (the crossed-corner record)
-R9   ``make sweep`` on commit a9fa14e (doc/model_sweep.md)
-R10  ``make flow`` on commit a9fa14e (the sequencer's cells and core)
+R8   ``make crossings`` on commit 36dae4a (the crossed-corner record)
+R9   ``make sweep`` on commit 36dae4a (doc/model_sweep.md)
+R10  ``make flow`` on commit 3b4f3d3 (the sequencer's cells and core)
 R11  ``signoff sim signoff/saslin.toml supply_step --corner tt`` with
      ``--at rail=1`` (vrst) and ``--at rail=2`` (vdcg), each with
      ``--at hcg=0`` and ``--at hcg=1``, on commit 340d694: four runs
@@ -265,7 +265,7 @@ R12  ``make model-params`` on commit 0f29cec: the model bench at tt, which
      wrote model/typical.params
 ==== =======================================================================
 
-Between a3af581 and 0f29cec the circuits and layouts are unchanged. The
+Between a3af581 and 36dae4a the circuits and layouts are unchanged. The
 cfd bench's grid of FD levels changed (340d694), the charge_nl bench's
 printed C_FD figure no longer holds TX's feedthrough (cc46d2d), and the
 model bench reads FD's capacitance to vdcg on the pixel whose column is
@@ -278,56 +278,101 @@ column's and fdx's wiring to vdcg in it.
 5.2 Charge path
 ---------------
 
-The charge path figures are given in the following table. Min and max are
-over the four corners; typ is tt.
+The charge path figures are given in the following table, one column for
+each conversion gain mode. Each cell gives the minimum, tt and maximum
+over the four corners, or one figure where the row was run at tt only or
+holds a single value. Every figure comes from benches with the drawn
+blocks extracted, apart from the NMOS twin, which is a schematic.
 
-================================ ======== ======== ======== ===== ========= ===
-Parameter                        Min      Typ      Max      Unit  Netlist   Run
-================================ ======== ======== ======== ===== ========= ===
-**LCG**
-Charge nonlinearity, gain 1      0.0347   0.0348   0.0385   %     extracted R4
-(limit 1.5, stretch 0.7)
-Charge nonlinearity, row lines   0.0353   0.0353   0.0401   %     extracted R4
-of 20 fF and 2 pF, worse of two
-Charge nonlinearity, pixel alone 0.0339            0.0376   %     extracted R6
-Charge nonlinearity, column      0.034             0.0382   %     extracted R6
-source alone
-Full-scale charge (0.8 V on FD)  6.09     6.42     6.76     fC    extracted R4
-C_FD at the post-reset level     7.49     7.89     8.30     fF    extracted R4
-(1.47 V; project limit 4.5 min)
-C_FD spread over the 0.8 V swing 0.380    0.380    0.397    %     extracted R4
-Conversion gain (q / C_FD)       19.30    20.31    21.39    uV/e-           R4
-FD after reset release, both     1.4761   1.4765   1.4778   V     extracted R4
-row loads (project limit 1.42)
-Output swing at full scale,      0.7901   0.7905   0.7908   V     extracted R4
-gain 1
-Follower nonlinearity, PMOS               0.0037            %     extracted R4
-Follower nonlinearity, NMOS twin          0.170             %     schematic R4
-Follower ratio (limit 0.5)                0.022                   extracted R4
-Chain gain error, worst of the   1.16     1.19     1.24     %     extracted R4
-five LCG rows
-**HCG**
-Charge nonlinearity, gain 1,     0.065    0.091    0.117    %     extracted R4
-0.6 V swing (project limit 0.2)
-Same, row lines of 20 fF and     0.071    0.088    0.124    %     extracted R4
-2 pF, worse of two
-Same without the correction      0.257    0.257    0.332    %     extracted R4
-junction (stretch 0.2, missed)
-Full-scale charge (0.6 V on FD)  0.673    0.683    0.698    fC    extracted R4
-C_FD at the post-reset level     1.069    1.070    1.079    fF    extracted R4
-(1.37 V; project limit 1.8)
-C_FD spread over the 0.6 V swing 0.163    0.216    0.270    %     extracted R4
-C_FD spread without the                   1.869             %     extracted R7
-correction
-Conversion gain (q / C_FD)       148.4    149.7    149.9    uV/e-           R4
-FD after reset release, both     1.4164   1.4202   1.4248   V     extracted R4
-row loads (project limit 1.3)
-Output swing at full scale,      0.5906   0.5917   0.5923   V     extracted R4
-gain 1
-Chain gain error, HCG row at     2.07     2.51     3.23     %     extracted R4
-gain 4 (limit 5)
-dcg fall before rst fall, chain  100.4    114.3    126.2    ns    extracted R4
-================================ ======== ======== ======== ===== ========= ===
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 8 6
+
+   * - Parameter
+     - LCG
+     - HCG
+     - Unit
+     - Run
+   * - Charge nonlinearity at gain 1 over the mode's swing (LCG 0.8 V,
+       limit 1.5, stretch 0.7; HCG 0.6 V, project limit 0.2)
+     - 0.0347 / 0.0348 / 0.0385
+     - 0.065 / 0.091 / 0.117
+     - %
+     - R4
+   * - Same, row lines of 20 fF and 2 pF, worse of the two
+     - 0.0353 / 0.0353 / 0.0401
+     - 0.071 / 0.088 / 0.124
+     - %
+     - R4
+   * - Same, without the correction junction (HCG stretch 0.2, missed)
+     - not run
+     - 0.257 / 0.257 / 0.332
+     - %
+     - R4
+   * - Charge nonlinearity, pixel alone
+     - 0.0339 to 0.0376
+     - not run
+     - %
+     - R6
+   * - Charge nonlinearity, column source alone
+     - 0.0340 to 0.0382
+     - not run
+     - %
+     - R6
+   * - Full-scale charge (the charge that moves FD by the swing)
+     - 6.09 / 6.42 / 6.76
+     - 0.673 / 0.683 / 0.698
+     - fC
+     - R4
+   * - C_FD at the post-reset level (LCG 1.47 V, project limit at least
+       4.5; HCG 1.37 V, project limit at most 1.8)
+     - 7.49 / 7.89 / 8.30
+     - 1.069 / 1.070 / 1.079
+     - fF
+     - R4
+   * - C_FD spread over the swing
+     - 0.380 / 0.380 / 0.397
+     - 0.163 / 0.216 / 0.270
+     - %
+     - R4
+   * - C_FD spread without the correction junction, tt
+     - 0.69
+     - 1.869
+     - %
+     - R7
+   * - Conversion gain (q / C_FD)
+     - 19.30 / 20.31 / 21.39
+     - 148.4 / 149.7 / 149.9
+     - uV/e-
+     - R4
+   * - FD after reset release, both row loads (project limit LCG 1.42,
+       HCG 1.3)
+     - 1.4761 / 1.4765 / 1.4778
+     - 1.4164 / 1.4202 / 1.4248
+     - V
+     - R4
+   * - Output swing at full scale, gain 1
+     - 0.7901 / 0.7905 / 0.7908
+     - 0.5906 / 0.5917 / 0.5923
+     - V
+     - R4
+   * - Chain gain error (limit 5): worst of the five LCG rows; the HCG row
+       at gain 4
+     - 1.16 / 1.19 / 1.24
+     - 2.07 / 2.51 / 3.23
+     - %
+     - R4
+   * - dcg fall before rst fall, chain
+     - stays high
+     - 100.4 / 114.3 / 126.2
+     - ns
+     - R4
+   * - Follower nonlinearity at tt: PMOS; NMOS twin (schematic); their
+       ratio (limit 0.5)
+     - 0.0037 %; 0.170 %; 0.022
+     - not run
+     -
+     - R4
 
 The conversion gain is q over the C_FD of the cfd bench in the same run.
 The spreads are the range of C_FD over the mode's swing, from an AC run at
@@ -344,7 +389,7 @@ The HCG row's larger error is the column still settling at shs (section
 5.3 Column amplifier and noise
 ------------------------------
 
-The amplifier and noise figures are given in the following table.
+The amplifier figures are given in the following table.
 
 ================================ ======== ======== ======== ===== ========= ===
 Parameter                        Min      Typ      Max      Unit  Netlist   Run
@@ -357,18 +402,35 @@ Settling to 0.1 % at gain 4      379.2    382.5    396.1    ns    extracted R4
 (limit 500)
 Phase margin, gain 1 (limit 60)  85.2     85.5     86.1     deg   extracted R4
 Phase margin, reset phase        63.8     63.9     64.4     deg   extracted R4
-**LCG noise**
-Noise at FD, gain 4 (.noise      192.8    212.3    240.3    uV    extracted R4
-estimate, limit 400)
-Noise at FD in electrons         9.97     10.45    12.14    e-    extracted R4
-Dynamic range over 0.8 V         70.45    71.52    72.36    dB    extracted R4
-(stretch 70)
-**HCG noise**
-Noise at FD, gain 4 (.noise      253.1    280.6    375.4    uV    extracted R4
-estimate)
-Noise at FD in electrons         1.69     1.88     2.53     e-    extracted R4
-(project limit 3.0, aim 2.0)
 ================================ ======== ======== ======== ===== ========= ===
+
+The noise figures of each mode are given in the following table, at gain
+4, minimum, tt and maximum over the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 8 6
+
+   * - Parameter
+     - LCG
+     - HCG
+     - Unit
+     - Run
+   * - Noise at FD, gain 4, .noise estimate (limit 400)
+     - 192.8 / 212.3 / 240.3
+     - 253.1 / 280.6 / 375.4
+     - uV
+     - R4
+   * - Noise at FD in electrons (HCG project limit 3.0, aim 2.0)
+     - 9.97 / 10.45 / 12.14
+     - 1.69 / 1.88 / 2.53
+     - e-
+     - R4
+   * - Dynamic range over the LCG swing of 0.8 V (stretch 70)
+     - 70.45 / 71.52 / 72.36
+     - not printed
+     - dB
+     - R4
 
 The noise is an estimate from .noise of two frozen configurations, because
 ngspice has no periodic noise analysis. It is the charge frozen on the
@@ -389,16 +451,16 @@ step is 10 mV on vdd in 1 ns, 0.95 us before shs, so that it falls between
 the reference sample and shs; its error is the change of the sample
 referred to FD in electrons, the larger of gains 1 and 4.
 
-================================ ======== ======== ======== ===== ========= ===
+================================ ======== ======== ======== ===== ========= ====
 Parameter                        Min      Typ      Max      Unit  Netlist   Run
-================================ ======== ======== ======== ===== ========= ===
+================================ ======== ======== ======== ===== ========= ====
 Column supply current from vdd,           91.2              uA    extracted R4
 mean over a row (limit 120)
 OTA current                      72.50    72.65    72.77    uA    extracted R4
 Bias start-up after a 10 us      0.83     0.84     1.33     us    extracted R4
 supply ramp (limit 50)
 Level shifter delay, ss, -20 C,                    2.68     ns    schematic R4
-vddl 1.08 V, vdd 3.6 V (limit 10)
+vddl 1.08 V, vdd 3.6 V, limit 10
 10 mV vdd step, LCG (project     0.30     0.30     0.46     e-    extracted R4
 limit 1)
 10 mV vdd step, HCG (project     0.067    0.075    0.129    e-    extracted R4
@@ -407,7 +469,7 @@ limit 1)
 10 mV vrst step, HCG                      1.15              e-    extracted R11
 10 mV vdcg step, LCG                      47.2              e-    extracted R11
 10 mV vdcg step, HCG                      23.6              e-    extracted R11
-================================ ======== ======== ======== ===== ========= ===
+================================ ======== ======== ======== ===== ========= ====
 
 The current drawn from vdcg (the dcg driver, the amp_rst level shifter and
 the reset switch's well) was not measured.
@@ -443,9 +505,9 @@ input unit's plate level from the moment amp_rst falls, so a gain enable
 that moves in the amplify step shifts the output as the circuit does, and
 it is reported. The model's figures are given in the following table.
 
-================================ ======== ======== ======== ===== ========= ===
+================================ ======== ======== ======== ===== ========= ====
 Parameter                        Min      Typ      Max      Unit  Netlist   Run
-================================ ======== ======== ======== ===== ========= ===
+================================ ======== ======== ======== ===== ========= ====
 Agreement of the LCG             0.0025   0.0033   0.0037   %     model     R4
 nonlinearity curves (limit 0.2)
 Agreement of the HCG             0.080    0.101    0.132    %     model     R4
@@ -470,7 +532,7 @@ tx line off after its command    326      330      334      ns    extracted R4
 Column time constant, LCG        138      144      162      ns    extracted R4
 Column time constant, HCG        224      231      261      ns    extracted R4
 Amplifier time constant          15.7     17.1     19.8     ns    extracted R4
-================================ ======== ======== ======== ===== ========= ===
+================================ ======== ======== ======== ===== ========= ====
 
 The model's full-scale swing is 1.4 to 1.6 % above the transistors' in LCG
 and 4.4 to 7.6 % above in HCG, while the nonlinearity curves agree within
@@ -481,25 +543,28 @@ The model reports 7 to 11 of the 11 samples of its HCG grid at the four
 corners as taken before the column has settled: the column's HCG time
 constant leaves more than 0.1 % of the swing at shs. The full linearity of
 101 charges through the model at every corner, with the transistors at tt,
-is recorded in doc/model_sweep.md (R9), in LCG.
+is recorded in doc/model_sweep.md (R9), in LCG. Over those 101 charges at
+tt the transistors give 0.0388 %, the model 0.0368 %, and the two curves
+differ by at most 0.0056 % of full scale; the model gives 0.035 to 0.040 %
+over the corners.
 
 5.6 Sequencer
 -------------
 
 The sequencer figures are given in the following table.
 
-=============================================== ============ ===
-Parameter                                       Value        Run
-=============================================== ============ ===
-Failed checks of the self-checking testbench    0            R4
-HCG rows that the model reports unsettled       15 (printed) R4
-Unknown outputs after reset with unknown inputs 0            R4
-Routing violations                              0            R4
-Worst setup slack, slow and fast, 5 % derate    38.41 ns     R4
-Worst hold slack, slow and fast, 5 % derate     0.173 ns     R4
-Cells after synthesis (flip-flops)              97 (18)      R10
+=============================================== ================ ====
+Parameter                                       Value            Run
+=============================================== ================ ====
+Failed checks of the self-checking testbench    0                R4
+HCG rows that the model reports unsettled       15 (printed)     R4
+Unknown outputs after reset with unknown inputs 0                R4
+Routing violations                              0                R4
+Worst setup slack, slow and fast, 5 % derate    38.41 ns         R4
+Worst hold slack, slow and fast, 5 % derate     0.173 ns         R4
+Cells after synthesis (flip-flops)              97 (18)          R10
 Core                                            100.8 x 102.1 um R10
-=============================================== ============ ===
+=============================================== ================ ====
 
 The testbench drives the sequencer and, through its pins, the real-number
 model at its typical parameters. It checks the step lengths, tx low from
