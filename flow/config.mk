@@ -8,9 +8,10 @@ export DESIGN_NAME     = sequencer
 export DESIGN_NICKNAME = sequencer
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(FLOW_SOURCE)/../rtl/sequencer.sv
-export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(FLOW_SOURCE)/constraint.sdc
+export VERILOG_FILES        = $(FLOW_SOURCE)/../rtl/sequencer.sv
+export VERILOG_INCLUDE_DIRS = $(FLOW_SOURCE)/../rtl
+export SYNTH_HDL_FRONTEND   = slang
+export SDC_FILE             = $(FLOW_SOURCE)/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 50000
 
 # -----------------------------------------------------------------------------

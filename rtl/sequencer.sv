@@ -21,27 +21,27 @@ module sequencer (
 );
 
     // -------------------------------------------------------------------------
-    // Step lengths in clocks
+    // Step starts in clocks
     // -------------------------------------------------------------------------
-    localparam logic [7:0] FD_RESET_CLOCKS = 40;
-    localparam logic [7:0] SETTLE_CLOCKS   = 30;
-    localparam logic [7:0] SAMPLE_CLOCKS   = 10;
-    localparam logic [7:0] TRANSFER_CLOCKS = 20;
-    localparam logic [7:0] AMPLIFY_CLOCKS  = 30;
-    localparam logic [7:0] RELEASE_CLOCKS  = 30;
+    `include "row_timing.svh"
 
-    localparam logic [7:0] SETTLE_START    = FD_RESET_CLOCKS;
-    localparam logic [7:0] SAMPLE_START    = SETTLE_START   + SETTLE_CLOCKS;
-    localparam logic [7:0] TRANSFER_START  = SAMPLE_START   + SAMPLE_CLOCKS;
-    localparam logic [7:0] AMPLIFY_START   = TRANSFER_START + TRANSFER_CLOCKS;
-    localparam logic [7:0] RELEASE_START   = AMPLIFY_START  + AMPLIFY_CLOCKS;
-    localparam logic [7:0] ROW_CLOCKS      = RELEASE_START  + RELEASE_CLOCKS;
-    localparam logic [7:0] LAST_CLOCK      = ROW_CLOCKS - 8'd1;
-    localparam logic [7:0] SHS_CLOCK       = RELEASE_START - 8'd1;
+    localparam int SETTLE_START   = FD_RESET_CLOCKS;
+    localparam int SAMPLE_START   = SETTLE_START   + SETTLE_CLOCKS;
+    localparam int TRANSFER_START = SAMPLE_START   + SAMPLE_CLOCKS;
+    localparam int AMPLIFY_START  = TRANSFER_START + TRANSFER_CLOCKS;
 
     // DG opens two clocks before rst falls, while RST still holds fdx at
     // vrst, so that DG's channel charge leaves through fdx and not FD.
-    localparam logic [7:0] DCG_FALL        = SETTLE_START - 8'd2;
+    localparam int DCG_FALL       = SETTLE_START - 2;
+
+    // Release, shs and the row's end follow the mode's Amplify length.
+    function automatic int release_start(input logic high_gain);
+        return AMPLIFY_START + (high_gain ? AMPLIFY_HCG_CLOCKS : AMPLIFY_CLOCKS);
+    endfunction
+
+    function automatic int last_clock(input logic high_gain);
+        return release_start(high_gain) + RELEASE_CLOCKS - 1;
+    endfunction
 
     // -------------------------------------------------------------------------
     // Output levels, {sel, rst, tx, amp_rst, shs}
@@ -49,7 +49,7 @@ module sequencer (
     localparam logic [4:0] LEVELS_RESET = 5'b01110;
     localparam logic [4:0] LEVELS_IDLE  = 5'b01010;
 
-    function automatic logic [4:0] row_levels(input logic [7:0] position);
+    function automatic logic [4:0] row_levels(input logic [7:0] position, input logic high_gain);
         if (position < SETTLE_START)
             return 5'b11010;
         else if (position < SAMPLE_START)
@@ -58,15 +58,15 @@ module sequencer (
             return 5'b10000;
         else if (position < AMPLIFY_START)
             return 5'b10100;
-        else if (position < RELEASE_START)
-            return {4'b1000, position == SHS_CLOCK};
+        else if (position < release_start(high_gain))
+            return {4'b1000, position == release_start(high_gain) - 1};
         else
             return 5'b01110;
     endfunction
 
     // dcg is low only inside a high conversion gain row
     function automatic logic dcg_level(input logic [7:0] position, input logic high_gain);
-        return !(high_gain && position >= DCG_FALL && position < RELEASE_START);
+        return !(high_gain && position >= DCG_FALL && position < release_start(high_gain));
     endfunction
 
     // Codes 00 and 11 both give gain 1.
@@ -87,7 +87,7 @@ module sequencer (
     logic       row_done;
 
     assign {sel, rst, tx, amp_rst, shs} = levels;
-    assign row_done = !busy || position == LAST_CLOCK;
+    assign row_done = !busy || position == last_clock(row_hcg);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -100,7 +100,7 @@ module sequencer (
         end else if (row_done && start) begin
             busy           <= 1'b1;
             position       <= '0;
-            levels         <= row_levels(8'd0);
+            levels         <= row_levels(8'd0, hcg);
             row_hcg        <= hcg;
             dcg            <= dcg_level(8'd0, hcg);
             {en_g2, en_g4} <= gain_enables(gain);
@@ -112,7 +112,7 @@ module sequencer (
             dcg            <= 1'b1;
         end else begin
             position       <= position + 8'd1;
-            levels         <= row_levels(position + 8'd1);
+            levels         <= row_levels(position + 8'd1, row_hcg);
             dcg            <= dcg_level(position + 8'd1, row_hcg);
         end
     end

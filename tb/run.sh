@@ -22,7 +22,7 @@ give_up() {
 # -----------------------------------------------------------------------------
 [ -f "$parameters" ] || give_up "no parameter file $parameters" /dev/null
 
-iverilog -g2012 -o "$work/sequencer_tb.vvp" \
+iverilog -g2012 -I rtl -o "$work/sequencer_tb.vvp" \
     tb/sequencer_tb.sv rtl/sequencer.sv model/saslin_column.sv > "$work/sequencer_tb.compile.log" 2>&1 \
     || give_up "sequencer_tb does not compile" "$work/sequencer_tb.compile.log"
 vvp -n "$work/sequencer_tb.vvp" +saslin_column="$parameters" > "$work/sequencer_tb.log" 2>&1 \
@@ -35,7 +35,7 @@ unsettled=$(tail -n 2 "$work/sequencer_tb.log" | sed -n 's/^hcg_unsettled_rows =
 # -----------------------------------------------------------------------------
 # Reset test
 # -----------------------------------------------------------------------------
-iverilog -g2012 -o "$work/sequencer_reset_tb.vvp" \
+iverilog -g2012 -I rtl -o "$work/sequencer_reset_tb.vvp" \
     tb/sequencer_reset_tb.sv rtl/sequencer.sv > "$work/sequencer_reset_tb.compile.log" 2>&1 \
     || give_up "sequencer_reset_tb does not compile" "$work/sequencer_reset_tb.compile.log"
 vvp -n "$work/sequencer_reset_tb.vvp" > "$work/sequencer_reset_tb.log" 2>&1 \

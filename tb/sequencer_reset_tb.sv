@@ -7,6 +7,9 @@ module sequencer_reset_tb;
 
     localparam real PERIOD = 50.0;
 
+    // An HCG row's Amplify runs from clock 100 to 145, an LCG row's to 129.
+    localparam int HCG_EXTRA_AMPLIFY_CLOCK = 137;
+
     logic       clk   = 1'bx;
     logic       rst_n = 1'bx;
     logic       start = 1'bx;
@@ -83,8 +86,50 @@ module sequencer_reset_tb;
             #(PERIOD / 2.0 - 1.0) clk = 1'b0;
         end
 
-        if (checks != 14) begin
-            $display("UNKNOWN scenario ran %0d checks, expected 14", checks);
+        // HCG row reset in its extra Amplify clocks, inputs unknown after
+        gain  = 2'b10;
+        hcg   = 1'b1;
+        start = 1'b1;
+        #(PERIOD / 2.0) clk = 1'b1;
+        #(PERIOD / 2.0) clk = 1'b0;
+        start = 1'b0;
+        repeat (HCG_EXTRA_AMPLIFY_CLOCK) begin
+            #(PERIOD / 2.0) clk = 1'b1;
+            #(PERIOD / 2.0) clk = 1'b0;
+        end
+        #(PERIOD / 4.0) count_unknown("in an HCG row's extra Amplify clocks");
+        if ({sel, rst, tx, dcg, amp_rst, shs, busy} !== 7'b1000001) begin
+            $display("UNKNOWN scenario is not in an HCG Amplify step: sel rst tx dcg amp_rst shs busy are %b",
+                     {sel, rst, tx, dcg, amp_rst, shs, busy});
+            unknown_outputs++;
+        end
+        rst_n = 1'b0;
+        start = 1'bx;
+        gain  = 2'bxx;
+        hcg   = 1'bx;
+        #1 count_unknown("after rst_n fell in an HCG row");
+        repeat (4) begin
+            #(PERIOD / 2.0) clk = 1'b1;
+            #1 count_unknown("after a clock edge in reset from an HCG row");
+            start = ~start;
+            gain  = ~gain;
+            hcg   = ~hcg;
+            #(PERIOD / 2.0 - 1.0) clk = 1'b0;
+        end
+
+        // released with start low
+        start = 1'b0;
+        gain  = 2'b00;
+        hcg   = 1'b0;
+        #(PERIOD / 2.0) rst_n = 1'b1;
+        repeat (4) begin
+            #(PERIOD / 2.0) clk = 1'b1;
+            #1 count_unknown("idle after reset from an HCG row");
+            #(PERIOD / 2.0 - 1.0) clk = 1'b0;
+        end
+
+        if (checks != 24) begin
+            $display("UNKNOWN scenario ran %0d checks, expected 24", checks);
             unknown_outputs++;
         end
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -10,27 +10,44 @@ module sequencer_tb;
     // -------------------------------------------------------------------------
     localparam real PERIOD = 50.0;
 
-    localparam int FD_RESET_CLOCKS = 40;
-    localparam int SETTLE_CLOCKS   = 30;
-    localparam int SAMPLE_CLOCKS   = 10;
-    localparam int TRANSFER_CLOCKS = 20;
-    localparam int AMPLIFY_CLOCKS  = 30;
-    localparam int RELEASE_CLOCKS  = 30;
+    localparam int FD_RESET_CLOCKS    = 40;
+    localparam int SETTLE_CLOCKS      = 30;
+    localparam int SAMPLE_CLOCKS      = 10;
+    localparam int TRANSFER_CLOCKS    = 20;
+    localparam int AMPLIFY_CLOCKS     = 30;
+    localparam int AMPLIFY_HCG_CLOCKS = 46;
+    localparam int RELEASE_CLOCKS     = 30;
 
-    localparam int SETTLE_START    = FD_RESET_CLOCKS;
-    localparam int SAMPLE_START    = SETTLE_START + SETTLE_CLOCKS;
-    localparam int TRANSFER_START  = SAMPLE_START + SAMPLE_CLOCKS;
-    localparam int AMPLIFY_START   = TRANSFER_START + TRANSFER_CLOCKS;
-    localparam int RELEASE_START   = AMPLIFY_START + AMPLIFY_CLOCKS;
-    localparam int ROW_CLOCKS      = RELEASE_START + RELEASE_CLOCKS;
-    localparam int SHS_CLOCK       = RELEASE_START - 1;
-    localparam int DCG_FALL        = SETTLE_START - 2;
+    localparam int LCG_ROW_CLOCKS     = 160;
+    localparam int HCG_ROW_CLOCKS     = 176;
+
+    localparam int SETTLE_START       = FD_RESET_CLOCKS;
+    localparam int SAMPLE_START       = SETTLE_START + SETTLE_CLOCKS;
+    localparam int TRANSFER_START     = SAMPLE_START + SAMPLE_CLOCKS;
+    localparam int AMPLIFY_START      = TRANSFER_START + TRANSFER_CLOCKS;
+    localparam int DCG_FALL           = SETTLE_START - 2;
+
+    // Release, shs and the row's end in each mode
+    function automatic int release_start(input logic high_gain);
+        return AMPLIFY_START + (high_gain ? AMPLIFY_HCG_CLOCKS : AMPLIFY_CLOCKS);
+    endfunction
+
+    function automatic int row_clocks(input logic high_gain);
+        return release_start(high_gain) + RELEASE_CLOCKS;
+    endfunction
+
+    function automatic int shs_clock(input logic high_gain);
+        return release_start(high_gain) - 1;
+    endfunction
 
     // Clocks at which the per-row checks read the model. FD is read once the
     // model's tx line is off, whatever its fall time at the corner.
     localparam int RESET_READ_CLOCK     = 20;
     localparam int REFERENCE_READ_CLOCK = SAMPLE_START + 5;
-    localparam int FD_READ_CLOCK        = SHS_CLOCK - 1;
+
+    function automatic int fd_read_clock(input logic high_gain);
+        return shs_clock(high_gain) - 1;
+    endfunction
 
     // -------------------------------------------------------------------------
     // Tolerances and sizes
@@ -42,6 +59,12 @@ module sequencer_tb;
     localparam real RATIO_TOLERANCE   = 0.05;
     localparam int  MAX_ROWS          = 64;
     localparam int  PINS              = 9;
+
+    // rows that the scenario completes and aborts in each mode
+    localparam int  LCG_ROWS_CLOSED   = 20;
+    localparam int  HCG_ROWS_CLOSED   = 19;
+    localparam int  LCG_ROWS_ABORTED  = 4;
+    localparam int  HCG_ROWS_ABORTED  = 4;
 
     // -------------------------------------------------------------------------
     // Sequencer and column model
@@ -123,12 +146,16 @@ module sequencer_tb;
         endcase
     endfunction
 
-    function automatic string step_name(input int clock);
-        if (clock < SETTLE_START)   return "FD reset";
-        if (clock < SAMPLE_START)   return "column settles";
-        if (clock < TRANSFER_START) return "reset sample";
-        if (clock < AMPLIFY_START)  return "transfer";
-        if (clock < RELEASE_START)  return "amplify";
+    function automatic string mode_name(input logic high_gain);
+        return high_gain ? "HCG" : "LCG";
+    endfunction
+
+    function automatic string step_name(input int clock, input logic high_gain);
+        if (clock < SETTLE_START)               return "FD reset";
+        if (clock < SAMPLE_START)               return "column settles";
+        if (clock < TRANSFER_START)             return "reset sample";
+        if (clock < AMPLIFY_START)              return "transfer";
+        if (clock < release_start(high_gain))   return "amplify";
         return "release";
     endfunction
 
@@ -164,14 +191,16 @@ module sequencer_tb;
     // Expected row
     // -------------------------------------------------------------------------
     // The bench keeps its own row position from start and rst_n, and from it
-    // the level that every pin must have.
+    // the level that every pin must have. Counts are kept for each mode,
+    // indexed by hcg.
     bit         row_active    = 1'b0;
     bit         held_in_reset = 1'b1;
     int         row_clock     = 0;
     int         row_count     = 0;
-    int         rows_closed   = 0;
-    int         rows_aborted  = 0;
-    int         shs_expected  = 0;
+    int         rows_opened   [2] = '{0, 0};
+    int         rows_closed   [2] = '{0, 0};
+    int         rows_aborted  [2] = '{0, 0};
+    int         shs_expected  [2] = '{0, 0};
     int         row_index     = 0;
     realtime    row_start_time;
     logic [1:0] row_code;
@@ -193,14 +222,15 @@ module sequencer_tb;
         end else if (!row_active) begin
             {expect_sel, expect_rst, expect_tx, expect_amp_rst, expect_shs} = 5'b01010;
         end else begin
-            expect_sel     = row_clock < RELEASE_START;
-            expect_rst     = row_clock < SETTLE_START || row_clock >= RELEASE_START;
+            expect_sel     = row_clock < release_start(row_hcg);
+            expect_rst     = row_clock < SETTLE_START || row_clock >= release_start(row_hcg);
             expect_tx      = (row_clock >= TRANSFER_START && row_clock < AMPLIFY_START)
-                             || row_clock >= RELEASE_START;
-            expect_amp_rst = row_clock < SAMPLE_START || row_clock >= RELEASE_START;
-            expect_shs     = row_clock == SHS_CLOCK;
+                             || row_clock >= release_start(row_hcg);
+            expect_amp_rst = row_clock < SAMPLE_START || row_clock >= release_start(row_hcg);
+            expect_shs     = row_clock == shs_clock(row_hcg);
         end
-        expect_dcg  = !(row_active && row_hcg && row_clock >= DCG_FALL && row_clock < RELEASE_START);
+        expect_dcg  = !(row_active && row_hcg && row_clock >= DCG_FALL
+                        && row_clock < release_start(row_hcg));
         expect_busy = row_active;
     endfunction
 
@@ -239,10 +269,10 @@ module sequencer_tb;
         return row_hcg ? column.fd_reset_hcg : column.fd_reset;
     endfunction
 
-    real expected_fd       = 0.0;
-    real expected_sample   = 0.0;
-    real reference_out     = 0.0;
-    int  samples_checked   = 0;
+    real expected_fd          = 0.0;
+    real expected_sample      = 0.0;
+    real reference_out        = 0.0;
+    int  samples_checked [2]  = '{0, 0};
 
     function automatic void end_transfer();
         real fd_transferred;
@@ -263,14 +293,16 @@ module sequencer_tb;
     string edge_log [PINS];
 
     function automatic string expected_edges(input int pin);
+        int release_clock;
+        release_clock = release_start(row_hcg);
         case (pin)
-            0:       return $sformatf("%0d- ", RELEASE_START);
-            1:       return $sformatf("%0d- %0d+ ", SETTLE_START, RELEASE_START);
-            2:       return $sformatf("%0d+ %0d- %0d+ ", TRANSFER_START, AMPLIFY_START, RELEASE_START);
-            3:       return $sformatf("%0d- %0d+ ", SAMPLE_START, RELEASE_START);
-            4:       return $sformatf("%0d+ %0d- ", SHS_CLOCK, RELEASE_START);
+            0:       return $sformatf("%0d- ", release_clock);
+            1:       return $sformatf("%0d- %0d+ ", SETTLE_START, release_clock);
+            2:       return $sformatf("%0d+ %0d- %0d+ ", TRANSFER_START, AMPLIFY_START, release_clock);
+            3:       return $sformatf("%0d- %0d+ ", SAMPLE_START, release_clock);
+            4:       return $sformatf("%0d+ %0d- ", shs_clock(row_hcg), release_clock);
             8:       if (row_hcg)
-                         return $sformatf("%0d- %0d+ ", DCG_FALL, RELEASE_START);
+                         return $sformatf("%0d- %0d+ ", DCG_FALL, release_clock);
                      else
                          return "";
             default: return "";
@@ -307,6 +339,7 @@ module sequencer_tb;
         row_start_time = $realtime;
         row_code       = gain;
         row_hcg        = hcg;
+        rows_opened[row_hcg]++;
         expect_enables = decoded_enables(gain);
         enables_known  = 1'b1;
         if (row_index < MAX_ROWS) begin
@@ -319,7 +352,7 @@ module sequencer_tb;
     endfunction
 
     function automatic void close_row();
-        rows_closed++;
+        rows_closed[row_hcg]++;
         for (int pin = 0; pin < PINS; pin++)
             if (edge_log[pin] != expected_edges(pin))
                 fail($sformatf("row %0d, %s edges at clocks [%s], expected [%s]",
@@ -334,7 +367,7 @@ module sequencer_tb;
 
         if (!rst_n) begin
             if (row_active)
-                rows_aborted++;
+                rows_aborted[row_hcg]++;
             row_active     = 1'b0;
             row_clock      = 0;
             held_in_reset  = 1'b1;
@@ -342,7 +375,7 @@ module sequencer_tb;
             enables_known  = 1'b1;
         end else begin
             held_in_reset = 1'b0;
-            ready = !row_active || row_clock == ROW_CLOCKS - 1;
+            ready = !row_active || row_clock == row_clocks(row_hcg) - 1;
             if (row_active && ready)
                 close_row();
             if (ready && start) begin
@@ -353,8 +386,8 @@ module sequencer_tb;
                 enables_known = 1'b0;
             end else begin
                 row_clock++;
-                if (row_clock == SHS_CLOCK)
-                    shs_expected++;
+                if (row_clock == shs_clock(row_hcg))
+                    shs_expected[row_hcg]++;
             end
         end
 
@@ -375,8 +408,8 @@ module sequencer_tb;
             return "sequencer reset";
         if (!row_active)
             return "idle";
-        return $sformatf("row %0d clock %0d (%s, %s)", row_index, row_clock, step_name(row_clock),
-                         row_hcg ? "HCG" : "LCG");
+        return $sformatf("row %0d clock %0d (%s, %s)", row_index, row_clock,
+                         step_name(row_clock, row_hcg), mode_name(row_hcg));
     endfunction
 
     function automatic void compare_pins();
@@ -396,7 +429,7 @@ module sequencer_tb;
 
     function automatic void check_photodiode_reset();
         bit must_hold, fault;
-        must_hold = held_in_reset || (row_active && row_clock >= RELEASE_START);
+        must_hold = held_in_reset || (row_active && row_clock >= release_start(row_hcg));
         fault     = must_hold && !(tx === 1'b1 && rst === 1'b1);
         if (fault && !pd_fault_before)
             fail($sformatf("photodiode not held in reset (tx %b, rst %b) in %s", tx, rst, position()));
@@ -433,47 +466,51 @@ module sequencer_tb;
         real expected, signal;
         if (!row_active)
             return;
-        case (row_clock)
-            RESET_READ_CLOCK: begin
-                expected = column.out_reset;
-                if (magnitude(out - expected) > VOLTAGE_TOLERANCE)
-                    fail($sformatf("row %0d out %0.6f V with amp_rst high, expected %0.6f V",
-                                   row_index, out, expected));
+
+        // out in FD reset
+        if (row_clock == RESET_READ_CLOCK) begin
+            expected = column.out_reset;
+            if (magnitude(out - expected) > VOLTAGE_TOLERANCE)
+                fail($sformatf("row %0d out %0.6f V with amp_rst high, expected %0.6f V",
+                               row_index, out, expected));
+        end
+
+        // reference
+        if (row_clock == REFERENCE_READ_CLOCK) begin
+            reference_out = out;
+            expected      = column.out_reset + model_offset(row_code);
+            if (magnitude(out - expected) > column.SAMPLE_BAND * model_gain(row_code))
+                settling_miss($sformatf("row %0d reference out %0.6f V, expected %0.6f V at code %b",
+                                        row_index, out, expected, row_code));
+        end
+
+        // FD after transfer
+        if (row_clock == fd_read_clock(row_hcg)) begin
+            if (magnitude(fd - expected_fd) > VOLTAGE_TOLERANCE)
+                fail($sformatf("row %0d FD %0.6f V after transfer, expected %0.6f V for %0.4g C",
+                               row_index, fd, expected_fd, transferred_charge));
+        end
+
+        // sample
+        if (row_clock == shs_clock(row_hcg)) begin
+            samples_checked[row_hcg]++;
+            signal = sample - reference_out;
+            if (magnitude(column.sample_settled - expected_sample) > VOLTAGE_TOLERANCE)
+                fail($sformatf("row %0d settled sample %0.6f V, expected %0.6f V for %0.4g C at code %b",
+                               row_index, column.sample_settled, expected_sample,
+                               transferred_charge, row_code));
+            if (magnitude(sample - expected_sample) > column.SAMPLE_BAND * model_gain(row_code))
+                settling_miss($sformatf("row %0d sample %0.6f V, expected %0.6f V for %0.4g C at code %b",
+                                        row_index, sample, expected_sample, transferred_charge, row_code));
+            if (transferred_charge > 0.0 && !(signal > 0.0))
+                fail($sformatf("row %0d signal %0.6f V for %0.4g C, expected positive",
+                               row_index, signal, transferred_charge));
+            if (row_index < MAX_ROWS) begin
+                row_charge[row_index]  = transferred_charge;
+                row_signal[row_index]  = signal;
+                row_sampled[row_index] = 1'b1;
             end
-            REFERENCE_READ_CLOCK: begin
-                reference_out = out;
-                expected      = column.out_reset + model_offset(row_code);
-                if (magnitude(out - expected) > column.SAMPLE_BAND * model_gain(row_code))
-                    settling_miss($sformatf("row %0d reference out %0.6f V, expected %0.6f V at code %b",
-                                            row_index, out, expected, row_code));
-            end
-            FD_READ_CLOCK: begin
-                if (magnitude(fd - expected_fd) > VOLTAGE_TOLERANCE)
-                    fail($sformatf("row %0d FD %0.6f V after transfer, expected %0.6f V for %0.4g C",
-                                   row_index, fd, expected_fd, transferred_charge));
-            end
-            SHS_CLOCK: begin
-                samples_checked++;
-                signal = row_hcg ? column.sample_settled - column.out_reset - model_offset(row_code)
-                                 : sample - reference_out;
-                if (magnitude(column.sample_settled - expected_sample) > VOLTAGE_TOLERANCE)
-                    fail($sformatf("row %0d settled sample %0.6f V, expected %0.6f V for %0.4g C at code %b",
-                                   row_index, column.sample_settled, expected_sample,
-                                   transferred_charge, row_code));
-                if (magnitude(sample - expected_sample) > column.SAMPLE_BAND * model_gain(row_code))
-                    settling_miss($sformatf("row %0d sample %0.6f V, expected %0.6f V for %0.4g C at code %b",
-                                            row_index, sample, expected_sample, transferred_charge, row_code));
-                if (transferred_charge > 0.0 && !(signal > 0.0))
-                    fail($sformatf("row %0d signal %0.6f V for %0.4g C, expected positive",
-                                   row_index, signal, transferred_charge));
-                if (row_index < MAX_ROWS) begin
-                    row_charge[row_index]  = transferred_charge;
-                    row_signal[row_index]  = signal;
-                    row_sampled[row_index] = 1'b1;
-                end
-            end
-            default: ;
-        endcase
+        end
     endfunction
 
     always @(negedge clk)
@@ -498,15 +535,15 @@ module sequencer_tb;
     realtime last_clock_edge = -1.0;
     realtime last_reset_edge = -1.0;
     realtime amp_rst_rose    = -1.0;
-    int      sel_rises       = 0;
-    int      shs_pulses      = 0;
+    int      sel_rises  [2]  = '{0, 0};
+    int      shs_pulses [2]  = '{0, 0};
 
     always @(posedge clk)     last_clock_edge = $realtime;
     always @(negedge rst_n)   last_reset_edge = $realtime;
     always @(posedge amp_rst) amp_rst_rose    = $realtime;
 
-    always @(posedge sel) if (checking) sel_rises++;
-    always @(posedge shs) if (checking) shs_pulses++;
+    always @(posedge sel) if (checking) sel_rises[row_active && row_hcg]++;
+    always @(posedge shs) if (checking) shs_pulses[row_active && row_hcg]++;
 
     // outputs move only on a clock edge or on reset
     always @(sel or rst or tx or dcg or amp_rst or shs or en_g2 or en_g4 or busy)
@@ -516,7 +553,7 @@ module sequencer_tb;
     // tx low from the start of a row until Transfer
     always @(posedge tx)
         if (checking && !held_in_reset
-            && !(row_active && (row_clock == TRANSFER_START || row_clock == RELEASE_START)))
+            && !(row_active && (row_clock == TRANSFER_START || row_clock == release_start(row_hcg))))
             fail($sformatf("tx rose in %s", position()));
 
     // The enables may change only while amp_rst is already high. A sequencer
@@ -645,10 +682,34 @@ module sequencer_tb;
         repeat (count) @(negedge clk);
     endtask
 
-    // Waits for the middle of the given clock of a row.
+    // Waits for the middle of the given clock of a row, or returns at once
+    // when called there, so that adjacent clocks can be visited in turn.
     task automatic wait_row_clock(input int clock);
-        do @(negedge clk); while (!(row_active && row_clock == clock));
+        while (!(row_active && row_clock == clock)) @(negedge clk);
     endtask
+
+    // Clocks at which the stimulus moves an input: one or more in each step,
+    // both sides of dcg's fall on request, and the clocks at which an LCG
+    // row samples and releases, which lie in Amplify in an HCG row. The list
+    // ends with -1.
+    function automatic int step_clock(input logic high_gain, input bit around_dcg_fall,
+                                      input int index);
+        int candidates [11];
+        int kept, last;
+        candidates = '{10, DCG_FALL - 1, DCG_FALL, 50, 75, 90, 110,
+                       AMPLIFY_START + AMPLIFY_CLOCKS - 1, AMPLIFY_START + AMPLIFY_CLOCKS,
+                       shs_clock(high_gain), release_start(high_gain) + 10};
+        kept = 0;
+        last = -1;
+        for (int k = 0; k < 11; k++)
+            if (candidates[k] > last && (around_dcg_fall || (k != 1 && k != 2))) begin
+                if (kept == index)
+                    return candidates[k];
+                kept++;
+                last = candidates[k];
+            end
+        return -1;
+    endfunction
 
     // One row from a one-clock start pulse, with the code, the mode and the
     // light changed during it and during the idle clocks after it.
@@ -664,7 +725,7 @@ module sequencer_tb;
         hcg   = ~mode;
         wait_row_clock(SETTLE_START + 10);
         set_photo_current(current * 1.5);
-        wait_row_clock(ROW_CLOCKS - 1);
+        wait_row_clock(row_clocks(mode) - 1);
         wait_clocks(3);
         gain = code;
         hcg  = mode;
@@ -677,56 +738,53 @@ module sequencer_tb;
     // dcg's fall, and both are set to the next row's in Release.
     task automatic back_to_back(input logic [11:0] codes, input logic [5:0] modes, input int count,
                                 input real current);
-        int change_clocks [9];
-        change_clocks = '{10, DCG_FALL - 1, DCG_FALL, 50, 75, 90, 110, SHS_CLOCK, 140};
         @(negedge clk);
         set_photo_current(current);
         gain  = codes[1:0];
         hcg   = modes[0];
         start = 1'b1;
         for (int row = 0; row < count; row++) begin
-            for (int step = 0; step < 9; step++) begin
-                wait_row_clock(change_clocks[step]);
+            for (int step = 0; step_clock(modes[row], 1'b1, step) >= 0; step++) begin
+                wait_row_clock(step_clock(modes[row], 1'b1, step));
                 gain = codes[2 * row +: 2] + 2'(step + 1);
                 hcg  = modes[row] ^ step[0] ^ 1'b1;
             end
-            wait_row_clock(ROW_CLOCKS - 5);
+            wait_row_clock(row_clocks(modes[row]) - 5);
             if (row + 1 < count) begin
                 gain = codes[2 * (row + 1) +: 2];
                 hcg  = modes[row + 1];
             end else
                 start = 1'b0;
-            wait_row_clock(ROW_CLOCKS - 1);
+            wait_row_clock(row_clocks(modes[row]) - 1);
         end
         wait_clocks(5);
     endtask
 
     // A row with start pulses in each step, then a start in its last clock
     // alone, then a row with start high from its first step into Release.
-    task automatic start_during_row();
-        int pulse_clocks [7];
-        pulse_clocks = '{10, 50, 75, 90, 110, SHS_CLOCK, 140};
+    task automatic start_during_row(input logic mode);
         @(negedge clk);
         gain  = 2'b01;
+        hcg   = mode;
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
-        for (int step = 0; step < 7; step++) begin
-            wait_row_clock(pulse_clocks[step]);
+        for (int step = 0; step_clock(mode, 1'b0, step) >= 0; step++) begin
+            wait_row_clock(step_clock(mode, 1'b0, step));
             start = 1'b1;
             @(negedge clk);
             start = 1'b0;
         end
-        wait_row_clock(ROW_CLOCKS - 1);
+        wait_row_clock(row_clocks(mode) - 1);
         gain  = 2'b10;
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
         wait_row_clock(5);
         start = 1'b1;
-        wait_row_clock(140);
+        wait_row_clock(release_start(mode) + 10);
         start = 1'b0;
-        wait_row_clock(ROW_CLOCKS - 1);
+        wait_row_clock(row_clocks(mode) - 1);
         wait_clocks(5);
     endtask
 
@@ -756,7 +814,7 @@ module sequencer_tb;
         if (start_after) begin
             @(negedge clk);
             start = 1'b0;
-            wait_row_clock(ROW_CLOCKS - 1);
+            wait_row_clock(row_clocks(mode) - 1);
         end
         wait_clocks(5);
     endtask
@@ -769,6 +827,9 @@ module sequencer_tb;
 
         if (!(column.gain1 > 0.0) || !(column.gain4 > column.gain1))
             fail($sformatf("model gains %0.4f and %0.4f cannot be checked", column.gain1, column.gain4));
+        if (row_clocks(1'b0) != LCG_ROW_CLOCKS || row_clocks(1'b1) != HCG_ROW_CLOCKS)
+            fail($sformatf("step table gives rows of %0d and %0d clocks, expected %0d and %0d",
+                           row_clocks(1'b0), row_clocks(1'b1), LCG_ROW_CLOCKS, HCG_ROW_CLOCKS));
 
         // reset with start high
         #5 rst_n = 1'b0;
@@ -809,37 +870,54 @@ module sequencer_tb;
         check_mode_ratio(first + 3, first + 1);
         check_mode_ratio(first + 4, first + 5);
 
-        // starts while busy
+        // starts while busy, in each mode
         set_photo_current(80e-12);
-        start_during_row();
+        start_during_row(1'b0);
+        set_photo_current(12e-12);
+        start_during_row(1'b1);
 
-        // sequencer reset in each part of a row, and in an HCG row with dcg low
+        // sequencer reset in each part of a row
         set_photo_current(120e-12);
         reset_in_row(20, 2'b10, 1'b0, 1'b1);
         reset_in_row(TRANSFER_START + 5, 2'b01, 1'b0, 1'b1);
-        reset_in_row(SHS_CLOCK, 2'b10, 1'b0, 1'b0);
-        reset_in_row(RELEASE_START + 10, 2'b11, 1'b0, 1'b1);
+        reset_in_row(shs_clock(1'b0), 2'b10, 1'b0, 1'b0);
+        reset_in_row(release_start(1'b0) + 10, 2'b11, 1'b0, 1'b1);
+
+        // and in an HCG row with dcg low: in Column settles, in the first
+        // Amplify clock past an LCG row's, at shs and in Release
         set_photo_current(15e-12);
         reset_in_row(SETTLE_START + 10, 2'b10, 1'b1, 1'b1);
+        reset_in_row(AMPLIFY_START + AMPLIFY_CLOCKS, 2'b01, 1'b1, 1'b1);
+        reset_in_row(shs_clock(1'b1), 2'b10, 1'b1, 1'b0);
+        reset_in_row(release_start(1'b1) + 10, 2'b11, 1'b1, 1'b1);
 
         // code 11 straight after reset
         set_photo_current(50e-12);
         single_row(2'b11, 1'b0, 50e-12);
         wait_clocks(10);
 
-        // totals
-        if (sel_rises != row_count)
-            fail($sformatf("sel rose %0d times for %0d rows", sel_rises, row_count));
-        if (shs_pulses != shs_expected)
-            fail($sformatf("shs pulsed %0d times, expected %0d", shs_pulses, shs_expected));
-        if (samples_checked != shs_expected)
-            fail($sformatf("%0d samples checked, expected %0d", samples_checked, shs_expected));
-        if (rows_closed != 35 || rows_aborted != 5)
-            fail($sformatf("%0d rows completed and %0d aborted, expected 35 and 5",
-                           rows_closed, rows_aborted));
+        // totals in each mode
+        for (int mode = 0; mode < 2; mode++) begin
+            int closed, aborted;
+            closed  = mode ? HCG_ROWS_CLOSED : LCG_ROWS_CLOSED;
+            aborted = mode ? HCG_ROWS_ABORTED : LCG_ROWS_ABORTED;
+            if (sel_rises[mode] != rows_opened[mode])
+                fail($sformatf("sel rose %0d times for %0d %s rows",
+                               sel_rises[mode], rows_opened[mode], mode_name(mode)));
+            if (shs_pulses[mode] != shs_expected[mode])
+                fail($sformatf("shs pulsed %0d times in %s rows, expected %0d",
+                               shs_pulses[mode], mode_name(mode), shs_expected[mode]));
+            if (samples_checked[mode] != shs_expected[mode])
+                fail($sformatf("%0d samples checked in %s rows, expected %0d",
+                               samples_checked[mode], mode_name(mode), shs_expected[mode]));
+            if (rows_closed[mode] != closed || rows_aborted[mode] != aborted)
+                fail($sformatf("%0d %s rows completed and %0d aborted, expected %0d and %0d",
+                               rows_closed[mode], mode_name(mode), rows_aborted[mode], closed, aborted));
+        end
 
-        $display("rows completed %0d, aborted %0d, samples checked %0d",
-                 rows_closed, rows_aborted, samples_checked);
+        for (int mode = 0; mode < 2; mode++)
+            $display("%s rows completed %0d, aborted %0d, samples checked %0d", mode_name(mode),
+                     rows_closed[mode], rows_aborted[mode], samples_checked[mode]);
         $display("hcg_unsettled_rows = %0d", hcg_unsettled);
         $display("failures = %0d", failures);
         $finish(0);

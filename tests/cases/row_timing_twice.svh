@@ -1,0 +1,3 @@
+localparam int CLOCK_NS            = 40;
+localparam int AMPLIFY_CLOCKS      = 20;
+localparam int AMPLIFY_CLOCKS      = 35;
