@@ -46,11 +46,15 @@ build/xschem/sim/pixel_tile.spice build/xschem/lvs/pixel_tile.spice: \
     xschem/pixel.sch xschem/pixel.sym xschem/column_source.sch xschem/column_source.sym
 
 # sequencer for the d_cosim runs
-rtl: build/rtl/sequencer.vvp
+rtl: build/rtl/sequencer.vvp build/rtl/row_timing.spice
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/row_timing.svh
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -I rtl -o $@ $<
+
+# the row timing as .param lines, for the decks
+build/rtl/row_timing.spice: rtl/row_timing.svh benches/row_timing.tcl
+	tclsh benches/row_timing.tcl $< $@
 
 # drawn cells, the amplifier's LVS netlist and the pictures
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -96,10 +100,23 @@ chain: netlist rtl layout
 	signoff sim signoff/saslin.toml chain --corner tt
 
 # test suite: everything from source, measurement tests, every configuration
+# The configurations run side by side, because the small ones would
+# otherwise wait for the column's; the column takes every core and each of
+# the others two, and their logs are printed in order once all have ended.
+CORES := $(shell nproc)
+
 test: netlist rtl layout
 	tclsh tests/all.tcl
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@rm -rf build/test; mkdir -p build/test; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cores=2; \
+	  [ $$name = saslin ] && cores=$(CORES); \
+	  { signoff run -j $$cores $$config > build/test/$$name.log 2>&1; \
+	    echo $$? > build/test/$$name.status; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/test/$$name.log; \
+	  [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
