@@ -288,6 +288,73 @@ proc fit::c_fd {parameters v_fd {joined 1}} {
     }
 }
 
+# Charge that takes FD from v_high down to v_low, Simpson's rule on 64
+# steps as the model takes it.
+proc fit::fd_charge {parameters v_low v_high {joined 1}} {
+    set steps 64
+    set step [expr {($v_high - $v_low) / $steps}]
+    set sum [expr {[c_fd $parameters $v_low $joined] + [c_fd $parameters $v_high $joined]}]
+    for {set k 1} {$k < $steps} {incr k} {
+        set weight [expr {$k % 2 ? 4.0 : 2.0}]
+        set sum [expr {$sum + $weight * [c_fd $parameters [expr {$v_low + $k * $step}] $joined]}]
+    }
+    return [expr {$sum * $step / 3.0}]
+}
+
+# -----------------------------------------------------------------------------
+# Charge transfer
+# -----------------------------------------------------------------------------
+
+# From model_transfer's rows of one mode, a table with the columns charge,
+# fd_start and fd_end: the charge that a transfer leaves off FD, on pd and
+# in TX's channel, against FD's level after it. FD's own charge is read
+# through the model's C_FD, so that the model moves FD exactly as far as
+# the rows do. With x = reference - fd_end,
+#   kept = kept_offset + kept_slope x + kept_curve x^2
+# In a dark row pd gives FD some of its own charge, which makes kept_offset
+# negative.
+# Each step must leave a share of its charge off FD that lies between 0
+# and 1, or the rows are not a transfer.
+proc fit::transfer {table parameters joined reference} {
+    set charges [measure::column $table charge]
+    set starts [measure::column $table fd_start]
+    set ends [measure::column $table fd_end]
+    set count [check_lengths transfer $charges $starts $ends]
+    if {$count < 4} {
+        error "fit: transfer has $count rows, needs 4"
+    }
+    set rows {}
+    set kepts {}
+    foreach charge $charges start $starts end $ends {
+        set kept [expr {$charge - [fd_charge $parameters $end $start $joined]}]
+        set x [expr {$reference - $end}]
+        lappend rows [list 1.0 $x [expr {$x * $x}]]
+        lappend kepts $kept
+    }
+    set order [lsort -real -indices $charges]
+    foreach previous [lrange $order 0 end-1] next [lrange $order 1 end] {
+        set added [expr {[lindex $charges $next] - [lindex $charges $previous]}]
+        if {$added <= 0} {
+            error "fit: transfer gives the charge [lindex $charges $next] twice"
+        }
+        set share [expr {([lindex $kepts $next] - [lindex $kepts $previous]) / $added}]
+        if {$share <= 0 || $share >= 1} {
+            error [format "fit: transfer leaves %.3g of the charge between %.4g and %.4g fC off FD" \
+                       $share [expr {1e15 * [lindex $charges $previous]}] [expr {1e15 * [lindex $charges $next]}]]
+        }
+    }
+    lassign [least_squares $rows $kepts] offset slope curve
+    return [dict create kept_offset $offset kept_slope $slope kept_curve $curve]
+}
+
+# Charge left off FD by a transfer that ends at v_fd, in LCG or HCG.
+proc fit::kept_charge {parameters v_fd {joined 1}} {
+    set suffix [expr {$joined ? "" : "_hcg"}]
+    set x [expr {[dict get $parameters fd_reset$suffix] - $v_fd}]
+    return [expr {[dict get $parameters kept_offset$suffix] + [dict get $parameters kept_slope$suffix] * $x
+                  + [dict get $parameters kept_curve$suffix] * $x * $x}]
+}
+
 # -----------------------------------------------------------------------------
 # Amplifier
 # -----------------------------------------------------------------------------
@@ -558,6 +625,22 @@ proc fit::read_parameters {path} {
 # -----------------------------------------------------------------------------
 # Nonlinearity curves
 # -----------------------------------------------------------------------------
+
+# Full scale of the model against the transistors', in % of theirs: the
+# swings at the grid's largest charge.
+proc fit::full_scale_pct {charges model_swings transistor_swings} {
+    set count [check_lengths "full scale" $charges $model_swings $transistor_swings]
+    if {$count == 0} {
+        error "fit: full scale of an empty grid"
+    }
+    set top [lindex [lsort -real -decreasing -indices $charges] 0]
+    set model [lindex $model_swings $top]
+    set transistor [lindex $transistor_swings $top]
+    if {$transistor <= 0} {
+        error "fit: the transistors' full scale is $transistor V"
+    }
+    return [expr {100.0 * abs($model - $transistor) / $transistor}]
+}
 
 # Largest difference of two nonlinearity curves on one charge grid.
 proc fit::agreement_pct {charges model_swings transistor_swings} {

@@ -10,6 +10,7 @@ set here [file dirname [file normalize [info script]]]
 set root [pwd]
 source [file join $root benches measure.tcl]
 source [file join $root benches deck.tcl]
+source [file join $root benches row_timing.tcl]
 source [file join $here fit.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
@@ -29,8 +30,18 @@ set vdcg 3.0
 set amp_steps {1.5e-6 2.5e-6 3.5e-6 4.5e-6}
 set amp_window 0.95e-6
 
-# shs after the tx fall command, in charge_nl and in the sequencer's row
-set sample_delay 1.45e-6
+# shs after the tx fall command in each mode, as the sequencer and
+# charge_nl time it
+set timing_path [file join $root rtl row_timing.svh]
+if {[catch {
+    set timing [row_timing::read $timing_path]
+    foreach mode {0 1} {
+        set sample_delay($mode) [row_timing::sample_delay $timing $mode]
+    }
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
 
 # the row timing fits that each mode keeps for itself
 set hcg_names {fd_reset rst_lag tx_lag tx_lag_slope tau_column fd_floor col_floor}
@@ -41,30 +52,44 @@ set hcg_names {fd_reset rst_lag tx_lag tx_lag_slope tau_column fd_floor col_floo
 
 # The decks run side by side, so that the bench takes about as long as
 # its transistor grid. The HCG grid is charge_nl with hcg set after the
-# deck's own value.
-set runs {}
-foreach {deck folder_name settings} {
-    charge_nl      charge_nl      {}
-    charge_nl      charge_nl_hcg  {{.param hcg = 1}}
-    model_row      model_row      {}
-    model_amp      model_amp      {}
-    model_pixel    model_pixel    {}
-    model_follower model_follower {}
-} {
+# deck's own value. model_transfer starts once the three short decks have
+# ended, so that no more than six run at once.
+proc start_deck {deck folder_name settings} {
+    global dir root env
     set folder [file join $dir $folder_name]
-    if {[catch {
-        deck::assemble [deck::slurp [file join $root benches $deck.sp]] $folder $root \
-            [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] $settings
-        lappend runs $folder [deck::start $folder]
-    } message]} {
-        puts stderr "model: $message"
-        exit 1
-    }
+    deck::assemble [deck::slurp [file join $root benches $deck.sp]] $folder $root \
+        [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] $settings
+    return [list $folder [deck::start $folder]]
 }
+
 set failures {}
-foreach {folder channel} $runs {
-    if {[catch {deck::finish $folder $channel} message]} {
-        lappend failures $message
+if {[catch {
+    set long_runs {}
+    foreach {deck folder_name settings} {
+        charge_nl      charge_nl      {}
+        charge_nl      charge_nl_hcg  {{.param hcg = 1}}
+        model_row      model_row      {}
+    } {
+        lappend long_runs {*}[start_deck $deck $folder_name $settings]
+    }
+    set short_runs {}
+    foreach deck {model_amp model_pixel model_follower} {
+        lappend short_runs {*}[start_deck $deck $deck {}]
+    }
+    foreach {folder channel} $short_runs {
+        if {[catch {deck::finish $folder $channel} message]} {
+            lappend failures $message
+        }
+    }
+    lappend long_runs {*}[start_deck model_transfer model_transfer {}]
+} message]} {
+    lappend failures $message
+}
+if {[info exists long_runs]} {
+    foreach {folder channel} $long_runs {
+        if {[catch {deck::finish $folder $channel} message]} {
+            lappend failures $message
+        }
     }
 }
 if {[llength $failures] > 0} {
@@ -102,6 +127,7 @@ if {[catch {
         foreach row {0 1 2} {
             lappend rows($mode) [fit::run_table [run_file model_row model_row_${mode}_$row.txt]]
         }
+        set transfers($mode) [fit::run_table [run_file model_transfer model_transfer_$mode.txt]]
     }
 
     set fds [measure::column $f_table v(xpix.fd)]
@@ -111,9 +137,9 @@ if {[catch {
     set parameters [dict merge $parameters [fit::amplifier \
         [measure::column $a_table gain] [measure::column $a_table col] \
         [measure::column $a_table out]]]
-    set parameters [dict merge $parameters [fit::row_timing {*}$rows(0) $sample_delay] \
+    set parameters [dict merge $parameters [fit::row_timing {*}$rows(0) $sample_delay(0)] \
                         [fit::line_halves [lindex $rows(1) 0]]]
-    set hcg_timing [fit::row_timing {*}$rows(1) $sample_delay]
+    set hcg_timing [fit::row_timing {*}$rows(1) $sample_delay(1)]
     foreach name $hcg_names {
         dict set parameters ${name}_hcg [dict get $hcg_timing $name]
     }
@@ -122,6 +148,13 @@ if {[catch {
     dict set parameters vrst $vrst
     dict set parameters vref $vref
     dict set parameters col_reset [measure::value_at $fds $cols [dict get $parameters fd_reset]]
+    foreach mode {0 1} suffix {"" _hcg} {
+        set kept [fit::transfer $transfers($mode) $parameters [expr {!$mode}] \
+                      [dict get $parameters fd_reset$suffix]]
+        dict for {name value} $kept {
+            dict set parameters $name$suffix $value
+        }
+    }
 } message]} {
     puts stderr "model: $message"
     exit 1
@@ -140,7 +173,7 @@ close $channel
 # -----------------------------------------------------------------------------
 
 set binary [file join $dir model_tb.vvp]
-if {[catch {exec iverilog -g2012 -o $binary [file join $here model_tb.sv] \
+if {[catch {exec iverilog -g2012 -I [file dirname $timing_path] -o $binary [file join $here model_tb.sv] \
                 [file join $here saslin_column.sv] 2>@1} message]} {
     puts stderr "model: iverilog failed: $message"
     exit 1
@@ -204,6 +237,8 @@ set fd_reset_hcg [dict get $parameters fd_reset_hcg]
 puts [format "model_cfd_top_ff = %.4f" [expr {1e15 * [fit::c_fd $parameters $fd_reset]}]]
 puts [format "model_cfd_top_hcg_ff = %.4f" [expr {1e15 * [fit::c_fd $parameters $fd_reset_hcg 0]}]]
 puts [format "model_correction_ff = %.4f" [expr {1e15 * [fit::c_correction $parameters $fd_reset_hcg]}]]
+puts [format "model_kept_slope_ff = %.4f" [expr {1e15 * [dict get $parameters kept_slope]}]]
+puts [format "model_kept_slope_hcg_ff = %.4f" [expr {1e15 * [dict get $parameters kept_slope_hcg]}]]
 puts [format "model_follower_gain = %.5f" [fit::follower_gain $parameters $fd_reset]]
 puts [format "model_gain1 = %.5f" [dict get $parameters gain1]]
 puts [format "model_fd_reset_hcg_v = %.4f" $fd_reset_hcg]
@@ -225,5 +260,16 @@ puts [format "model_full_scale_hcg_v = %.4f" [lindex $hcg_model_swings end]]
 puts [format "transistor_full_scale_hcg_v = %.4f" [lindex $hcg_transistor_swings end]]
 puts [format "model_nonlinearity_hcg_pct = %.4f" [measure::nonlinearity_pct $hcg_charges $hcg_model_swings]]
 puts [format "transistor_nonlinearity_hcg_pct = %.4f" [measure::nonlinearity_pct $hcg_charges $hcg_transistor_swings]]
-puts [format "agreement_pct = %.4f" [fit::agreement_pct $charges $model_swings $transistor_swings]]
-puts [format "agreement_hcg_pct = %.4f" [fit::agreement_pct $hcg_charges $hcg_model_swings $hcg_transistor_swings]]
+if {[catch {
+    set figures [list \
+        agreement_pct      [fit::agreement_pct $charges $model_swings $transistor_swings] \
+        agreement_hcg_pct  [fit::agreement_pct $hcg_charges $hcg_model_swings $hcg_transistor_swings] \
+        full_scale_pct     [fit::full_scale_pct $charges $model_swings $transistor_swings] \
+        full_scale_hcg_pct [fit::full_scale_pct $hcg_charges $hcg_model_swings $hcg_transistor_swings]]
+} message]} {
+    puts stderr "model: $message"
+    exit 1
+}
+foreach {name value} $figures {
+    puts [format "%s = %.4f" $name $value]
+}

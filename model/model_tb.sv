@@ -4,11 +4,13 @@
 // =============================================================================
 // Each row follows the charge_nl bench: photodiode held in reset to 1 us,
 // row selected at 1 us, exposure from 1.5 to 2.5 us, FD reset released at
-// 3 us, amp_rst at 4.5 us, reference at 4.95 us, transfer 5 to 6 us, shs at
-// 7.45 us. With +hcg=1 dcg falls at 2.9 us, and rises again at the start of
-// the next row.
+// 3 us, amp_rst at 4.5 us, reference at 4.95 us, transfer 5 to 6 us, shs in
+// the last clock of the mode's Amplify step. With +hcg=1 dcg falls at
+// 2.9 us, and rises again at the start of the next row.
 
 module model_tb;
+
+    `include "row_timing.svh"
 
     string grid, results;
     int    hcg = 0;
@@ -22,12 +24,13 @@ module model_tb;
     );
 
     integer grid_file, results_file, count;
-    real    charge, fd_reference, out_reference;
+    real    charge, fd_reference, out_reference, sample_delay;
 
     initial begin
         if (!$value$plusargs("grid=%s", grid) || !$value$plusargs("results=%s", results))
             $fatal(1, "model_tb: +grid= and +results= are required");
         void'($value$plusargs("hcg=%d", hcg));
+        sample_delay = CLOCK_NS * ((hcg == 0 ? AMPLIFY_CLOCKS : AMPLIFY_HCG_CLOCKS) - 1);
         grid_file = $fopen(grid, "r");
         if (grid_file == 0)
             $fatal(1, "model_tb: cannot open %s", grid);
@@ -46,7 +49,7 @@ module model_tb;
             #450  fd_reference = fd; out_reference = out;
             #50   tx = 1'b1;
             #1000 tx = 1'b0;
-            #1450 shs = 1'b1;
+            #(sample_delay) shs = 1'b1;
             #1    $fdisplay(results_file, "%.6e %.9f %.9f %.9f %.9f",
                             charge, fd_reference, fd, out_reference, sample);
             #49   shs = 1'b0; count++;

@@ -4,12 +4,14 @@
 // =============================================================================
 // The floating diffusion follows the capacitance sum and the follower gain of
 // "Linearity analysis of a CMOS image sensor" (Table 1, equations 12 to 16).
-// The follower's bulk is on its source, so its gain has no body term. dcg
-// high joins fdx and its capacitor to FD through DG (low conversion gain,
-// LCG); dcg low leaves FD alone (high conversion gain, HCG). Every
-// coefficient is read from a parameter file written by the model bench from
-// block runs at one corner, named by the plusarg +saslin_column=FILE
-// (saslin_column.params by default).
+// The follower's bulk is on its source, so its gain has no body term. A
+// transfer leaves part of the charge on pd, by a law read from a transient
+// of the pixel with its row line drivers. dcg high joins fdx and its
+// capacitor to FD through DG (low conversion gain, LCG); dcg low leaves FD
+// alone (high conversion gain, HCG). Every coefficient is read from a
+// parameter file written by the model bench from block runs at one corner,
+// named by the plusarg +saslin_column=FILE (saslin_column.params by
+// default).
 //
 // The column and the amplifier settle as first-order lags, and FD, the column
 // and the output stop at the levels that the block runs reach when the pixel
@@ -112,6 +114,14 @@ module saslin_column (
     real tx_lag_hcg       = parameter_value("tx_lag_hcg");
     real tx_lag_slope     = parameter_value("tx_lag_slope");
     real tx_lag_slope_hcg = parameter_value("tx_lag_slope_hcg");
+
+    // charge that a transfer leaves off FD, in each mode
+    real kept_offset      = parameter_value("kept_offset");
+    real kept_offset_hcg  = parameter_value("kept_offset_hcg");
+    real kept_slope       = parameter_value("kept_slope");
+    real kept_slope_hcg   = parameter_value("kept_slope_hcg");
+    real kept_curve       = parameter_value("kept_curve");
+    real kept_curve_hcg   = parameter_value("kept_curve_hcg");
 
     // times in ns, the unit of this module
     real rst_off          = 1e9 * parameter_value("rst_off");
@@ -223,6 +233,50 @@ module saslin_column (
         return v < floor ? floor : v;
     endfunction
 
+    // -------------------------------------------------------------------------
+    // Transfer from pd
+    // -------------------------------------------------------------------------
+    // pd and TX's channel join FD while tx is high. When TX goes off, pd
+    // keeps part of the charge, set by where FD ends, and gives FD some of
+    // its own when there is none, so FD falls in a dark row too. The charge
+    // left off FD is measured from pd's reset, against FD's level after the
+    // transfer, x below the mode's reset level.
+    function automatic real kept_charge(input real v_fd, input bit joined);
+        real x;
+        x = of_mode(!joined, fd_reset, fd_reset_hcg) - v_fd;
+        return of_mode(!joined, kept_offset, kept_offset_hcg)
+               + of_mode(!joined, kept_slope, kept_slope_hcg) * x
+               + of_mode(!joined, kept_curve, kept_curve_hcg) * x * x;
+    endfunction
+
+    // its change per volt of FD's fall
+    function automatic real kept_rate(input real v_fd, input bit joined);
+        return of_mode(!joined, kept_slope, kept_slope_hcg)
+               + 2.0 * of_mode(!joined, kept_curve, kept_curve_hcg)
+                 * (of_mode(!joined, fd_reset, fd_reset_hcg) - v_fd);
+    endfunction
+
+    // FD after a charge q leaves pd, from v_start, by Newton steps on
+    //   fd_charge(v, v_start) + kept_charge(v) - held = q
+    // held is what pd kept at its last transfer since its reset. FD stops at
+    // the mode's floor, as in fd_after.
+    function automatic real fd_after_transfer(input real v_start, input real q, input bit joined,
+                                              input real held = 0.0);
+        real v, floor;
+        floor = of_mode(!joined, fd_floor, fd_floor_hcg);
+        if (q >= fd_charge(floor, v_start, joined) + kept_charge(floor, joined) - held)
+            return floor;
+        v = v_start - (q + held - kept_charge(v_start, joined))
+                      / (c_fd_of(v_start, joined) + kept_rate(v_start, joined));
+        for (int k = 0; k < 20; k++) begin
+            if (v < floor)
+                v = floor;
+            v = v + (fd_charge(v, v_start, joined) + kept_charge(v, joined) - held - q)
+                    / (c_fd_of(v, joined) + kept_rate(v, joined));
+        end
+        return v < floor ? floor : v;
+    endfunction
+
     // The level that FD and fdx share once DG joins them, by Newton steps on
     // the charge that the two nodes hold together.
     function automatic real joined_level(input real v_fd, input real v_fdx);
@@ -312,8 +366,10 @@ module saslin_column (
     // Photodiode
     // -------------------------------------------------------------------------
     // pd integrates photo_current while tx is low. tx high with rst high
-    // holds it in reset; tx high with rst low moves its charge to FD.
+    // holds it in reset; tx high with rst low moves its charge to FD, less
+    // what pd keeps.
     real     pd_charge = 0.0;
+    real     pd_kept   = 0.0;
     real     held_current = 0.0;
     realtime last_time = 0;
 
@@ -574,8 +630,11 @@ module saslin_column (
         end
 
         if (tx === 1'b1 || tx_before === 1'b1) begin
-            if (!(rst === 1'b1 && joined)) begin
-                fd = fd_after(fd, pd_charge, joined);
+            if (rst === 1'b1 && joined)
+                pd_kept = 0.0;
+            else begin
+                fd = fd_after_transfer(fd, pd_charge, joined, pd_kept);
+                pd_kept = kept_charge(fd, joined);
                 if (joined)
                     fdx = fd;
             end
@@ -658,6 +717,9 @@ module saslin_column (
             $fatal(1, "saslin_column: fd_floor %g V lies outside the junction model", fd_floor);
         if (!(fd_floor_hcg > -phi_bottom && fd_floor_hcg > -phi_side && fd_floor_hcg < fd_reset_hcg))
             $fatal(1, "saslin_column: fd_floor_hcg %g V lies outside the junction model", fd_floor_hcg);
+        if (!(kept_rate(fd_reset, 1'b1) >= 0.0 && kept_rate(fd_floor, 1'b1) >= 0.0
+              && kept_rate(fd_reset_hcg, 1'b0) >= 0.0 && kept_rate(fd_floor_hcg, 1'b0) >= 0.0))
+            $fatal(1, "saslin_column: the charge kept off FD falls with FD between the reset level and the floor");
         if (!(vrst < vdcg + phi_cor))
             $fatal(1, "saslin_column: the correction junction is not defined up to vrst");
         if (!(follower_gain(fd_floor) > 0.0 && follower_gain(fd_floor_hcg) > 0.0

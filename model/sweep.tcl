@@ -49,7 +49,7 @@ proc run_model {folder params charges} {
     set results [file join $folder sweep_model.txt]
     write_lines $grid $charges
     set binary [file join $folder sweep_tb.vvp]
-    exec iverilog -g2012 -o $binary [file join $::here model_tb.sv] \
+    exec iverilog -g2012 -I [file join $::here .. rtl] -o $binary [file join $::here model_tb.sv] \
         [file join $::here saslin_column.sv] 2>@1
     exec vvp -n $binary +saslin_column=$params +grid=$grid +results=$results \
         > [file join $folder sweep_tb.log] 2>@1

@@ -278,7 +278,7 @@ module sequencer_tb;
         real fd_transferred;
         transferred_charge = exposure_charge;
         exposure_charge    = 0.0;
-        fd_transferred     = column.fd_after(reset_level(), transferred_charge, !row_hcg);
+        fd_transferred     = column.fd_after_transfer(reset_level(), transferred_charge, !row_hcg);
         expected_fd        = fd_transferred;
         expected_sample    = column.out_reset + model_offset(row_code)
                              + model_gain(row_code)
