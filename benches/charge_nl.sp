@@ -5,7 +5,9 @@ charge nonlinearity of the column at gain 1
 * One row per charge. The full-scale charge is found first at this corner,
 * as the one that moves FD by the mode's swing from its post-reset level
 * (0.8 V in LCG, 0.6 V in HCG); then eleven rows run from zero to full scale.
-* In HCG (hcg = 1) dcg falls 0.1 us before rst, as the sequencer drives it.
+* In HCG (hcg = 1) dcg falls 0.1 us before rst, as the sequencer drives it,
+* and the sample comes later, at the end of the mode's Amplify step, which
+* the sequencer's row timing sets.
 * A failed meas leaves -999 behind, which the post script refuses. The tx
 * edges of the last row are timed from the bench's command edges, so they
 * include the shifter and driver delays.
@@ -24,13 +26,25 @@ charge nonlinearity of the column at gain 1
 .include $ROOT/build/xschem/sim/cap_array.spice
 .include $ROOT/build/xschem/sim/amp_switches.spice
 
+.include $ROOT/build/rtl/row_timing.spice
+
 .param qsig = 0
 .param row_load = 100f
 .param hcg = 0
 .csparam swing = {0.8 - 0.2 * hcg}
 
-* HCG runs take steps of at most 2 ns: FD is six times smaller there, and
-* at 10 ns single rows of the tt grid read FD 1.2 mV off the curve.
+* Amplify starts at the tx fall command (6 us), and shs pulses in its last
+* clock.
+.csparam sample_time = {6u + clock * ((1 - hcg) * amplify_clocks + hcg * amplify_hcg_clocks - 1)}
+.csparam stop_time   = {6u + clock * ((1 - hcg) * amplify_clocks + hcg * amplify_hcg_clocks)}
+
+* HCG runs take steps of at most 2 ns, LCG runs 10 ns. Over the whole grid,
+* sampled at each mode's shs: HCG at 2 ns reads the nonlinearity within
+* 0.003 % of full scale and the full-scale charge within 0.16 % of a 1 ns
+* run (tt). At 10 ns HCG moves the post-reset FD level by 1.4 mV (tt) and
+* the full-scale charge by 0.4 %; at 5 ns (tt) and 3 ns (ss_hot) it moves
+* the nonlinearity by about 0.02 %. LCG at 10 ns agrees with 2 ns within
+* 0.004 % and 0.7 mV at tt and ss_hot.
 .csparam step_limit = {10n - 8n * hcg}
 
 * supplies and bench levels
@@ -51,7 +65,7 @@ cvdcg   vdcg     vss  10p
 * row controls in the 1.2 V domain, 1 ns edges, 2 kOhm drivers
 * held in reset until 1 us (photodiode reset), row from 1 us:
 * FD reset to 3 us, column settles to 4.5 us, reference at 4.95 us,
-* transfer 5 to 6 us, sample at 7.45 us
+* transfer 5 to 6 us, sample at 7.45 us in LCG
 vrst    rst_s    vss  pwl(0 {vddl} 3u {vddl} 3.001u 0)
 vtx     tx_s     vss  pwl(0 {vddl} 0.5u {vddl} 0.501u 0 5u 0 5.001u {vddl} 6u {vddl} 6.001u 0)
 vsel    sel_s    vss  pwl(0 0 1u 0 1.001u {vddl})
@@ -73,24 +87,28 @@ xdut    pd col out rst_l tx_l sel_l dcg_l amp_rst_l en_g2_l en_g4_l vrst vref vd
 ccol    col      vss  2p
 cout    out      vss  1p
 
-.option method=gear reltol=1e-4
+* KLU takes the HCG runs, the bench's longest, about 8 % faster than the
+* default solver, with the same figures; the shorter LCG runs take about 8 %
+* longer.
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(out) v(xdut.xpix.fd) v(xdut.tx) v(tx_s) v(vddl)
 
-* full-scale charge, three passes from a first guess of C_FD (5.5 fF in
-* LCG, 1.25 fF in HCG)
+* full-scale charge, two passes from a first guess of C_FD (5.5 fF in
+* LCG, 1.25 fF in HCG); the second leaves the full-scale row within 0.25 mV
+* of the mode's swing at every corner (the post script allows 10 mV)
 let guess = swing * (5.5e-15 - 4.25e-15 * (0.8 - swing) / 0.2)
 echo "swing_v = $&swing" > charge_nl_mode.txt
 set charge = "$&guess"
-repeat 3
+repeat 2
   alterparam qsig = $charge
   reset
-  tran 2n 7.5u 0 $&step_limit
+  tran 2n $&stop_time 0 $&step_limit
   let fd_ref = -999
   let fd_sig = -999
   meas tran fd_ref find v(xdut.xpix.fd) at=4.95u
-  meas tran fd_sig find v(xdut.xpix.fd) at=7.45u
+  meas tran fd_sig find v(xdut.xpix.fd) at=$&sample_time
   let next = $charge * swing / (fd_ref - fd_sig)
   echo "full-scale search: $charge C moves FD from $&fd_ref to $&fd_sig"
   set charge = "$&next"
@@ -105,15 +123,15 @@ foreach fraction 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   set charge = "$&row_charge"
   alterparam qsig = $charge
   reset
-  tran 2n 7.5u 0 $&step_limit
+  tran 2n $&stop_time 0 $&step_limit
   let fd_ref = -999
   let fd_sig = -999
   let out_ref = -999
   let out_sig = -999
   meas tran fd_ref find v(xdut.xpix.fd) at=4.95u
-  meas tran fd_sig find v(xdut.xpix.fd) at=7.45u
+  meas tran fd_sig find v(xdut.xpix.fd) at=$&sample_time
   meas tran out_ref find v(out) at=4.95u
-  meas tran out_sig find v(out) at=7.45u
+  meas tran out_sig find v(out) at=$&sample_time
   echo "$charge $&fd_ref $&fd_sig $&out_ref $&out_sig" >> charge_nl.txt
 
   * tx edges; the file keeps those of the last row

@@ -2,43 +2,53 @@ supply step between the samples of a row
 * =============================================================================
 * supply_step.sp  FD-referred error of a 10 mV rail step
 * =============================================================================
-* Each gain takes three runs that differ in one thing: a dark row, the same
-* row with one rail stepped by 10 mV between the reference sample and shs,
-* and a row with a known charge for the conversion. The step starts at
-* 6.5 us, once tx is off, and leaves 0.95 us before shs. rail picks the
-* source that steps: 0 vdd, 1 vrst, 2 vdcg.
+* Each gain takes five runs that differ in one thing: a dark row, the same
+* row with vdd, vrst or vdcg stepped by 10 mV between the reference sample
+* and shs, and a row with a known charge for the conversion. Every run ends
+* at shs, which comes at the end of the mode's Amplify step as the
+* sequencer's row timing sets it (as in charge_nl). The step starts 0.95 us
+* before shs, once tx is off.
 
 .include $ROOT/spice/column_amp.spice
 .include $ROOT/spice/saslin_column.spice
 
-.param hcg      = 0
-.param rail     = 0
-.param row_load = 100f
-.param step     = 0
-.param charged  = 0
-.param known_e  = 1000
-.param gain4    = 0
-.param qsig     = {charged * known_e * 1.602177e-19}
+.include $ROOT/build/rtl/row_timing.spice
+
+.param hcg       = 0
+.param row_load  = 100f
+.param step_vdd  = 0
+.param step_vrst = 0
+.param step_vdcg = 0
+.param charged   = 0
+.param known_e   = 1000
+.param gain4     = 0
+.param qsig      = {charged * known_e * 1.602177e-19}
 .csparam known_e = {known_e}
-.csparam stepped_rail = {rail}
+
+* Amplify starts at the tx fall command (6 us), and shs pulses in its last
+* clock; the rail steps in 20 ns
+.param shs_time  = {6u + clock * ((1 - hcg) * amplify_clocks + hcg * amplify_hcg_clocks - 1)}
+.param step_time = {shs_time - 0.95u}
+.csparam sample_time = {shs_time}
 
 * supplies and bench levels, each with its step
-vdd     vdd      0    pwl(0 {vdd} 6.5u {vdd} 6.52u {vdd + step * (rail == 0)})
+vdd     vdd      0    pwl(0 {vdd} {step_time} {vdd} {step_time + 20n} {vdd + step_vdd})
 vddl    vddl     0    {vddl}
 vss     vss      0    0
 iref    iref     vss  5u
-vvrst   vrst_src vss  pwl(0 1.5 6.5u 1.5 6.52u {1.5 + step * (rail == 1)})
+vvrst   vrst_src vss  pwl(0 1.5 {step_time} 1.5 {step_time + 20n} {1.5 + step_vrst})
 rvrst   vrst_src vrst 1k
 cvrst   vrst     vss  10p
 vvref   vref_src vss  1.0
 rvref   vref_src vref 1k
 cvref   vref     vss  10p
-vvdcg   vdcg_src vss  pwl(0 3.0 6.5u 3.0 6.52u {3.0 + step * (rail == 2)})
+vvdcg   vdcg_src vss  pwl(0 3.0 {step_time} 3.0 {step_time + 20n} {3.0 + step_vdcg})
 rvdcg   vdcg_src vdcg 1k
 cvdcg   vdcg     vss  10p
 
 * row controls in the 1.2 V domain, as in charge_nl: reference at 4.95 us,
-* transfer 5 to 6 us, shs at 7.45 us; in HCG dcg falls 0.1 us before rst
+* transfer 5 to 6 us, shs at 7.45 us in LCG; in HCG dcg falls 0.1 us
+* before rst
 vrst    rst_s    vss  pwl(0 {vddl} 3u {vddl} 3.001u 0)
 vtx     tx_s     vss  pwl(0 {vddl} 0.5u {vddl} 0.501u 0 5u 0 5.001u {vddl} 6u {vddl} 6.001u 0)
 vsel    sel_s    vss  pwl(0 0 1u 0 1.001u {vddl})
@@ -70,35 +80,50 @@ set num_threads=1
 set numdgt=10
 save v(out) v(xdut.xpix.fd)
 
-* dark (0), stepped (1) and known-charge (2) runs at each gain
+* dark (0), vdd (1), vrst (2) and vdcg (3) stepped, and known-charge (4)
+* runs at each gain
 set known = "$&known_e"
-print stepped_rail > supply_step.txt
+echo > supply_step.txt
 foreach gain 1 4
   alterparam gain4 = 0
   if $gain = 4
     alterparam gain4 = 1
   end
-  foreach run 0 1 2
-    alterparam step = 0
+  foreach run 0 1 2 3 4
+    alterparam step_vdd = 0
+    alterparam step_vrst = 0
+    alterparam step_vdcg = 0
     alterparam charged = 0
-    set step_v = 0
-    set charge_e = 0
+    set vdd_v = 0
+    set vrst_v = 0
+    set vdcg_v = 0
+    set charge = 0
     if $run = 1
-      alterparam step = 0.01
-      set step_v = 0.01
+      alterparam step_vdd = 0.01
+      set vdd_v = 0.01
     end
     if $run = 2
+      alterparam step_vrst = 0.01
+      set vrst_v = 0.01
+    end
+    if $run = 3
+      alterparam step_vdcg = 0.01
+      set vdcg_v = 0.01
+    end
+    if $run = 4
       alterparam charged = 1
-      set charge_e = $known
+      set charge = $known
     end
     reset
-    tran 2n 7.45u 0 10n
+    tran 2n $&sample_time 0 10n
     let out_shs = v(out)[length(v(out)) - 1]
     let fd_shs = v(xdut.xpix.fd)[length(v(out)) - 1]
     let gain = $gain
-    let step_v = $step_v
-    let charge_e = $charge_e
-    print gain step_v charge_e out_shs fd_shs >> supply_step.txt
+    let step_vdd = $vdd_v
+    let step_vrst = $vrst_v
+    let step_vdcg = $vdcg_v
+    let charge_e = $charge
+    print gain step_vdd step_vrst step_vdcg charge_e out_shs fd_shs >> supply_step.txt
     destroy all
   end
 end

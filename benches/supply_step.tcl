@@ -1,20 +1,24 @@
 #!/usr/bin/env tclsh
 # =============================================================================
-# supply_step.tcl  FD-referred error of a rail step, worse gain
+# supply_step.tcl  FD-referred error of a step on each rail, worse gain
 # =============================================================================
+# The record holds, at gains 1 and 4, a dark run, one run with a 10 mV step
+# on each of vdd, vrst and vdcg, and a run with a known charge. Each step's
+# error is read through its own gain's conversion: positive where the step
+# reads as signal. error_e is vdd's, the worse of the two gains;
+# vrst_error_e and vdcg_error_e the same for the other two rails.
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
+set rails {vdd vrst vdcg}
+set gains {1 4}
+set step 0.01
+
 set path [file join $env(SIGNOFF_DIR) supply_step.txt]
 set values [measure::read_values $path "supply step record"]
-set rail [dict get [measure::read_figures $path stepped_rail] stepped_rail]
-if {$rail != 0 && $rail != 1 && $rail != 2} {
-    error "supply_step: rail $rail is none of vdd (0), vrst (1) and vdcg (2)"
-}
-set rail [expr {int($rail)}]
 
 # one record per run
-set names {gain step_v charge_e out_shs fd_shs}
+set names {gain step_vdd step_vrst step_vdcg charge_e out_shs fd_shs}
 foreach name $names {
     if {![dict exists $values $name]} {
         error "supply_step: $path holds no $name"
@@ -32,22 +36,35 @@ foreach name $names {
     }
 }
 
-# dark, stepped and known-charge run of each gain
+# dark, stepped and known-charge runs of each gain
 set runs [dict create]
 for {set index 0} {$index < $count} {incr index} {
     foreach name $names {
         set $name [lindex [dict get $values $name] $index]
     }
-    if {$step_v == 0 && $charge_e == 0} {
-        set kind dark
-    } elseif {$charge_e == 0 && abs($step_v - 0.01) < 1e-9} {
-        set kind step
-    } elseif {$step_v == 0 && $charge_e > 0} {
+    set key [format %g $gain]
+    if {$key ni $gains} {
+        error "supply_step: a run at gain $key, which the bench does not take"
+    }
+    set stepped {}
+    foreach rail $rails {
+        set size [set step_$rail]
+        if {abs($size - $step) < 1e-9} {
+            lappend stepped $rail
+        } elseif {$size != 0} {
+            error "supply_step: a run steps $rail by [format %g $size] V, not by $step V"
+        }
+    }
+    if {[llength $stepped] > 1 || ([llength $stepped] == 1 && $charge_e != 0) || $charge_e < 0} {
+        error "supply_step: a run stepping {$stepped} with $charge_e electrons is none of dark, stepped and charge"
+    }
+    if {[llength $stepped] == 1} {
+        set kind [lindex $stepped 0]
+    } elseif {$charge_e > 0} {
         set kind charge
     } else {
-        error "supply_step: a run with a $step_v V step and $charge_e electrons is none of dark, step and charge"
+        set kind dark
     }
-    set key [format %g $gain]
     if {[dict exists $runs $key $kind]} {
         error "supply_step: two $kind runs at gain $key"
     }
@@ -55,15 +72,16 @@ for {set index 0} {$index < $count} {incr index} {
 }
 
 # errors in electrons through each gain's own conversion
-set errors {}
-foreach gain {1 4} {
-    foreach kind {dark step charge} {
+foreach rail $rails {
+    set errors($rail) {}
+}
+foreach gain $gains {
+    foreach kind [concat dark $rails charge] {
         if {![dict exists $runs $gain $kind]} {
             error "supply_step: no $kind run at gain $gain"
         }
     }
     lassign [dict get $runs $gain dark] out_dark fd_dark
-    lassign [dict get $runs $gain step] out_step fd_step
     lassign [dict get $runs $gain charge] out_charge fd_charge electrons
 
     set out_per_e [expr {($out_charge - $out_dark) / $electrons}]
@@ -74,16 +92,21 @@ foreach gain {1 4} {
     if {$fd_per_e <= 0} {
         error "supply_step: FD does not fall with charge at gain $gain"
     }
-
-    # positive where the step reads as signal
-    set error_e [expr {($out_step - $out_dark) / $out_per_e}]
-    set fd_error_e [expr {($fd_dark - $fd_step) / $fd_per_e}]
-    lappend errors $error_e
-
     puts [format "out_uv_per_e_gain%d = %.4f" $gain [expr {1e6 * $out_per_e}]]
-    puts [format "error_gain%d_e = %.4f" $gain $error_e]
-    puts [format "fd_error_gain%d_e = %.4f" $gain $fd_error_e]
+
+    foreach rail $rails {
+        lassign [dict get $runs $gain $rail] out_step fd_step
+        set error_e [expr {($out_step - $out_dark) / $out_per_e}]
+        set fd_error_e [expr {($fd_dark - $fd_step) / $fd_per_e}]
+        lappend errors($rail) $error_e
+
+        # vdd's figures keep their names from before vrst and vdcg were stepped
+        set prefix [expr {$rail eq "vdd" ? "" : "${rail}_"}]
+        puts [format "%serror_gain%d_e = %.4f" $prefix $gain $error_e]
+        puts [format "%sfd_error_gain%d_e = %.4f" $prefix $gain $fd_error_e]
+    }
 }
 
-puts "stepped_rail = $rail"
-puts [format "error_e = %.4f" [expr {abs([measure::worst_abs $errors])}]]
+puts [format "error_e = %.4f" [expr {abs([measure::worst_abs $errors(vdd)])}]]
+puts [format "vrst_error_e = %.4f" [expr {abs([measure::worst_abs $errors(vrst)])}]]
+puts [format "vdcg_error_e = %.4f" [expr {abs([measure::worst_abs $errors(vdcg)])}]]

@@ -181,14 +181,24 @@ test charge-7 {C_FD is the first step of FD's signal level, with TX's 25 mV feed
 # chain
 # -----------------------------------------------------------------------------
 
-# A chain record of six rows, 8 us apart from 4.25 us, on a 10 ns grid. In
-# each row FD falls by step from 1.45 V in the transfer step and out rises
-# by gain times that, times 1 + error / 100; rst falls from 3.3 V over
-# 330 ns at 2 us into the row. An HCG row has dcg falling from 3.0 V over
-# 300 ns at dcg_fall into the row, so half its swing comes 115 ns before
-# rst's at 1.9 us; in an LCG row dcg stays at 3.0 V unless dip sets the
-# depth of a 100 ns dip at 3 us. rows holds {gain hcg step error dcg_fall
-# dip} for each row.
+# A chain record of rows back to back from 4.25 us on a 10 ns grid, each
+# as long as its mode's row in the sequencer's row timing (8 us in LCG and
+# 8.8 us in HCG when this was written), so the row after the HCG row starts
+# at 45.05 us. sel is high from row start to Release. tx is high in the
+# transfer step and from Release on, and falls over 330 ns when Amplify
+# starts; shs is high in the last clock of Amplify. In each row FD falls by
+# step from 1.45 V when Amplify starts and out rises by gain times that,
+# times 1 + error / 100; rst falls from 3.3 V over 330 ns at 2 us into the
+# row. An HCG row has dcg falling from 3.0 V over 300 ns at dcg_fall into
+# the row, so half its swing comes 115 ns before rst's at 1.9 us; in an LCG
+# row dcg stays at 3.0 V unless dip sets the depth of a 100 ns dip at 3 us.
+# The photodiode current flows from 0.1 us into the transfer step to 0.1 us
+# before its end, unless window gives its start and end into the row.
+# rows holds {gain hcg step error dcg_fall dip ?window? ?amplify?} for each
+# row, where amplify overrides the mode's Amplify length in seconds.
+source [file join $root benches row_timing.tcl]
+set chain::timing [row_timing::read [file join $root rtl row_timing.svh]]
+
 proc chain::ramp {t start length from to} {
     if {$t <= $start} {
         return $from
@@ -199,44 +209,69 @@ proc chain::ramp {t start length from to} {
     expr {$from + ($to - $from) * ($t - $start) / $length}
 }
 
-proc chain::level {t edges} {
-    set level 0.0
-    foreach {edge to from} $edges {
-        set level [ramp $t $edge 10e-9 $from $to]
-        if {$t < $edge + 10e-9} {
-            break
-        }
-    }
-    return $level
-}
-
 proc chain::record {path rows} {
-    set columns {time v(out) v(xdut.xpix.fd) v(xdut.tx) v(shs_l) v(xdut.rst) v(xdut.dcg)}
+    variable timing
+
+    # in whole nanoseconds, so that edges fall on the grid exactly
+    set clock [row_timing::get $timing CLOCK_NS]
+    set transfer [expr {$clock * ([row_timing::get $timing FD_RESET_CLOCKS]
+        + [row_timing::get $timing SETTLE_CLOCKS] + [row_timing::get $timing SAMPLE_CLOCKS])}]
+    set amplify_start [expr {$transfer + $clock * [row_timing::get $timing TRANSFER_CLOCKS]}]
+    set release_length [expr {$clock * [row_timing::get $timing RELEASE_CLOCKS]}]
+
+    # start, Release and end of each row
+    set spans {}
+    set start 4250
+    foreach row $rows {
+        lassign $row gain hcg step error dcg_fall dip window amplify
+        if {$amplify eq {}} {
+            set amplify [expr {$clock * [row_timing::amplify_clocks $timing $hcg]}]
+        } else {
+            set amplify [expr {round($amplify * 1e9)}]
+        }
+        set release [expr {$amplify_start + $amplify}]
+        set end [expr {$start + $release + $release_length}]
+        lappend spans [list $start $release $end]
+        set start $end
+    }
+
+    set columns {time v(out) v(xdut.xpix.fd) v(xdut.tx) v(shs_l) v(xdut.rst) v(xdut.dcg) v(sel_l) @isig[current]}
     set channel [open $path w]
     puts $channel [join $columns " "]
-    for {set k 0} {$k <= 5230} {incr k} {
-        set t [expr {$k * 10e-9}]
-        set index [expr {int(floor(($t - 4.25e-6) / 8e-6))}]
-        set index [expr {$index < 0 ? 0 : $index > 5 ? 5 : $index}]
-        lassign [lindex $rows $index] gain hcg step error dcg_fall dip
-        set s [expr {$t - 4.25e-6 - 8e-6 * $index}]
+    set stop [expr {[lindex $spans end 2] + 50}]
+    for {set t 0} {$t <= $stop} {incr t 10} {
+        set index 0
+        while {$index < [llength $spans] - 1 && $t >= [lindex $spans $index 2]} {
+            incr index
+        }
+        lassign [lindex $rows $index] gain hcg step error dcg_fall dip window
+        lassign [lindex $spans $index] start release
+        set s [expr {$t - $start}]
+        if {$window eq {}} {
+            set window [list [expr {$transfer + 100}] [expr {$amplify_start - 100}]]
+        } else {
+            set window [lmap edge $window {expr {round($edge * 1e9)}}]
+        }
         set fd 1.45
         set out 1.0
-        if {$s >= 5.0e-6 && $s < 6.5e-6} {
+        if {$s >= $amplify_start && $s < $release} {
             set fd [expr {1.45 - $step}]
             set out [expr {1.0 + $gain * $step * (1.0 + $error / 100.0)}]
         }
-        set tx [expr {($s >= 4.0e-6 && $s < 5.0e-6) || $s >= 6.5e-6 || $s < 0 ? 3.3
-                      : $s >= 5.0e-6 && $s < 5.33e-6 ? 3.3 * (5.33e-6 - $s) / 0.33e-6 : 0.0}]
-        set shs [expr {$s >= 6.45e-6 && $s < 6.5e-6 ? 1.2 : 0.0}]
-        set rst [expr {$s < 2.0e-6 || $s >= 6.5e-6 ? 3.3 : [ramp $s 2.0e-6 0.33e-6 3.3 0.0]}]
+        set tx [expr {($s >= $transfer && $s < $amplify_start) || $s >= $release || $s < 0 ? 3.3
+                      : $s >= $amplify_start && $s < $amplify_start + 330
+                      ? 3.3 * ($amplify_start + 330 - $s) / 330.0 : 0.0}]
+        set shs [expr {$s >= $release - $clock && $s < $release ? 1.2 : 0.0}]
+        set sel [expr {$s >= 0 && $s < $release ? 1.2 : 0.0}]
+        set rst [expr {$s < 2000 || $s >= $release ? 3.3 : [ramp $s 2000 330 3.3 0.0]}]
         set dcg 3.0
-        if {$hcg && $s >= 0 && $s < 6.5e-6} {
-            set dcg [ramp $s $dcg_fall 0.3e-6 3.0 0.0]
-        } elseif {$dip ne {} && $s >= 3.0e-6 && $s < 3.1e-6} {
+        if {$hcg && $s >= 0 && $s < $release} {
+            set dcg [ramp $s [expr {round($dcg_fall * 1e9)}] 300 3.0 0.0]
+        } elseif {$dip ne {} && $s >= 3000 && $s < 3100} {
             set dcg [expr {3.0 - $dip}]
         }
-        puts $channel [join [list $t $out $fd $tx $shs $rst $dcg] " "]
+        set charge [expr {$s >= [lindex $window 0] && $s < [lindex $window 1] ? 1e-6 : 0.0}]
+        puts $channel [join [list [expr {$t * 1e-9}] $out $fd $tx $shs $rst $dcg $sel $charge] " "]
     }
     close $channel
 }
@@ -263,11 +298,12 @@ namespace eval chain {
     }
 }
 
-test chain-1 {errors, dcg lead and the worst row of a known record} -body {
+test chain-1 {errors, dcg lead, row starts and the worst row of a known record} -body {
     set output [lindex [chain::post $chain::known] 1]
     lmap name {row1_error_pct row2_error_pct row5_hcg row5_dcg_lead_ns row5_fd_step_v
-               row6_error_pct gain_error_pct} {figure $output $name}
-} -result {0.500 1.000 1 115.0 0.1500 1.500 2.500}
+               row6_error_pct row5_start_us row6_start_us row5_sample_us row6_sample_us
+               hcg_gain_error_pct gain_error_pct} {figure $output $name}
+} -result {0.500 1.000 1 115.0 0.1500 1.500 36.245 45.045 7.275 6.475 2.500 2.500}
 
 test chain-2 {the worst row is found in the first row as in the last} -body {
     set first [lreplace $chain::known 0 0 {1 0 0.76 -3.25 {} {}}]
@@ -291,7 +327,7 @@ test chain-5 {a dip that stays above half the swing is not an edge} -body {
 } -result 2.500
 
 test chain-6 {a dcg that never falls prints no figure} -body {
-    lassign [chain::post [lreplace $chain::known 4 4 {4 0 0.15 -2.5 {} {}}]] status output
+    lassign [chain::post [lreplace $chain::known 4 4 {4 0 0.15 -2.5 {} {} {} 2.3e-6}]] status output
     lassign [chain::post [lreplace $chain::known 4 4 {4 1 0.15 -2.5 1.9e-6 {}}]] good
     list $status [regexp {gain_error_pct =} $output] $good
 } -result {1 0 0}
@@ -302,13 +338,43 @@ test chain-7 {a record without the dcg line fails} -body {
     set lines [split [string trim [tcltest::viewFile full.txt $folder]] "\n"]
     set channel [open [file join $folder chain.txt] w]
     foreach line $lines {
-        puts $channel [join [lrange [regexp -all -inline {\S+} $line] 0 end-1] " "]
+        puts $channel [join [lreplace [regexp -all -inline {\S+} $line] 6 6] " "]
     }
     close $channel
     set env(SIGNOFF_DIR) $folder
     set status [catch {exec tclsh [file join $root benches chain.tcl] 2>@1} output]
     removeDirectory chain_short
     list $status [regexp {gain_error_pct =} $output] [string match "*no column 'v(xdut.dcg)'*" $output]
+} -result {1 0 1}
+
+test chain-8 {the HCG figure is the HCG row's alone, the other the worst of all rows} -body {
+    set output [lindex [chain::post [lreplace $chain::known 5 5 {4 0 0.19 -3.75 {} {}}]] 1]
+    list [figure $output hcg_gain_error_pct] [figure $output gain_error_pct]
+} -result {2.500 3.750}
+
+test chain-9 {a charge window that opens before tx rises prints no figure} -body {
+    lassign [chain::post [lreplace $chain::known 1 1 {2 0 0.38 -1.0 {} {} {3.95e-6 4.9e-6}}]] status output
+    list $status [regexp {gain_error_pct =} $output] [string match "*row 2 charge window lies outside*" $output]
+} -result {1 0 1}
+
+test chain-10 {a charge window that closes after tx falls prints no figure} -body {
+    lassign [chain::post [lreplace $chain::known 4 4 {4 1 0.15 -2.5 1.9e-6 {} {4.1e-6 5.2e-6}}]] status output
+    list $status [regexp {gain_error_pct =} $output] [string match "*row 5 charge window lies outside*" $output]
+} -result {1 0 1}
+
+test chain-11 {an HCG row no longer than an LCG row prints no figure} -body {
+    lassign [chain::post [lreplace $chain::known 4 4 {4 1 0.15 -2.5 1.9e-6 {} {} 1.5e-6}]] status output
+    list $status [regexp {gain_error_pct =} $output] [string match "*row 5 lasts 8.000 us*" $output]
+} -result {1 0 1}
+
+test chain-12 {a record of five rows prints no figure} -body {
+    lassign [chain::post [lrange $chain::known 0 4]] status output
+    list $status [regexp {gain_error_pct =} $output] [string match "*rises 5 times*" $output]
+} -result {1 0 1}
+
+test chain-13 {a row without photodiode charge prints no figure} -body {
+    lassign [chain::post [lreplace $chain::known 2 2 {4 0 0.19 0.75 {} {} {0 0}}]] status output
+    list $status [regexp {gain_error_pct =} $output] [string match "*row 3 gets no photodiode charge*" $output]
 } -result {1 0 1}
 
 # -----------------------------------------------------------------------------
@@ -356,21 +422,28 @@ test cfd-8 {no record fails} -body {
 # supply_step
 # -----------------------------------------------------------------------------
 
-test supply-step-1 {each gain through its own conversion; gain 1 is worse} -body {
-    set output [lindex [post supply_step.tcl {supply_step_gain1_worse.txt supply_step.txt}] 1]
-    lmap name {out_uv_per_e_gain1 error_gain1_e fd_error_gain1_e out_uv_per_e_gain4 error_gain4_e
-               stepped_rail error_e} {figure $output $name}
-} -result {27.5000 -7.2727 -0.3636 110.0000 -2.0000 0 7.2727}
+# The cases hold a dark, a vdd, a vrst, a vdcg and a known-charge run at
+# gains 1 and 4: 27.5 uV per electron at the output at gain 1, 110 uV at
+# gain 4, and 27.5 uV at FD at both.
 
-test supply-step-2 {gain 4 worse, and its runs first} -body {
+test supply-step-1 {each rail through each gain's own conversion; vdd and vdcg worse at gain 1, vrst at gain 4} -body {
+    set output [lindex [post supply_step.tcl {supply_step_gain1_worse.txt supply_step.txt}] 1]
+    lmap name {out_uv_per_e_gain1 error_gain1_e fd_error_gain1_e vrst_error_gain1_e vrst_fd_error_gain1_e
+               vdcg_error_gain1_e vdcg_fd_error_gain1_e out_uv_per_e_gain4 error_gain4_e fd_error_gain4_e
+               vrst_error_gain4_e vrst_fd_error_gain4_e vdcg_error_gain4_e vdcg_fd_error_gain4_e
+               error_e vrst_error_e vdcg_error_e} {figure $output $name}
+} -result {27.5000 -7.2727 -0.3636 3.0000 2.0000 12.0000 12.0000 110.0000 -2.0000 -0.3636 -5.0000 0.0000 8.0000 8.0000 7.2727 5.0000 12.0000}
+
+test supply-step-2 {vdd and vdcg worse at gain 4, vrst at gain 1, with gain 4's runs first and in another order} -body {
     set output [lindex [post supply_step.tcl {supply_step_gain4_worse.txt supply_step.txt}] 1]
-    lmap name {error_gain1_e error_gain4_e error_e} {figure $output $name}
-} -result {-7.2727 -8.0000 8.0000}
+    lmap name {error_gain1_e error_gain4_e error_e vrst_error_gain1_e vrst_error_gain4_e vrst_error_e
+               vdcg_error_gain1_e vdcg_error_gain4_e vdcg_error_e} {figure $output $name}
+} -result {-7.2727 -8.0000 8.0000 -6.0000 4.0000 6.0000 2.0000 -3.0000 3.0000}
 
 test supply-step-3 {a step that reads as signal is positive} -body {
     set output [lindex [post supply_step.tcl {supply_step_vrst.txt supply_step.txt}] 1]
-    lmap name {stepped_rail error_gain1_e error_gain4_e error_e} {figure $output $name}
-} -result {1 1.0000 1.0000 1.0000}
+    lmap name {vrst_error_gain1_e vrst_error_gain4_e vrst_error_e} {figure $output $name}
+} -result {1.0000 1.0000 1.0000}
 
 test supply-step-4 {a failed value prints no error} -body {
     lassign [post supply_step.tcl {supply_step_failed.txt supply_step.txt}] status output
@@ -379,7 +452,7 @@ test supply-step-4 {a failed value prints no error} -body {
 
 test supply-step-5 {a missing stepped run fails} -body {
     lassign [post supply_step.tcl {supply_step_no_step.txt supply_step.txt}] status output
-    list $status [string match "*no step run at gain 4*" $output]
+    list $status [string match "*no vdd run at gain 4*" $output]
 } -result {1 1}
 
 test supply-step-6 {an output that falls with charge fails} -body {
@@ -390,13 +463,34 @@ test supply-step-7 {a value the deck never set fails} -body {
     lindex [post supply_step.tcl {supply_step_garbled.txt supply_step.txt}] 0
 } -result 1
 
-test supply-step-8 {a record without its rail fails} -body {
-    lindex [post supply_step.tcl {supply_step_no_rail.txt supply_step.txt}] 0
-} -result 1
+test supply-step-8 {a record without one rail's runs fails} -body {
+    lassign [post supply_step.tcl {supply_step_no_rail.txt supply_step.txt}] status output
+    list $status [regexp {error_e =} $output] [string match "*no vdcg run at gain 1*" $output]
+} -result {1 0 1}
 
 test supply-step-9 {no record fails} -body {
     lindex [post supply_step.tcl {}] 0
 } -result 1
+
+test supply-step-10 {a run that steps two rails at once fails} -body {
+    lassign [post supply_step.tcl {supply_step_two_rails.txt supply_step.txt}] status output
+    list $status [regexp {error_e =} $output]
+} -result {1 0}
+
+test supply-step-11 {two runs of one rail at one gain fail} -body {
+    lassign [post supply_step.tcl {supply_step_twice.txt supply_step.txt}] status output
+    list $status [string match "*two vrst runs at gain 1*" $output]
+} -result {1 1}
+
+test supply-step-12 {a record whose last run lacks its FD value fails} -body {
+    lassign [post supply_step.tcl {supply_step_truncated.txt supply_step.txt}] status output
+    list $status [regexp {error_e =} $output]
+} -result {1 0}
+
+test supply-step-13 {a step other than 10 mV fails} -body {
+    lassign [post supply_step.tcl {supply_step_odd_step.txt supply_step.txt}] status output
+    list $status [string match "*steps vrst by 0.02*" $output]
+} -result {1 1}
 
 # -----------------------------------------------------------------------------
 # uncorrected: a deck run without the correction junction
