@@ -60,8 +60,8 @@ build/rtl/row_timing.spice: rtl/row_timing.svh benches/row_timing.tcl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 AMP_LVS := $(patsubst %,build/xschem/lvs/%.spice,ota cap_array amp_switches)
 
-layout: build/layout/column_amp.gds build/layout/column_amp.spice build/layout/column_source.gds \
-        build/layout/pixel.gds build/layout/pixel_tile.gds
+layout: build/layout/column_amp.gds build/layout/column_amp.spice build/layout/column_amp_pex.spice \
+        build/layout/column_source.gds build/layout/pixel.gds build/layout/pixel_tile.gds
 
 # each drawn cell prints its size, which the log must hold
 build/layout/%.gds: layout/%.tcl
@@ -77,6 +77,12 @@ build/layout/pixel_tile.gds: build/layout/pixel.gds build/layout/column_source.g
 build/layout/column_amp.spice: $(AMP_LVS) spice/column_amp.spice
 	@mkdir -p build/layout
 	cat $^ > $@
+
+# the amplifier as simulated: Magic's flat extraction with its fingers merged
+build/layout/column_amp_pex.spice: build/layout/column_amp.gds layout/column_amp_pex.tcl layout/fingers.tcl
+	cd build/layout && $(MAGIC) ../../layout/column_amp_pex.tcl </dev/null >column_amp_pex.log 2>&1
+	@test -s build/layout/column_amp_fingers.spice || { tail -20 build/layout/column_amp_pex.log; exit 1; }
+	tclsh layout/fingers.tcl build/layout/column_amp_fingers.spice $@
 
 layout-plot: build/layout/column_amp.gds build/layout/column_source.gds build/layout/pixel.gds \
              build/layout/pixel_tile.gds

@@ -43,9 +43,7 @@ xamp    col out vref amp_rst amp_rst_b en_g2 en_g2_b en_g4 en_g4_b
 +       vbp vbpc vbn vbnc vdd vss vdcg column_amp
 cload   out      vss  1p
 
-* KLU takes a run about 6 % faster than the default solver, with the same
-* figures.
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -136,9 +136,7 @@ xdut    pd col out rst_l tx_l sel_l dcg_l amp_rst_l en_g2_l en_g4_l vrst vref vd
 ccol    col      vss  2p
 cout    out      vss  1p
 
-* KLU solves the sparse matrix faster than the default solver, with the
-* same results.
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

@@ -87,21 +87,19 @@ xdut    pd col out rst_l tx_l sel_l dcg_l amp_rst_l en_g2_l en_g4_l vrst vref vd
 ccol    col      vss  2p
 cout    out      vss  1p
 
-* KLU takes the HCG runs, the bench's longest, about 8 % faster than the
-* default solver, with the same figures; the shorter LCG runs take about 8 %
-* longer.
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(xdut.xpix.fd) v(xdut.tx) v(tx_s) v(vddl)
 
-* full-scale charge, two passes from a first guess of C_FD (5.5 fF in
-* LCG, 1.25 fF in HCG); the second leaves the full-scale row within 0.25 mV
-* of the mode's swing at every corner (the post script allows 10 mV)
-let guess = swing * (5.5e-15 - 4.25e-15 * (0.8 - swing) / 0.2)
+* full-scale charge, one pass from a first guess of the charge per volt
+* of FD (8.0 fF in LCG, 1.14 fF in HCG, the typical values within a few
+* percent at every corner); the post script holds the full-scale row to
+* the mode's swing within 10 mV
+let guess = swing * (8.0e-15 - 6.86e-15 * (0.8 - swing) / 0.2)
 echo "swing_v = $&swing" > charge_nl_mode.txt
 set charge = "$&guess"
-repeat 2
+repeat 1
   alterparam qsig = $charge
   reset
   tran 2n $&stop_time 0 $&step_limit

@@ -460,8 +460,10 @@ square via4 $x $y_tie 0.1
 wire4 $x $y_tie $x [jog vss $x]
 
 # -----------------------------------------------------------------------------
-# Trunks, stacks and port labels
+# Trunks, stacks and labels
 # -----------------------------------------------------------------------------
+# Every trunk is labelled, so that the inner nets keep their names in the
+# extracted netlist (sum, in2 and in4 are probed by the benches).
 
 foreach net [concat $trunks sum] {
     set x $trunk_x($net)
@@ -480,9 +482,9 @@ foreach net [concat $trunks sum] {
         }
         square via3 $x $y 0.1
     }
+    box values [um [expr {$x - 0.15}]] [um $y_low] [um [expr {$x + 0.15}]] [um [expr {$y_low + 0.3}]]
+    label $net c metal4
     if {$net in $ports} {
-        box values [um [expr {$x - 0.15}]] [um $y_low] [um [expr {$x + 0.15}]] [um [expr {$y_low + 0.3}]]
-        label $net c metal4
         port make [expr {[lsearch $ports $net] + 1}]
     }
 }
