@@ -92,14 +92,18 @@ cout    out      vss  1p
 set num_threads=1
 save v(out) v(xdut.xpix.fd) v(xdut.tx) v(tx_s) v(vddl)
 
-* full-scale charge, one pass from a first guess of the charge per volt
-* of FD (8.0 fF in LCG, 1.14 fF in HCG, the typical values within a few
-* percent at every corner); the post script holds the full-scale row to
-* the mode's swing within 10 mV
+* full-scale charge from a first guess of the charge per volt of FD
+* (8.0 fF in LCG, 1.14 fF in HCG, the typical values within a few percent
+* at every corner). A pass whose FD step misses the mode's swing by more
+* than a tenth, as without the correction junction, is followed by another
+* from its own figure, at most three in all. The post script holds the
+* full-scale row to the swing within 10 mV.
 let guess = swing * (8.0e-15 - 6.86e-15 * (0.8 - swing) / 0.2)
 echo "swing_v = $&swing" > charge_nl_mode.txt
 set charge = "$&guess"
-repeat 1
+set passes = 0
+set miss = 1
+while $passes < 3 and abs($miss) > 0.1
   alterparam qsig = $charge
   reset
   tran 2n $&stop_time 0 $&step_limit
@@ -108,8 +112,12 @@ repeat 1
   meas tran fd_ref find v(xdut.xpix.fd) at=4.95u
   meas tran fd_sig find v(xdut.xpix.fd) at=$&sample_time
   let next = $charge * swing / (fd_ref - fd_sig)
+  let step_miss = (fd_ref - fd_sig) / swing - 1
+  let count = $passes + 1
   echo "full-scale search: $charge C moves FD from $&fd_ref to $&fd_sig"
   set charge = "$&next"
+  set miss = "$&step_miss"
+  set passes = "$&count"
   destroy all
 end
 

@@ -530,3 +530,78 @@ names the drawn pixel.
    after the redirect had emptied the table. The model parameter recipe
    had met the same fault and reads the commit first. Fix: the crossings
    recipe reads the commit before the run as well.
+
+9 Row timing, model full scale and run time
+===========================================
+
+The figures below come from single ``signoff sim signoff/saslin.toml`` runs
+of the bench named, at tt unless an entry names the corner.
+
+9.1 HCG sample taken before the column settled
+   With one row timing for both modes, shs came 1.45 us after the tx fall
+   command, and in HCG the column's time constant is 224 to 261 ns against
+   138 to 162 ns in LCG. The chain's HCG row read 2.511 % of gain error at
+   tt and 3.227 % at ff_hot, against 1.12 to 1.19 % in its LCG rows, and the
+   model reported every HCG sample as early. A faster column would have
+   needed more column current in every row of both modes. Fix: the Amplify
+   step of an HCG row is 46 clocks instead of 30 (rtl/row_timing.svh), so
+   shs comes 2.25 us after the command, more than seven time constants
+   after the tx line is off. The chain's HCG row then reads 1.153 % at tt.
+
+9.2 A deck parameter taken from another .csparam
+   charge_nl.sp first set its stop time as the sample time plus one clock,
+   with both as .csparam lines. ngspice refused the deck ("Cannot compute
+   substitute"), because a .csparam is not a .param that another expression
+   can read. Fix: each is written out from the row timing's .param lines.
+
+9.3 Model full scale 6 % high in HCG
+   The model's output swing at the HCG full-scale charge was 5.9 % above
+   the transistors' at tt (7.6 % at ss_cold), and 1.5 % in LCG. A transient
+   of the pixel with its row drivers showed why: while tx is high pd and
+   TX's channel are joined to FD, and when TX goes off pd keeps about 0.12
+   fF for every volt that FD has fallen, about a tenth of the HCG signal.
+   In a dark row pd hands FD part of its own charge, so FD falls 26 mV with
+   no signal. The model had put the whole charge on FD. Fix: the model
+   carries the charge that stays off FD as a function of FD's level after
+   the transfer, fitted from that transient (benches/model_transfer.sp) at
+   each corner, not from the charge_nl grid it is compared against. The
+   full-scale difference is then 0.04 to 0.11 % in both modes.
+
+9.4 Sequencer testbench after the model change
+   With the charge kept on pd, the sequencer testbench reported 95
+   failures and 21 unsettled HCG rows, because it still computed FD after a
+   transfer with the function that puts the whole charge on FD. Fix: it
+   calls the model's own function for the charge that reaches FD.
+
+9.5 Time steps in the quiet parts of the row (not kept)
+   The HCG charge_nl runs need steps of at most 2 ns. With 10 ns the
+   post-reset FD level moved 1.4 mV and the full-scale charge 0.4 %, which
+   would take most of the model's 0.5 % full-scale budget. Steps of 2 ns
+   forced only through each edge of the row (a pulse source with a limited
+   pulse count), with 10 ns elsewhere, left the same 1.3 mV, because FD
+   floats between the edges and its charge drifts with the longer steps.
+   The HCG runs keep 2 ns throughout.
+
+9.6 Operating point lost with KLU
+   KLU had made the HCG charge_nl runs about 8 % faster. With the merged
+   amplifier netlist (9.7) the operating point of the 20 fF row-load runs
+   failed in gmin and source stepping ("singular matrix" at a PSP noise
+   node) at tt in both modes, while the default solver found it at once.
+   Fix: every transient deck uses the default solver again.
+
+9.7 Extracted amplifier fingers
+   The simulations spent most of their time in the drawn amplifier, which
+   Magic extracts as one device for each finger pair: 110 of the column's
+   about 145 MOS devices. Magic's own merge was tried first. "merge
+   aggressive" on the hierarchical GDS put a whole net's junction on one
+   finger and then multiplied it by m (2,150 um2 on one folding node), and
+   "merge conservative" on the flat layout kept the first finger's
+   junctions for all, so the tail had 15.6 um2 too much and the folding
+   nodes 1.5 to 3 um2 off. Fix: Magic's flat extraction with no merge, then
+   layout/fingers.tcl groups the fingers on the same nets and sizes and
+   shares their summed junction areas and perimeters out over m, so each net
+   keeps exactly what Magic extracted. The kit's models scale mismatch with
+   m. 110 devices become 21, the wiring capacitance is the same 864.6 fF,
+   settling reads 396.2 ns at ss_hot against 396.1 ns, and one transient
+   of the charge_nl deck, run side by side with the old netlist, took 8.6 s
+   instead of 13.7 s.
