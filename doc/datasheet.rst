@@ -13,8 +13,8 @@ saslin is one 4T pixel and its column readout for quantitative imaging, built
 from sg13_hv devices at 3.3 V on IHP SG13G2. The floating diffusion (FD) is
 read by a PMOS source follower in its own n-well with the bulk tied to its
 source, so the follower has no body effect and its gain stays flat over the
-FD swing. The charge nonlinearity at gain 1 is 0.035 % of full scale at
-typical, against a limit of 1.5 % (run R4 of section 5.1).
+FD swing. The charge nonlinearity at gain 1 is 0.034 % of full scale at
+typical, against a limit of 1.5 % (run R13 of section 5.1).
 
 The pixel has two conversion gain modes, chosen row by row. In the low
 conversion gain mode (LCG, the default) the DCG switch DG joins FD to fdx,
@@ -168,11 +168,13 @@ of 3.0 V and at ff_hot 0.6 V below vdd.
 4.1 Row
 -------
 
-A row takes 160 clocks (8 us). tx stays low from the start of a row until
-Transfer, so the charge integrated since the last Release is read. The
-photodiode is reset in Release, which starts its next exposure. The steps
-are listed in the following table; dcg is the same in every step of an LCG
-row.
+An LCG row takes 160 clocks (8 us) and an HCG row 176 clocks (8.8 us),
+because in HCG the column settles with a time constant about 1.6 times
+LCG's, so its Amplify step is longer. tx stays low from the start of a row
+until Transfer, so the charge integrated since the last Release is read.
+The photodiode is reset in Release, which starts its next exposure. The
+steps are listed in the following table; dcg is the same in every step of
+an LCG row. The step lengths are set once, in rtl/row_timing.svh.
 
 ============== ====== ====== ============================================
 Step           Clocks Length Levels
@@ -185,7 +187,8 @@ Column settles 30     1.5 us rst low, amp_rst high
 Reset sample   10     0.5 us amp_rst low; the reference is read 50 ns
                              before tx rises
 Transfer       20     1.0 us tx high
-Amplify        30     1.5 us tx low; shs high in the last clock
+Amplify, LCG   30     1.5 us tx low; shs high in the last clock
+Amplify, HCG   46     2.3 us tx low; shs high in the last clock
 Release        30     1.5 us sel low; rst, tx, dcg and amp_rst high
 Idle                         rst, dcg and amp_rst high, tx low (pd
                              integrates)
@@ -195,12 +198,13 @@ Reset (rst_n)                rst, tx, dcg and amp_rst high (pd held in
 
 tx rises within 3.2 to 29 ns and falls at 9.0 to 11.1 V/us through its
 tx_driver. It is below 50 mV 0.32 to 0.37 us after the fall command, so at
-least 1.08 us before shs, at every corner and every row load from 20 fF to
-2 pF (charge_nl bench, R4). rst falls through a driver of the same cell at
+least 1.08 us before shs in LCG and 1.88 us in HCG, at every corner and
+every row load from 20 fF to 2 pF (charge_nl bench, R13). In HCG shs then
+comes at least 7.2 column time constants after the tx line is off. rst falls through a driver of the same cell at
 the same slope, and dcg through one supplied from vdcg. Neither tx nor rst
-rises more than 4.9 mV above vdd as its fall starts (row_driver bench, R4).
-In the chain bench's HCG row dcg falls 100 to 126 ns before rst at the
-pixel (R4); DG is then open before RST, so DG's channel charge leaves
+rises more than 4.9 mV above vdd as its fall starts (row_driver bench, R13).
+In the chain bench's HCG row dcg falls 100 to 125 ns before rst at the
+pixel (R13); DG is then open before RST, so DG's channel charge leaves
 through fdx.
 
 4.2 Gain code and mode
@@ -232,9 +236,15 @@ extracted layouts (capacitance only) and every other block from its
 schematic with estimated wire loads. "Schematic" means that no block of the
 bench was drawn. "Model" figures come from the real-number model. signoff's
 own tables mark every such row "on the schematic", because each bench also
-holds blocks without a layout. The runs are listed in the following table;
-R1 to R3 are earlier runs, on the design before the conversion gain modes,
-that the design review record cites for its earlier findings.
+holds blocks without a layout. From R13 the column amplifier is simulated
+from the project's own extraction: Magic's flat extraction with the fingers
+of each device merged into one device with m, every net keeping the
+junction area and perimeter and the wiring capacitance that Magic
+extracted. The runs are listed in the following table; R1 to R3 are
+earlier runs, on the design before the conversion gain modes, that the
+design review record cites for its earlier findings. R4 to R12 were made
+before the longer HCG Amplify step; where R13 gives a figure, it replaces
+theirs.
 
 ==== =======================================================================
 Run  What was run
@@ -263,6 +273,12 @@ R11  ``signoff sim signoff/saslin.toml supply_step --corner tt`` with
      ``--at hcg=0`` and ``--at hcg=1``, on commit 340d694: four runs
 R12  ``make model-params`` on commit 0f29cec: the model bench at tt, which
      wrote model/typical.params
+R13  ``bash .ci/run``, which runs ``make test``, in a fresh clone of commit
+     8301a19 with an empty HOME: every configuration at the four corners,
+     SIGNOFF PASS for each, all eight planted faults caught, 14 min 23 s
+     of wall time on 8 cores
+R14  ``make model-params`` on commit 893efb1, which wrote
+     model/typical.params
 ==== =======================================================================
 
 Between a3af581 and 36dae4a the circuits and layouts are unchanged. The
@@ -293,48 +309,51 @@ blocks extracted, apart from the NMOS twin, which is a schematic.
      - HCG
      - Unit
      - Run
-   * - Charge nonlinearity at gain 1 over the mode's swing (LCG 0.8 V,
-       limit 1.5, stretch 0.7; HCG 0.6 V, project limit 0.2)
-     - 0.0347 / 0.0348 / 0.0385
-     - 0.065 / 0.091 / 0.117
-     - %
-     - R4
-   * - Same, row lines of 20 fF and 2 pF, worse of the two
-     - 0.0353 / 0.0353 / 0.0401
-     - 0.071 / 0.088 / 0.124
-     - %
-     - R4
-   * - Same, without the correction junction (HCG stretch 0.2, missed)
+   * - Charge nonlinearity at gain 1, 100 fF row lines (LCG 0.8 V swing,
+       limit 1.5, stretch 0.7)
+     - 0.0343 / 0.0343 / 0.0381
      - not run
-     - 0.257 / 0.257 / 0.332
      - %
-     - R4
+     - R13
+   * - Same, row lines of 20 fF and 2 pF, worse of the two (HCG 0.6 V
+       swing, project limit 0.2)
+     - 0.0357 / 0.0357 / 0.0403
+     - 0.0718 / 0.0871 / 0.1247
+     - %
+     - R13
+   * - Same, without the correction junction, 100 fF row lines (HCG
+       stretch 0.2, missed)
+     - not run
+     - 0.274 / 0.274 / 0.335
+     - %
+     - R13
    * - Charge nonlinearity, pixel alone
-     - 0.0339 to 0.0376
+     - 0.0339 to 0.0377
      - not run
      - %
-     - R6
+     - R13
    * - Charge nonlinearity, column source alone
-     - 0.0340 to 0.0382
+     - 0.0345 to 0.0378
      - not run
      - %
-     - R6
-   * - Full-scale charge (the charge that moves FD by the swing)
+     - R13
+   * - Full-scale charge (the charge that moves FD by the swing; HCG at
+       20 fF row lines)
      - 6.09 / 6.42 / 6.76
-     - 0.673 / 0.683 / 0.698
+     - 0.672 / 0.682 / 0.696
      - fC
-     - R4
+     - R13
    * - C_FD at the post-reset level (LCG 1.47 V, project limit at least
        4.5; HCG 1.37 V, project limit at most 1.8)
      - 7.49 / 7.89 / 8.30
      - 1.069 / 1.070 / 1.079
      - fF
-     - R4
+     - R13
    * - C_FD spread over the swing
      - 0.380 / 0.380 / 0.397
-     - 0.163 / 0.216 / 0.270
+     - 0.163 / 0.216 / 0.274
      - %
-     - R4
+     - R13
    * - C_FD spread without the correction junction, tt
      - 0.69
      - 1.869
@@ -344,35 +363,35 @@ blocks extracted, apart from the NMOS twin, which is a schematic.
      - 19.30 / 20.31 / 21.39
      - 148.4 / 149.7 / 149.9
      - uV/e-
-     - R4
+     - R13
    * - FD after reset release, both row loads (project limit LCG 1.42,
        HCG 1.3)
      - 1.4761 / 1.4765 / 1.4778
      - 1.4164 / 1.4202 / 1.4248
      - V
-     - R4
-   * - Output swing at full scale, gain 1
-     - 0.7901 / 0.7905 / 0.7908
-     - 0.5906 / 0.5917 / 0.5923
+     - R13
+   * - Output swing at full scale, gain 1 (HCG at 20 fF row lines)
+     - 0.7903 / 0.7905 / 0.7906
+     - 0.5924 / 0.5930 / 0.5931
      - V
-     - R4
+     - R13
    * - Chain gain error (limit 5): worst of the five LCG rows; the HCG row
-       at gain 4
-     - 1.16 / 1.19 / 1.24
-     - 2.07 / 2.51 / 3.23
+       at gain 4 (project limit 1.5)
+     - 1.155 / 1.187 / 1.236
+     - 1.105 / 1.153 / 1.236
      - %
-     - R4
+     - R13
    * - dcg fall before rst fall, chain
      - stays high
-     - 100.4 / 114.3 / 126.2
+     - 100.3 / 114.1 / 124.8
      - ns
-     - R4
+     - R13
    * - Follower nonlinearity at tt: PMOS; NMOS twin (schematic); their
        ratio (limit 0.5)
      - 0.0037 %; 0.170 %; 0.022
      - not run
      -
-     - R4
+     - R13
 
 The conversion gain is q over the C_FD of the cfd bench in the same run.
 The spreads are the range of C_FD over the mode's swing, from an AC run at
@@ -383,8 +402,8 @@ The chain runs the sequencer in co-simulation over six rows: LCG at gain 1
 at full scale, gain 2 at half, gain 4 at a quarter, gain 1 again, then an
 HCG row at gain 4 at a small charge and an LCG row at gain 4. Its gain
 error compares the output step with the gain times the FD step of each row.
-The HCG row's larger error is the column still settling at shs (section
-8).
+Each row's sample is taken at the end of its own mode's Amplify step, and
+the chain's post script finds the rows from the sequencer's own sel edges.
 
 5.3 Column amplifier and noise
 ------------------------------
@@ -394,14 +413,14 @@ The amplifier figures are given in the following table.
 ================================ ======== ======== ======== ===== ========= ===
 Parameter                        Min      Typ      Max      Unit  Netlist   Run
 ================================ ======== ======== ======== ===== ========= ===
-Gain-4 error, mean - 3 sigma,    -0.601   -0.577   -0.561   %     extracted R4
+Gain-4 error, mean - 3 sigma,    -0.566   -0.543   -0.526   %     extracted R13
 30 samples (limit +/-1)
-Gain-4 error, mean + 3 sigma     0.131    0.156    0.174    %     extracted R4
-Gain-4 error, sigma              0.122    0.122    0.122    %     extracted R4
-Settling to 0.1 % at gain 4      379.2    382.5    396.1    ns    extracted R4
+Gain-4 error, mean + 3 sigma     0.074    0.098    0.116    %     extracted R13
+Gain-4 error, sigma              0.107    0.107    0.107    %     extracted R13
+Settling to 0.1 % at gain 4      379.2    382.5    396.2    ns    extracted R13
 (limit 500)
-Phase margin, gain 1 (limit 60)  85.2     85.5     86.1     deg   extracted R4
-Phase margin, reset phase        63.8     63.9     64.4     deg   extracted R4
+Phase margin, gain 1 (limit 60)  85.2     85.5     86.1     deg   extracted R13
+Phase margin, reset phase        63.8     63.9     64.4     deg   extracted R13
 ================================ ======== ======== ======== ===== ========= ===
 
 The noise figures of each mode are given in the following table, at gain
@@ -420,17 +439,17 @@ The noise figures of each mode are given in the following table, at gain
      - 192.8 / 212.3 / 240.3
      - 253.1 / 280.6 / 375.4
      - uV
-     - R4
+     - R13
    * - Noise at FD in electrons (HCG project limit 3.0, aim 2.0)
      - 9.97 / 10.45 / 12.14
      - 1.69 / 1.88 / 2.53
      - e-
-     - R4
+     - R13
    * - Dynamic range over the LCG swing of 0.8 V (stretch 70)
      - 70.45 / 71.52 / 72.36
      - not printed
      - dB
-     - R4
+     - R13
 
 The noise is an estimate from .noise of two frozen configurations, because
 ngspice has no periodic noise analysis. It is the charge frozen on the
@@ -447,28 +466,29 @@ noise down less.
 -------------------
 
 The supply and bias figures are given in the following table. The supply
-step is 10 mV on vdd in 1 ns, 0.95 us before shs, so that it falls between
-the reference sample and shs; its error is the change of the sample
-referred to FD in electrons, the larger of gains 1 and 4.
+step is 10 mV in 20 ns on vdd, vrst or vdcg, one at a time, 0.95 us before
+shs in each mode, so that it falls between the reference sample and shs;
+its error is the change of the sample referred to FD in electrons, the
+larger of gains 1 and 4.
 
 ================================ ======== ======== ======== ===== ========= ====
 Parameter                        Min      Typ      Max      Unit  Netlist   Run
 ================================ ======== ======== ======== ===== ========= ====
-Column supply current from vdd,           91.2              uA    extracted R4
+Column supply current from vdd,           91.2              uA    extracted R13
 mean over a row (limit 120)
 OTA current                      72.50    72.65    72.77    uA    extracted R4
-Bias start-up after a 10 us      0.83     0.84     1.33     us    extracted R4
+Bias start-up after a 10 us      0.83     0.84     1.33     us    extracted R13
 supply ramp (limit 50)
-Level shifter delay, ss, -20 C,                    2.68     ns    schematic R4
+Level shifter delay, ss, -20 C,                    2.68     ns    schematic R13
 vddl 1.08 V, vdd 3.6 V, limit 10
-10 mV vdd step, LCG (project     0.30     0.30     0.46     e-    extracted R4
+10 mV vdd step, LCG (project     0.296    0.296    0.455    e-    extracted R13
 limit 1)
-10 mV vdd step, HCG (project     0.067    0.075    0.129    e-    extracted R4
+10 mV vdd step, HCG (project     0.082    0.089    0.143    e-    extracted R13
 limit 1)
-10 mV vrst step, LCG                      7.35              e-    extracted R11
-10 mV vrst step, HCG                      1.15              e-    extracted R11
-10 mV vdcg step, LCG                      47.2              e-    extracted R11
-10 mV vdcg step, HCG                      23.6              e-    extracted R11
+10 mV vrst step, LCG             7.342    7.353    7.361    e-    extracted R13
+10 mV vrst step, HCG             1.128    1.146    1.147    e-    extracted R13
+10 mV vdcg step, LCG             46.19    47.20    48.11    e-    extracted R13
+10 mV vdcg step, HCG             23.28    23.52    23.56    e-    extracted R13
 ================================ ======== ======== ======== ===== ========= ====
 
 The current drawn from vdcg (the dcg driver, the amp_rst level shifter and
@@ -492,6 +512,17 @@ takes the amplifier's gain and offset at each setting from a staircase on
 the extracted column amplifier, and compares the model with the transistors
 on the charge_nl grid of each mode.
 
+While tx is high, pd and TX's channel are joined to FD, and when TX goes off
+pd keeps part of the charge: about 0.12 fF for every volt that FD has
+fallen, a tenth of the HCG signal, and in a dark row pd hands FD some of its
+own charge, so FD falls about 26 mV in HCG with no signal. The model carries
+the charge kept off FD as a quadratic in FD's fall from its reset level,
+fitted at each corner and in each mode from a transient of the pixel with
+its row drivers at six charges (benches/model_transfer.sp), not from the
+charge_nl grid it is compared against. FD after a transfer is then the level
+at which FD's own charge, from C_FD(V), and the kept charge add up to the
+charge that left pd.
+
 For chip simulation the model also behaves where the circuit saturates or
 is driven too fast. FD stops at the level where the photodiode and FD stop
 taking charge, the column and the output at the levels that the block runs
@@ -508,45 +539,53 @@ it is reported. The model's figures are given in the following table.
 ================================ ======== ======== ======== ===== ========= ====
 Parameter                        Min      Typ      Max      Unit  Netlist   Run
 ================================ ======== ======== ======== ===== ========= ====
-Agreement of the LCG             0.0025   0.0033   0.0037   %     model     R4
+Agreement of the LCG             0.0042   0.0073   0.0116   %     model     R13
 nonlinearity curves (limit 0.2)
-Agreement of the HCG             0.080    0.101    0.132    %     model     R4
+Agreement of the HCG             0.0137   0.0139   0.0186   %     model     R13
 nonlinearity curves (project
-limit 0.2)
-Model C_FD at the reset level,   7.49     7.89     8.30     fF    model     R4
+limit 0.05)
+Full-scale swing against the     0.080    0.104    0.105    %     model     R13
+transistors', LCG (project
+limit 0.5)
+Full-scale swing against the     0.019    0.042    0.042    %     model     R13
+transistors', HCG (project
+limit 0.5)
+Samples reported as early, each  0        0        0               model     R13
+mode (project limit 0)
+Model C_FD at the reset level,   7.49     7.89     8.30     fF    model     R13
 LCG
-Model C_FD at the reset level,   1.072    1.075    1.084    fF    model     R4
+Model C_FD at the reset level,   1.072    1.075    1.084    fF    model     R13
 HCG
-Model capacitance of FD to vdcg,           0.338             fF    model     R12
+Model capacitance of FD to vdcg, 0.332    0.338    0.342    fF    model     R13
 HCG reset level (junction and
 FD's wiring)
-Model follower gain at the       0.99120  0.99127  0.99130        model     R4
+Charge kept off FD per volt of   0.115    0.123    0.131    fF    model     R13
+FD's fall, LCG
+Charge kept off FD per volt of   0.103    0.108    0.111    fF    model     R13
+FD's fall, HCG
+Model follower gain at the       0.99120  0.99127  0.99130        model     R13
 reset level
-Model charge nonlinearity, LCG   0.032    0.033    0.036    %     model     R4
-Model charge nonlinearity, HCG   0.015    0.021    0.027    %     model     R4
-Model full-scale swing, gain 1,  0.8015   0.8025   0.8031   V     model     R4
+Model charge nonlinearity, LCG   0.039    0.042    0.047    %     model     R13
+Model charge nonlinearity, HCG   0.074    0.082    0.109    %     model     R13
+Model full-scale swing, gain 1,  0.7911   0.7913   0.7913   V     model     R13
 LCG
-Model full-scale swing, gain 1,  0.617    0.627    0.637    V     model     R4
+Model full-scale swing, gain 1,  0.5927   0.5932   0.5934   V     model     R13
 HCG
-tx line off after its command    326      330      334      ns    extracted R4
-Column time constant, LCG        138      144      162      ns    extracted R4
-Column time constant, HCG        224      231      261      ns    extracted R4
-Amplifier time constant          15.7     17.1     19.8     ns    extracted R4
+tx line off after its command    326      330      334      ns    extracted R13
+Column time constant, LCG        138      144      162      ns    extracted R13
+Column time constant, HCG        224      231      261      ns    extracted R13
+Amplifier time constant          15.7     17.1     19.8     ns    extracted R13
 ================================ ======== ======== ======== ===== ========= ====
 
-The model's full-scale swing is 1.4 to 1.6 % above the transistors' in LCG
-and 4.4 to 7.6 % above in HCG, while the nonlinearity curves agree within
-0.004 % and 0.132 % of full scale. Part of the signal charge stays on the
-pd node and in the TX channel when the slow TX fall ends, and the model
-does not carry it; in HCG that charge is a larger share of the 0.6 V swing.
-The model reports 7 to 11 of the 11 samples of its HCG grid at the four
-corners as taken before the column has settled: the column's HCG time
-constant leaves more than 0.1 % of the swing at shs. The full linearity of
-101 charges through the model at every corner, with the transistors at tt,
-is recorded in doc/model_sweep.md (R9), in LCG. Over those 101 charges at
-tt the transistors give 0.0388 %, the model 0.0368 %, and the two curves
-differ by at most 0.0056 % of full scale; the model gives 0.035 to 0.040 %
-over the corners.
+The full-scale rows compare the output swing at the full-scale charge of
+the transistors' grid, so they hold the model's absolute gain; the
+agreement rows compare the shapes of the two nonlinearity curves. Each mode
+samples at the end of its own Amplify step, and the model reports no early
+sample at any corner. The full linearity of 101 charges through the model
+at every corner, with the transistors at tt, is recorded in
+doc/model_sweep.md (R9, before the charge kept on pd was modelled), in
+LCG. Over those 101 charges at tt the transistors gave 0.0388 %, the model
+0.0368 %, and the two curves differed by at most 0.0056 % of full scale.
 
 5.6 Sequencer
 -------------
@@ -556,18 +595,20 @@ The sequencer figures are given in the following table.
 =============================================== ================ ====
 Parameter                                       Value            Run
 =============================================== ================ ====
-Failed checks of the self-checking testbench    0                R4
-HCG rows that the model reports unsettled       15 (printed)     R4
-Unknown outputs after reset with unknown inputs 0                R4
-Routing violations                              0                R4
-Worst setup slack, slow and fast, 5 % derate    38.41 ns         R4
-Worst hold slack, slow and fast, 5 % derate     0.173 ns         R4
-Cells after synthesis (flip-flops)              97 (18)          R10
+Failed checks of the self-checking testbench    0                R13
+HCG rows that the model reports unsettled       0 (printed)      R13
+Unknown outputs after reset with unknown inputs 0                R13
+Routing violations                              0                R13
+Worst setup slack, slow and fast, 5 % derate    38.40 ns         R13
+Worst hold slack, slow and fast, 5 % derate     0.193 ns         R13
+Cells after synthesis (flip-flops)              101 (18)         R13
 Core                                            100.8 x 102.1 um R10
 =============================================== ================ ====
 
 The testbench drives the sequencer and, through its pins, the real-number
-model at its typical parameters. It checks the step lengths, tx low from
+model at its typical parameters, over 24 LCG and 23 HCG rows. It keeps its
+own statement of the row timing, apart from rtl/row_timing.svh, and checks
+the step lengths of each row in its own mode, tx low from
 row start until Transfer, the photodiode reset in Release and in sequencer
 reset, the decode of every gain code, enables that change only while
 amp_rst is high, dcg high in every LCG row and in reset, dcg falling two
@@ -575,9 +616,8 @@ clocks before rst in an HCG row and rising at Release, the mode read at row
 start, back-to-back rows, a reset in the middle of a row and the sampled
 output against the charge times the gain. It fails on every error that the
 model reports in an LCG row, so a sequencer whose steps are all half as
-long fails it (a planted fault of R4). In HCG rows the model's unsettled
-reports are counted and printed, not failed, for the reason given in
-section 5.5.
+long fails it (a planted fault of R13). In HCG rows the model's unsettled
+reports are counted and printed; there are none.
 
 6 Curves
 ========
@@ -627,9 +667,9 @@ pixel. The figures of section 5 hold for 20 fF (one pixel) to 2 pF (1,000
 pixels) on each line. Each of tx and rst is ramped down by its own
 tx_driver through a 97 fF cap_cmim from the pull-down gate to the line,
 charged by the driver's own 1 uA mirror branch, so the slope stays between
-9.0 and 11.1 V/us over that range (R4). The slope is slow enough that TX
+9.0 and 11.1 V/us over that range (R13). The slope is slow enough that TX
 channel charge does not spill back into pd, and the line is low at least
-1.08 us before shs. While a line is high its pull-down gate waits at a
+1.08 us before shs in LCG and 1.88 us in HCG. While a line is high its pull-down gate waits at a
 replica of its threshold, and the pull-up turns off over about 15 ns, so
 the line does not rise above vdd when its fall starts. Each driver holds
 about 4 uA in its pull-down while its line is high. A line of more than
@@ -649,10 +689,11 @@ settle the reference within the Column settles step (1.5 us) to hold the
 CDS reference.
 
 vrst is also coupled to FD through RST's drain and fdx's wiring while RST
-is off: a 10 mV step on vrst between the reference sample and shs gives
-7.35 electrons in LCG and 1.15 in HCG at tt (R11). To hold that error below
-one electron, vrst may move by at most 1.3 mV in LCG and 8.7 mV in HCG
-between the two samples of a row, about 2.5 us apart.
+is off: a 10 mV step on vrst between the reference sample and shs gives at
+most 7.36 electrons in LCG (ss_cold) and 1.15 in HCG (ss_cold) over the four
+corners (R13). To hold that error below one electron, vrst may move by at
+most 1.3 mV in LCG and 8.7 mV in HCG between the two samples of a row,
+about 2.5 us apart in LCG and 3.3 us in HCG.
 
 7.3 The HCG mode and vdcg
 -------------------------
@@ -664,22 +705,22 @@ every row and the next row may be in either mode. The mode is chosen row
 by row: one exposure is read at one gain only, because reading it at both
 would need a second column amplifier.
 
-HCG trades full well for noise. At tt the HCG full scale is 0.683 fC
+HCG trades full well for noise. At tt the HCG full scale is 0.682 fC
 (4,260 electrons) against LCG's 6.42 fC (40,070 electrons), and the noise
 1.88 against 10.45 electrons, so HCG's dynamic range is about 67 dB and
-LCG's 72 dB (R4; the HCG figure is the ratio of those two printed figures,
-not a row). HCG is the mode for low signals, up to about a tenth of LCG's
-full scale; its charge nonlinearity is 0.065 to 0.117 % over its 0.6 V
+LCG's 72 dB (R13; the HCG figure is the ratio of those two printed
+figures, not a row). An HCG row takes 8.8 us against LCG's 8 us. HCG is the mode for low signals, up to about a tenth of LCG's
+full scale; its charge nonlinearity is 0.067 to 0.125 % over its 0.6 V
 swing.
 
 vdcg sets the dcg line's high level, the correction junction's well and
 the amplifier reset switch's well and gate swing. All three face a node
 that floats through the read, so vdcg must be quiet: a 10 mV step on vdcg
-between the reference sample and shs gives 47.2 electrons in LCG and 23.6
-in HCG at tt (R11), through DG's gate in LCG, the junction in HCG and the
-reset switch in both. To hold that error below one electron, vdcg may move
-by at most 0.21 mV in LCG and 0.42 mV in HCG between the two samples of a
-row. vdcg carries no signal current during the read; it is a reference
+between the reference sample and shs gives at most 48.1 electrons in LCG
+(ff_hot) and 23.6 in HCG (ss_hot) over the four corners (R13), through
+DG's gate in LCG, the junction in HCG and the reset switch in both. To hold
+that error below one electron, vdcg may move by at most 0.21 mV in LCG and
+0.42 mV in HCG between the two samples of a row. vdcg carries no signal current during the read; it is a reference
 level, to be filtered or regulated as such and not taken from vdd. It
 must stay at least 0.9 V above FD in every phase, so that the correction
 junction stays reverse-biased (design failure log, 8.2); 3.0 V was run at
@@ -689,32 +730,26 @@ every corner.
 ======================
 
 Every row of the specification is built and met at every corner, with
-margins of at least 20 % on settling (396.1 ns against a 400 ns target) and
-on the gain-4 bound (-0.601 % against a 0.8 % target), and every HCG and
-supply-step row of the project is met at every corner. The following limits
-of this datasheet are stated plainly.
+margins of at least 20 % on settling (396.2 ns against a 400 ns target) and
+on the gain-4 bound (-0.566 % against a 0.8 % target), and every HCG,
+supply-step and model row of the project is met at every corner (R13). The
+following limits of this datasheet are stated plainly.
 
-- The drawn pixel's FD wiring is 0.728 fF against the plan's 0.5 fF (R6's
+- The drawn pixel's FD wiring is 0.728 fF against the plan's 0.5 fF (R13's
   pixel_wiring command). It is on signoff/pending with its attempts.
 - The HCG noise aim of 2.0 electrons is missed at ss_hot (2.53) and ff_hot
   (2.45); the project row of 3.0 is met at every corner.
-- The HCG charge nonlinearity without the correction junction (0.257 to
-  0.332 %) misses its stretch row of 0.2 %; the row shows what the
+- The HCG charge nonlinearity without the correction junction (0.274 to
+  0.335 %) misses its stretch row of 0.2 %; the row shows what the
   junction does, and the product, with the junction, meets 0.2 %.
-- In HCG the column settles more slowly than in LCG (time constant 224 to
-  261 ns against 138 to 162 ns), and the sample at shs is not settled to
-  0.1 % of the swing: the chain's HCG row reads 1.0 to 2.0 % more gain
-  error than its LCG rows, and the model reports its HCG samples as
-  unsettled. The row timing is the same in both modes; a longer Amplify
-  step in HCG rows was not built.
-- The model's absolute gain is 1.4 to 1.6 % above the transistors' in LCG
-  and 4.4 to 7.6 % in HCG (section 5.5).
 - vdcg and, in LCG, vrst are sensitive rails (section 7); no regulator for
   vdcg is part of the design.
 - The noise figures are .noise estimates of two frozen configurations, not
   a periodic noise analysis.
 - The bias tree, the level shifters and the row drivers are simulated from
-  schematics with estimated wire loads; they are not drawn.
+  schematics with estimated wire loads; they are not drawn. The row drivers
+  sit in the column, one set for each column, and an idle row's drivers
+  draw about 5.2 uA from vdd and 3.9 uA from vdcg.
 - The sequencer's flow reports were read from the stock flow. Its GDS was
   not put through the kit's DRC or LVS, and signoff's own timing of the
   routed netlist was not run.

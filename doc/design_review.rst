@@ -426,3 +426,170 @@ the design failure log, section 8, gives each attempt.
      - minor
      - Corrected in the plan.
      - None needed.
+
+7 Review of the high conversion gain mode
+=========================================
+
+The landed design with both conversion gain modes was read again once its
+five configurations had passed: the pixel and column netlists, the
+sequencer, the model bench's record at four corners, signoff/pending and
+the datasheet. The row drivers were run in one review deck. Rows that a
+later stage of the plan covers are recorded as planned, with no run yet.
+R13 is ``bash .ci/run`` (``make test``) in a fresh clone of commit 8301a19:
+every configuration at the four corners (the datasheet, section 5.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - An array in LCG with every row but one idle. A tx_driver whose line
+       is high sinks 4.1 to 4.3 uA in its pull-down, and 1.0 uA in its
+       mirror branch with its line low, so each idle row takes 5.2 uA from
+       vdd and 3.9 uA from vdcg.
+     - serious
+     - Planned: the row's drivers become one block, row_driver, whose
+       ramps are biased only while the row is read.
+     - Planned: project rows on one idle row's supply currents, at most
+       10 nA from vdd and from vdcg at every corner.
+   * - E2
+     - An HCG row at any corner. The column's time constant is 224 to
+       261 ns in HCG against 138 to 162 ns in LCG, and the row timing was
+       the same in both modes, so the sample at shs was not settled: the
+       chain's HCG row read 2.07 to 3.23 % of gain error.
+     - serious
+     - The Amplify step of an HCG row is 46 clocks instead of 30, so shs
+       comes more than seven column time constants after the tx line is
+       off. A faster column would have cost supply current in every row of
+       both modes; the longer step costs 0.8 us in HCG rows only. The
+       model and the sequencer's testbench follow the mode.
+     - hcg_chain_gain_error 1.105 to 1.236 % in R13 (row 1.5 %); the model
+       reports no early sample in either mode at any corner in R13; the
+       sequencer testbench runs 23 HCG rows with no unsettled sample.
+   * - E3
+     - The model in a chip-level run of HCG rows: its full scale was 6.0 %
+       above the transistors' in HCG and 1.5 % in LCG, and its HCG
+       nonlinearity a quarter of theirs.
+     - moderate
+     - The model carries the charge that stays on pd and in TX's channel,
+       as a function of FD's level after the transfer, fitted at each
+       corner from a transient of the pixel with its row drivers
+       (design failure log, 9.3); HCG's C_FD of FD alone with DG off and the
+       correction junction was already the model's.
+     - full_scale_lcg 0.080 to 0.105 % and full_scale_hcg 0.019 to
+       0.042 % in R13 (rows 0.5 %); hcg_model_agreement 0.0137 to
+       0.0186 % (row 0.05 %).
+   * - E4
+     - A pin that moves between the samples. The allowances for vrst and
+       vdcg came from one run at tt.
+     - moderate
+     - The supply_step bench steps vdd, vrst and vdcg in turn, in each
+       mode, at every corner.
+     - The bench's figures at the four corners in R13; the datasheet's
+       allowances come from the worst corner.
+   * - E5
+     - CI on a clean clone took 27 min 44 s against the 15 minutes aimed
+       at.
+     - moderate
+     - The drawn amplifier is simulated from the project's own extraction
+       with its fingers merged (110 devices to 21, the same junctions and
+       wiring; failure log, 9.7), the chain's clock drives its bridge
+       without an RC, the full-scale search of charge_nl takes one pass
+       where the guess is near, the HCG nonlinearity row is held at the
+       two row loads instead of the 100 fF default as well, and the
+       configurations run side by side. The HCG charge_nl runs keep their
+       2 ns steps (failure log, 9.5).
+     - R13: 14 min 23 s of wall time on 8 cores, 85.6 min of CPU time.
+   * - E6
+     - The LCG read noise in electrons rose with fdx's wiring (9.97 to
+       12.14 electrons).
+     - note
+     - No limit is missed; HCG serves low light. fdx's wiring is a budget
+       of the column's drawing.
+     - The noise rows at every corner in R13.
+   * - E7
+     - A column-parallel array of this pixel: the drawn column amplifier
+       is 15.9 pixel pitches wide, and the row drivers sit inside the
+       column.
+     - serious
+     - Planned: the row drivers move into row_driver at the row pitch, and
+       the amplifier is redrawn in a strip of four pixel pitches.
+     - Planned: the drawn column abutting the tile.
+
+8 Review of the plan for the array
+==================================
+
+The plan for the row driver at the row pitch, the drawn bias tree, the
+longer HCG Amplify step, the model's full scale and the column amplifier
+in a four-pitch strip was read by hand calculation against the landed
+schematics, decks and sequencer before any circuit was changed. The plan
+was changed for each finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The tx fall at the end of Release. From that edge a row's commands
+       are the idle levels, so a ramp biased only while the row is read is
+       off as the fall starts and tx stays at vdd through the frame.
+     - serious
+     - Planned: a sequencer output row_en, high from row start until 10
+       clocks after the Release tx fall and for 10 clocks after reset.
+     - Planned: a two-row bench that reads row B while row A goes idle.
+   * - A2
+     - An idle tx line with its mirror off: leakage at 85 C moves the
+       driver's inner nodes within one frame, and the line rises.
+     - serious
+     - Planned: switches driven by row_en hold the inner nodes at their
+       idle levels and carry no current.
+     - Planned: the idle rows from a converged operating point as well as
+       from a transient.
+   * - A3
+     - A longer HCG Amplify step against the decks: the chain assumed an
+       8 us row, and charge_nl and the model's bench sampled HCG rows
+       1.45 us after the tx command.
+     - moderate
+     - The step lengths are set once, in rtl/row_timing.svh. The sequencer
+       includes it; benches/row_timing.tcl reads it for the decks (as
+       .param lines), the chain's post script and the model's bench. The
+       chain takes its rows from the sequencer's edges.
+     - chain, charge_nl and model benches at every corner in R13;
+       tests/row_timing.test.
+   * - A4
+     - The four-column cell: a neighbour's 0.8 V swing through 0.11 fF to
+       an amplifier's summing node is 0.1 % of full scale.
+     - moderate
+     - Planned: the four-column cell with its own crosstalk row and wiring
+       budgets.
+     - Planned: that cell's configuration.
+   * - A5
+     - CI time: the row driver's locked row reruns charge_nl at four
+       corners.
+     - moderate
+     - The long benches are shortened first (E5); the aim stays 15
+       minutes with the new configurations.
+     - CI's wall time in R13 without the new configurations; planned with
+       them.
+   * - A6
+     - vdcg in a read LCG row: a biased dcg driver draws 3.65 to 3.93 uA
+       from vdcg through every read.
+     - minor
+     - Planned: the dcg driver is biased only in HCG rows.
+     - Planned: vdcg's mean current in a read LCG row printed.
+   * - A7
+     - The pixel's metal3 row tracks also carry vdcg and a vss guard.
+     - minor
+     - Planned: the row driver's right edge feeds both or keeps them
+       clear.
+     - Planned: DRC and LVS of the row driver abutting the tile.

@@ -605,3 +605,13 @@ of the bench named, at tt unless an entry names the corner.
    settling reads 396.2 ns at ss_hot against 396.1 ns, and one transient
    of the charge_nl deck, run side by side with the old netlist, took 8.6 s
    instead of 13.7 s.
+
+9.8 Full-scale search in one pass
+   With the first guess of charge_nl's full-scale search set near the
+   typical charge per volt, one pass met the swing within 2 mV at every
+   corner, but the same deck without the correction junction, whose FD is
+   about a quarter smaller, missed it by more than 10 mV, and the post
+   script refused all four runs of that stretch row in a whole
+   ``make test``. Fix: a pass whose FD step misses the swing by more than a
+   tenth is followed by another from its own figure, at most three in all,
+   so the corrected pixel takes one pass and the uncorrected one two.

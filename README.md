@@ -22,59 +22,61 @@ The figures come from the runs below, named the same way in the datasheet (secti
 
 | Run | What was run |
 |---|---|
-| R4 | `signoff run signoff/saslin.toml` on commit a3af581 at tt, ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C): every row met at every corner, five of six planted faults caught; the sixth fault's patch no longer applied to the redrawn pixel, so the verdict was SIGNOFF FAIL. The patch was mended in commit 340d694. |
-| R5 | `signoff run` of signoff/column_amp.toml, column_source.toml, pixel.toml and pixel_tile.toml on commit a3af581: every row met; pixel.toml's fault patch no longer applied |
-| R6 | the same four configurations by `make test` on commit 340d694, with edits in doc/ only: SIGNOFF PASS for each |
-| R11 | `signoff sim signoff/saslin.toml supply_step --corner tt` with a 10 mV step on vrst or vdcg in each mode, on commit 340d694 |
+| R13 | `bash .ci/run` (`make test`) in a fresh clone of commit 8301a19, with an empty HOME: every configuration at tt, ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), SIGNOFF PASS for all five, every planted fault caught; 14 min 23 s of wall time on 8 cores |
+| R14 | `make model-params` on commit 893efb1: the model bench at tt, which wrote model/typical.params |
 
-The pixel, the column source and the column amplifier are simulated from their extracted layouts (capacitance only) in every bench that holds them. The bias tree, the level shifters, the row drivers and the NMOS twin are simulated from their schematic netlists with estimated wire loads. signoff's own table marks a row "on the schematic" whenever a bench holds any block without a layout, so it marks every circuit row that way. The noise figures are .noise estimates of two frozen configurations, because ngspice has no periodic noise analysis.
+The pixel, the column source and the column amplifier are simulated from their extracted layouts (capacitance only) in every bench that holds them. The amplifier's extraction is the project's own: Magic's flat extraction with the fingers of each device merged into one device with m, every net keeping the junctions and the wiring that Magic extracted (layout/column_amp_pex.tcl, layout/fingers.tcl). The bias tree, the level shifters, the row drivers and the NMOS twin are simulated from their schematic netlists with estimated wire loads. signoff's own table marks a row "on the schematic" whenever a bench holds any block without a layout, so it marks every circuit row that way. The noise figures are .noise estimates of two frozen configurations, because ngspice has no periodic noise analysis.
 
 The rows of the specification, at gain 1 in LCG unless a row says otherwise:
 
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
-| Chain gain error, worst of six rows | at most 5 % | 2.511 % | 3.227 % (ff_hot) | R4 |
-| Charge nonlinearity | at most 1.5 % (stretch 0.7 %) | 0.0348 % | 0.0385 % (ss_hot) | R4 |
-| Follower NL over NMOS twin | at most 0.5 | 0.0216 | tt only | R4 |
-| Gain-4 error, mean -3 sigma of 30 samples | within 1 % (0.8 % target) | -0.577 % | -0.601 % (ff_hot) | R4 |
-| Settling to 0.1 % at gain 4 | at most 500 ns (400 ns target) | 382.5 ns | 396.1 ns (ss_hot) | R4 |
-| OTA phase margin, gain 1 | at least 60 deg | 85.5 deg | 85.2 deg (ss_cold) | R4 |
-| Noise at FD, gain 4 (estimate) | at most 400 uV | 212.3 uV | 240.3 uV (ff_hot) | R4 |
-| Dynamic range (stretch) | at least 70 dB | 71.52 dB | 70.45 dB (ff_hot) | R4 |
-| Column supply current | at most 120 uA (102 uA target) | 91.2 uA | tt only | R4 |
-| Bias start-up | at most 50 us | 0.84 us | 1.33 us (ss_cold) | R4 |
-| Model against transistors, nonlinearity curves | at most 0.2 % | 0.0033 % | 0.0037 % (ss_hot) | R4 |
-| Sequencer testbench, failed checks | 0 | 0 | no corners | R4 |
-| Sequencer flow: routing violations; setup / hold slack, 5 % derate | 0; at least 0 ns | 0; 38.41 / 0.173 ns | slow and fast | R4 |
-| Settling, column_amp alone | at most 500 ns | 382.5 ns | 396.1 ns (ss_hot) | R6 |
-| Charge nonlinearity, pixel alone | at most 1.5 % | | 0.0376 % (ff_hot) | R6 |
-| Charge nonlinearity, column source alone | at most 1.5 % | | 0.0382 % (ss_hot) | R6 |
+| Chain gain error, worst of six rows | at most 5 % | 1.187 % | 1.236 % (ff_hot) | R13 |
+| Charge nonlinearity | at most 1.5 % (stretch 0.7 %) | 0.0343 % | 0.0381 % (ss_hot) | R13 |
+| Follower NL over NMOS twin | at most 0.5 | 0.0216 | tt only | R13 |
+| Gain-4 error, mean -3 sigma of 30 samples | within 1 % (0.8 % target) | -0.543 % | -0.566 % (ff_hot) | R13 |
+| Settling to 0.1 % at gain 4 | at most 500 ns (400 ns target) | 382.5 ns | 396.2 ns (ss_hot) | R13 |
+| OTA phase margin, gain 1 | at least 60 deg | 85.5 deg | 85.2 deg (ss_cold) | R13 |
+| Noise at FD, gain 4 (estimate) | at most 400 uV | 212.3 uV | 240.3 uV (ff_hot) | R13 |
+| Dynamic range (stretch) | at least 70 dB | 71.52 dB | 70.45 dB (ff_hot) | R13 |
+| Column supply current | at most 120 uA (102 uA target) | 91.2 uA | tt only | R13 |
+| Bias start-up | at most 50 us | 0.83 us | 1.33 us (ss_cold) | R13 |
+| Model against transistors, nonlinearity curves | at most 0.2 % | 0.0073 % | 0.0116 % (ff_hot) | R13 |
+| Sequencer testbench, failed checks | 0 | 0 | no corners | R13 |
+| Sequencer flow: routing violations; setup / hold slack, 5 % derate | 0; at least 0 ns | 0; 38.40 / 0.193 ns | slow and fast | R13 |
+| Settling, column_amp alone | at most 500 ns | 382.5 ns | 396.2 ns (ss_hot) | R13 |
+| Charge nonlinearity, pixel alone | at most 1.5 % | | 0.0377 % (ff_hot) | R13 |
+| Charge nonlinearity, column source alone | at most 1.5 % | | 0.0378 % (ff_hot) | R13 |
 
 The project's own rows:
 
 | Row | Limit | tt | Worst corner | Run |
 |---|---|---|---|---|
-| Charge nonlinearity, 20 fF and 2 pF row lines | at most 1.5 % | 0.0353 % | 0.0401 % (ss_hot, 2 pF) | R4 |
-| Phase margin, reset phase | at least 60 deg | 63.9 deg | 63.8 deg (ss_cold) | R4 |
-| Post-reset FD level, both row loads | at least 1.42 V | 1.4765 V | 1.4761 V (ff_hot) | R4 |
-| Row line above vdd, 20 fF and 2 pF | at most 0.1 V | 3.3 mV | 4.9 mV (ss_hot, 20 fF) | R4 |
-| Level shifter, ss -20 C, vddl 1.08 V, vdd 3.6 V | at most 10 ns | | 2.68 ns | R4 |
-| HCG C_FD at its post-reset level | at most 1.8 fF | 1.070 fF | 1.079 fF (ss_hot) | R4 |
-| LCG C_FD at its post-reset level | at least 4.5 fF | 7.89 fF | 7.49 fF (ff_hot) | R4 |
-| HCG charge nonlinearity, 0.6 V swing | at most 0.2 % | 0.091 % | 0.117 % (ss_cold) | R4 |
-| HCG charge nonlinearity without the correction junction | stretch 0.2 %, missed | 0.257 % | 0.332 % (ss_cold) | R4 |
-| HCG post-reset FD level, 20 fF and 2 pF row lines | at least 1.3 V | 1.4202 V | 1.4164 V (ss_cold) | R4 |
-| HCG noise at FD, gain 4 (estimate) | at most 3.0 e (aim 2.0) | 1.88 e | 2.53 e (ss_hot) | R4 |
-| 10 mV vdd step between the samples, LCG | at most 1 e | 0.30 e | 0.46 e (ss_hot) | R4 |
-| 10 mV vdd step between the samples, HCG | at most 1 e | 0.075 e | 0.129 e (ss_hot) | R4 |
-| Model against transistors in HCG | at most 0.2 % | 0.101 % | 0.132 % (ss_cold) | R4 |
-| Pixel: FD to rst, FD to dcg wiring | at most 0.02 fF each | 0, 0.0073 fF | extraction | R6 |
-| Pixel: FD to sel wiring | at most 0.008 fF | 0 fF (fdx to sel 0.0038 fF) | extraction | R6 |
-| Tile: crosstalk between its columns, of full scale | at most 0.1 % | 0.0284 % | 0.0306 % (ff_hot) | R6 |
+| Charge nonlinearity, 20 fF and 2 pF row lines | at most 1.5 % | 0.0357 % | 0.0403 % (ss_hot, 2 pF) | R13 |
+| Phase margin, reset phase | at least 60 deg | 63.9 deg | 63.8 deg (ss_cold) | R13 |
+| Post-reset FD level, both row loads | at least 1.42 V | 1.4765 V | 1.4761 V (ff_hot) | R13 |
+| Row line above vdd, 20 fF and 2 pF | at most 0.1 V | | 4.9 mV (ss_hot, 20 fF) | R13 |
+| Level shifter, ss -20 C, vddl 1.08 V, vdd 3.6 V | at most 10 ns | | 2.68 ns | R13 |
+| HCG C_FD at its post-reset level | at most 1.8 fF | 1.070 fF | 1.079 fF (ss_hot) | R13 |
+| LCG C_FD at its post-reset level | at least 4.5 fF | 7.89 fF | 7.49 fF (ff_hot) | R13 |
+| HCG charge nonlinearity, 0.6 V swing, 20 fF and 2 pF row lines | at most 0.2 % | 0.0871 % | 0.1247 % (ss_cold, 20 fF) | R13 |
+| HCG charge nonlinearity without the correction junction | stretch 0.2 %, missed | 0.274 % | 0.335 % (ss_cold) | R13 |
+| HCG post-reset FD level, 20 fF and 2 pF row lines | at least 1.3 V | 1.4202 V | 1.4164 V (ss_cold) | R13 |
+| HCG chain rows, gain error at the end of the HCG Amplify step | at most 1.5 % | 1.153 % | 1.236 % (ff_hot) | R13 |
+| HCG noise at FD, gain 4 (estimate) | at most 3.0 e (aim 2.0) | 1.88 e | 2.53 e (ss_hot) | R13 |
+| 10 mV vdd step between the samples, LCG | at most 1 e | 0.30 e | 0.46 e (ss_hot) | R13 |
+| 10 mV vdd step between the samples, HCG | at most 1 e | 0.089 e | 0.143 e (ss_hot) | R13 |
+| Model against transistors in HCG | at most 0.05 % | 0.0139 % | 0.0186 % (ss_cold) | R13 |
+| Model full scale against the transistors', LCG | at most 0.5 % | 0.104 % | 0.105 % (ff_hot) | R13 |
+| Model full scale against the transistors', HCG | at most 0.5 % | 0.042 % | 0.042 % (tt) | R13 |
+| Samples the model reports as early, each mode | 0 | 0 | 0 at every corner | R13 |
+| Pixel: FD to rst, FD to dcg wiring | at most 0.02 fF each | 0, 0.0073 fF | extraction | R13 |
+| Pixel: FD to sel wiring | at most 0.008 fF | 0 fF (fdx to sel 0.0038 fF) | extraction | R13 |
+| Tile: crosstalk between its columns, of full scale | at most 0.1 % | 0.0284 % | 0.0306 % (ff_hot) | R13 |
 
-Magic's extraction reports no coupling below its threshold, which the table gives as 0. A 10 mV step on vdcg between the samples gives 47.2 electrons in LCG and 23.6 in HCG at tt, and on vrst 7.35 and 1.15 (R11): vdcg is a reference level and must be quiet (datasheet, section 7.3).
+An HCG row's Amplify step is 46 clocks instead of LCG's 30, because the column settles more slowly in HCG, so an LCG row takes 8 us and an HCG row 8.8 us. Magic's extraction reports no coupling below its threshold, which the table gives as 0. The supply-step bench also steps vrst and vdcg by 10 mV between the samples, at every corner: vrst gives at most 7.36 electrons in LCG and 1.15 in HCG, vdcg at most 48.1 and 23.6 (R13). vdcg is a reference level and must be quiet (datasheet, section 7.3).
 
-The drawn cells are given in the table below (R6).
+The drawn cells are given in the table below (R13).
 
 | Cell | Size | Extracted wiring | Note |
 |---|---|---|---|
@@ -83,7 +85,7 @@ The drawn cells are given in the table below (R6).
 | column_source | 5.80 x 20.60 um | 16.4 fF | at the pixel's pitch, col, vrst and vss on the pixel's tracks |
 | pixel_tile | 11.60 x 44.20 um | 76.8 fF | 2 by 2 pixels over their two column sources, placed as instances |
 
-Eight planted faults are caught. In signoff/saslin.toml: the follower's well tapped to vss in the drawn pixel (follower NL row), the FD capacitor's vss plate on the column (the cfd bench's LCG C_FD row), the tx_driver ramp gate held on vss (row line peak), the dcg driver supplied from vdd instead of vdcg (the LCG supply-step row), gain code 11 decoded to gain 4 and every sequencer step half as long (sequencer testbench); in signoff/column_amp.toml a missing top-plate strap in the capacitor array, and in signoff/pixel.toml the follower's well tap on vss (both LVS). R4 caught five of its six; the sixth was mended after it and runs in every `make test`. signoff/pending holds one row, the pixel's FD wiring budget, which three recorded attempts on each of two drawings did not reach (design failure log, 4.8, 8.4 and 8.5).
+Eight planted faults are caught in R13. In signoff/saslin.toml: the follower's well tapped to vss in the drawn pixel (follower NL row), the FD capacitor's vss plate on the column (the cfd bench's LCG C_FD row), the tx_driver ramp gate held on vss (row line peak), the dcg driver supplied from vdd instead of vdcg (the LCG supply-step row), gain code 11 decoded to gain 4 and every sequencer step half as long (sequencer testbench); in signoff/column_amp.toml a missing top-plate strap in the capacitor array, and in signoff/pixel.toml the follower's well tap on vss (both LVS). signoff/pending holds the pixel's FD wiring budget, which three recorded attempts on each of two drawings did not reach (design failure log, 4.8, 8.4 and 8.5), the HCG noise aim and the uncorrected stretch row, and the blocks not drawn or built yet.
 
 ![column_amp layout](doc/column_amp_layout.png)
 
@@ -98,7 +100,7 @@ make          # netlists, layout and sequencer from source, then the whole chain
 make test     # everything from source, tcltest suite, signoff run on every configuration
 ```
 
-`make layout` draws column_amp, the pixel, the column source and the tile into build/layout, `make layout-plot` renders their pictures, `make crossings` runs signoff on the crossed-corner configuration and writes its table to doc/crossings_table.md (about 8 minutes on 8 cores), `make flow` takes the sequencer through the stock OpenROAD flow into build/flow, `make model-params` writes the model's typical parameter file, `make sweep` runs 101 charges through the model at every corner and the transistors at tt (about 15 minutes), and `make datasheet` redraws the datasheet's curves.
+`make layout` draws column_amp, the pixel, the column source and the tile into build/layout and writes the amplifier's merged extraction, `make layout-plot` renders their pictures, `make crossings` runs signoff on the crossed-corner configuration and writes its table to doc/crossings_table.md (about 8 minutes on 8 cores), `make flow` takes the sequencer through the stock OpenROAD flow into build/flow, `make model-params` writes the model's typical parameter file, `make sweep` runs 101 charges through the model at every corner and the transistors at tt (about 15 minutes), and `make datasheet` redraws the datasheet's curves.
 
 The project needs `signoff`, the machine's sign-off command, whose last line gives the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending. It also needs ngspice 45 with XSPICE and the Icarus co-simulation library, xschem, Magic, Icarus Verilog 13, tclsh with tcltest, OpenROAD-flow-scripts with Yosys and OpenROAD under `$FLOW_HOME`, and the ihp-sg13g2 kit under `$PDK_ROOT`; signoff runs KLayout and netgen for the drawn cells. `.ci/run` checks for these and runs `make test`. `make layout-plot` needs the klayout module of `$PYTHON_EXE`, and `make datasheet` and `make sweep` gnuplot (installed by the target if missing).
 
@@ -109,11 +111,11 @@ The project needs `signoff`, the machine's sign-off command, whose last line giv
 | xschem/ | leaf schematics and symbols, the tile's schematic, xschemrc |
 | spice/ | column_amp.spice and saslin_column.spice, the hierarchy above the leaves |
 | benches/ | ngspice decks, their Tcl post scripts, the shared measurements (measure.tcl) and the column's cells and benches (column.toml) |
-| rtl/ | sequencer.sv |
+| rtl/ | sequencer.sv and row_timing.svh, the step lengths of a row, which the decks, the chain's post script and the model's bench read through benches/row_timing.tcl |
 | tb/ | the sequencer's self-checking testbench, its reset test and run.sh |
 | model/ | real-number model (saslin_column.sv), its bench, fits, sweep and typical parameter file |
 | flow/ | the sequencer's OpenROAD flow script, configuration, SDC and report reader |
-| layout/ | draw.tcl (shared drawing helpers), column_amp.tcl, pixel.tcl, column_source.tcl and pixel_tile.tcl (Magic), and plot.py |
+| layout/ | draw.tcl (shared drawing helpers), column_amp.tcl, pixel.tcl, column_source.tcl and pixel_tile.tcl (Magic), column_amp_pex.tcl and fingers.tcl (the amplifier's extraction with merged fingers), and plot.py |
 | crossings/ | crossed-corner configuration, run by signoff outside CI |
 | signoff/ | the locked limits files, saslin.toml, column_amp.toml, pixel.toml, column_source.toml, pixel_tile.toml, pending |
 | tests/ | tcltest suite for the measurements, post scripts, model, fits and flow reports, cases/, faults/ |
