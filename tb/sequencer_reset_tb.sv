@@ -53,6 +53,35 @@ module sequencer_reset_tb;
     endfunction
 
     // -------------------------------------------------------------------------
+    // Clock cycles
+    // -------------------------------------------------------------------------
+    // In reset the other inputs toggle between unknown values after each
+    // checked edge.
+    task automatic clocks_in_reset(input int count, input string moment);
+        repeat (count) begin
+            #(PERIOD / 2.0) clk = 1'b1;
+            #1 count_unknown(moment);
+            start = ~start;
+            gain  = ~gain;
+            hcg   = ~hcg;
+            #(PERIOD / 2.0 - 1.0) clk = 1'b0;
+        end
+    endtask
+
+    // released with start low, then idle
+    task automatic release_to_idle(input string moment);
+        start = 1'b0;
+        gain  = 2'b00;
+        hcg   = 1'b0;
+        #(PERIOD / 2.0) rst_n = 1'b1;
+        repeat (4) begin
+            #(PERIOD / 2.0) clk = 1'b1;
+            #1 count_unknown(moment);
+            #(PERIOD / 2.0 - 1.0) clk = 1'b0;
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
     // Scenario
     // -------------------------------------------------------------------------
     initial begin
@@ -61,30 +90,14 @@ module sequencer_reset_tb;
         #1 count_unknown("after rst_n fell");
 
         // clock running, start, gain and hcg still unknown
-        repeat (8) begin
-            #(PERIOD / 2.0) clk = 1'b1;
-            #1 count_unknown("after a clock edge in reset");
-            start = ~start;
-            gain  = ~gain;
-            hcg   = ~hcg;
-            #(PERIOD / 2.0 - 1.0) clk = 1'b0;
-        end
+        clocks_in_reset(8, "after a clock edge in reset");
 
         // clock unknown again
         clk = 1'bx;
         #(PERIOD) count_unknown("with the clock unknown in reset");
         clk = 1'b0;
 
-        // released with start low
-        start = 1'b0;
-        gain  = 2'b00;
-        hcg   = 1'b0;
-        #(PERIOD / 2.0) rst_n = 1'b1;
-        repeat (4) begin
-            #(PERIOD / 2.0) clk = 1'b1;
-            #1 count_unknown("idle after reset");
-            #(PERIOD / 2.0 - 1.0) clk = 1'b0;
-        end
+        release_to_idle("idle after reset");
 
         // HCG row reset in its extra Amplify clocks, inputs unknown after
         gain  = 2'b10;
@@ -108,25 +121,8 @@ module sequencer_reset_tb;
         gain  = 2'bxx;
         hcg   = 1'bx;
         #1 count_unknown("after rst_n fell in an HCG row");
-        repeat (4) begin
-            #(PERIOD / 2.0) clk = 1'b1;
-            #1 count_unknown("after a clock edge in reset from an HCG row");
-            start = ~start;
-            gain  = ~gain;
-            hcg   = ~hcg;
-            #(PERIOD / 2.0 - 1.0) clk = 1'b0;
-        end
-
-        // released with start low
-        start = 1'b0;
-        gain  = 2'b00;
-        hcg   = 1'b0;
-        #(PERIOD / 2.0) rst_n = 1'b1;
-        repeat (4) begin
-            #(PERIOD / 2.0) clk = 1'b1;
-            #1 count_unknown("idle after reset from an HCG row");
-            #(PERIOD / 2.0 - 1.0) clk = 1'b0;
-        end
+        clocks_in_reset(4, "after a clock edge in reset from an HCG row");
+        release_to_idle("idle after reset from an HCG row");
 
         if (checks != 24) begin
             $display("UNKNOWN scenario ran %0d checks, expected 24", checks);
