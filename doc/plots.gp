@@ -53,7 +53,7 @@ stats step_settled skip 1 using 1 nooutput
 settled = STATS_min
 
 set output doc_dir."/gain4_step.png"
-set multiplot layout 2,1 title "Gain-4 step of the column amplifier, tt"
+set multiplot layout 2,1 title "Gain-4 step of the column amplifier from 20 kOhm, tt"
 
 set xlabel "time (us)"
 set ylabel "voltage (V)"

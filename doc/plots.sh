@@ -27,14 +27,16 @@ run() {
 # charge_nl is held to its own row load, so signoff starts one run, not
 # one for each row load of the project rows
 run charge_nl --at row_load=100f
-run settling
+# the amplifier's step from its 20 kOhm bench source, without mismatch; the
+# settling row's own bench drives col from the pixel
+run gain4 --samples 0
 run ota_loop
 run noise
 run cfd
 run cfd_uncorrected --at correction=0
 
 charge_dir=$runs/charge_nl/spec/charge_nl/tt_row_load_100f
-step_dir=$runs/settling/spec/settling/tt
+step_dir=$runs/gain4/spec/gain4/tt
 loop_dir=$runs/ota_loop/spec/ota_loop/tt
 noise_dir=$runs/noise/spec/noise/tt
 cfd_dir=$runs/cfd/spec/cfd/tt
@@ -75,9 +77,9 @@ figure() {
 full_scale_fc=$(figure charge_nl full_scale_fc)
 out_swing_v=$(figure charge_nl out_swing_v)
 nonlinearity_pct=$(figure charge_nl nonlinearity_pct)
-out_step_v=$(figure settling out_step_v)
-error_pct=$(figure settling error_pct)
-settle_ns=$(figure settling settle_ns)
+out_step_v=$(figure gain4 out_step_v)
+error_pct=$(figure gain4 error_pct)
+settle_ns=$(figure gain4 settle_ns)
 loop_gain_db=$(figure ota_loop loop_gain_db)
 crossing_mhz=$(figure ota_loop crossing_mhz)
 phase_margin_deg=$(figure ota_loop phase_margin_deg)
@@ -108,7 +110,7 @@ The pictures, their benches and their tables are listed below.
 | Picture | Curve | Bench | Tables |
 |---|---|---|---|
 | charge_transfer.png | Output swing against FD charge at gain 1 and its residual from the least-squares line | charge_nl, 100 fF row line | charge_nl_curve.txt, charge_nl_residual.txt |
-| gain4_step.png | Column and output for the falling column step at gain 4, and the output against the settling band of 0.1 % of its step | settling (amp_step.sp) | amp_step_wave.txt, amp_step_band.txt, amp_step_settled.txt |
+| gain4_step.png | Column and output for the falling 0.2 V column step at gain 4 through the bench's 20 kOhm source into 2 pF, and the output against the settling band of 0.1 % of its step | gain4 (amp_step.sp) without mismatch | amp_step_wave.txt, amp_step_band.txt, amp_step_settled.txt |
 | loop_gain.png | Magnitude and phase of the amplify-phase loop gain at gain 1 by two injections | ota_loop | loop_gain.txt |
 | noise_density.png | Noise density referred to FD of the frozen reset charge and of the sampled output at gain 4, and their sum of squares | noise | noise_density.txt |
 | cfd_modes.png | C_FD against the FD level over each mode's swing, with the correction junction and without it | cfd, and cfd_uncorrected with correction = 0 | cfd.txt of each |

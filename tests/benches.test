@@ -590,6 +590,61 @@ test wiring-5 {a missing netlist fails} -body {
 } -result 1
 
 # -----------------------------------------------------------------------------
+# amp_step: the column's record under its own name and source
+# -----------------------------------------------------------------------------
+
+source [file join $root benches measure.tcl]
+
+# A falling source step at 100 ns; col falls 0.2 V and out rises 0.79 V,
+# each with a 100 ns time constant, so out settles to 0.1 % in
+# 100 ns x ln 1000 = 690.8 ns and the gain-4 error is -1.25 %.
+proc step_record {path source_name} {
+    set times {}
+    set source {}
+    set column {}
+    set output {}
+    for {set index 0} {$index <= 3000} {incr index} {
+        set t [expr {$index / 1e9}]
+        set settled [expr {$t <= 100e-9 ? 0.0 : 1.0 - exp(-($t - 100e-9) / 100e-9)}]
+        lappend times $t
+        lappend source [expr {$t < 100e-9 ? 1.5 : ($t > 100e-9 ? 1.3 : 1.4)}]
+        lappend column [expr {2.3 - 0.2 * $settled}]
+        lappend output [expr {1.0 + 0.79 * $settled}]
+    }
+    measure::write_table $path [list time $times $source_name $source \
+                                    v(col) $column v(out) $output]
+}
+
+proc step_post {record source_name arguments} {
+    global root env
+    set folder [makeDirectory step_[clock clicks]]
+    step_record [file join $folder $record.txt] $source_name
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root benches amp_step.tcl] {*}$arguments 2>@1} output]
+    removeDirectory [file tail $folder]
+    return [list $status $output]
+}
+
+test step-1 {the column record settles in tau ln 1000, from its vrst source} -body {
+    lassign [step_post column_step v(vrst_src) {column_step v(vrst_src)}] status output
+    list $status [figure $output settle_ns] [figure $output error_pct]
+} -result {0 690.8 -1.2500}
+
+test step-2 {the amplifier's record keeps its default name and source} -body {
+    lassign [step_post amp_step v(col_src) {}] status output
+    list $status [figure $output settle_ns]
+} -result {0 690.8}
+
+test step-3 {a record name without its source fails} -body {
+    lindex [step_post column_step v(vrst_src) column_step] 0
+} -result 1
+
+test step-4 {a source the record does not hold fails} -body {
+    lassign [step_post column_step v(vrst_src) {column_step v(col_src)}] status output
+    list $status [regexp {settle_ns =} $output]
+} -result {1 0}
+
+# -----------------------------------------------------------------------------
 # Benches that read tables: a failed run leaves none, or a broken one
 # -----------------------------------------------------------------------------
 
