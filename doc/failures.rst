@@ -615,3 +615,59 @@ of the bench named, at tt unless an entry names the corner.
    ``make test``. Fix: a pass whose FD step misses the swing by more than a
    tenth is followed by another from its own figure, at most three in all,
    so the corrected pixel takes one pass and the uncorrected one two.
+
+10 Settling from the pixel's follower
+=====================================
+
+The figures below come from ``signoff sim`` of the settling bench
+(benches/column_step.sp), given at tt, ss_cold, ss_hot and ff_hot in that
+order. The attempts ran the pixel's schematic netlist with the follower
+changed, every other block as in the sign-off configuration. The drawn
+pixel and its schematic read the same with the 1 um follower (1031.6 and
+1031.0 ns at tt, 1182.5 and 1181.8 ns at ss_hot).
+
+10.1 Settling judged from a 20 kOhm source
+   The settling row was judged on the amplifier with its column stepped
+   through 20 kOhm into 2 pF, about a third of the follower's output
+   resistance. Driven by its own pixel, as in saslin_column, with FD
+   stepped by 0.2 V through RST and DG, the output settles to 0.1 % in
+   1031.6, 994.8, 1182.5 and 1087.0 ns against 500 ns, where the amplifier
+   alone takes at most 396.2 ns. col carries the 2 pF line, 50 fF of
+   wiring and about 0.5 pF of input units, switches and the amplifier's
+   wiring, and the 1 by 0.4 um follower gives 15 to 17 uS at 2 uA, so col
+   settles with a time constant of 148 to 175 ns. Fix of the bench: the
+   settling row is judged on the column driven by its pixel; the column
+   amplifier's own configuration keeps the 20 kOhm source. The row is on
+   signoff/pending after the three attempts below.
+
+10.2 Follower 4 um wide in two fingers (attempt 1, missed)
+   The widest follower that keeps HCG C_FD within its 1.8 fF row: 1.784 fF
+   at tt on the schematic pixel, against 1.272 fF with 1 um. Settling
+   631.6, 600.6, 730.7 and 676.6 ns. The HCG noise at ss_hot rose from
+   2.942 to 3.414 electrons on the schematic pixel, against the row's 3.0.
+
+10.3 Follower 16 um wide in four fingers (attempt 2, missed)
+   Settling 432.6, 397.4, 514.9 and 481.3 ns, missed at ss_hot. HCG C_FD
+   3.85 fF at tt.
+
+10.4 Follower 32 um wide in eight fingers (attempt 3, not kept)
+   Settling 381.1, 343.0, 460.2 and 432.8 ns, met at every corner. HCG
+   C_FD 6.59 fF and LCG C_FD 13.4 fF at tt, so the HCG C_FD row fails by
+   3.7 times and HCG is no longer a mode of its own. Eight fingers of
+   4 um do not fit the 5.8 um pitch beside TX, DG, RST, RS and the
+   capacitor either.
+
+10.5 Why the 1 um follower stays
+   A lone follower (L = 0.4 um, bulk on source) at 2 uA, ss and 85 C, read
+   by an AC run of its output conductance in a deck not kept in the
+   project, gives 15.1, 24.3, 33.7, 37.4 and 41.5 uS at 1, 4, 16, 32 and
+   128 um. gm/Id nears its weak-inversion ceiling, so col's time constant
+   stays above about 60 ns at ss_hot however wide the device. The cfd
+   bench at tt read 1.272, 1.443 and 1.784 fF of HCG C_FD at 1, 2 and
+   4 um: each micrometre adds about 0.17 fF, the share of the gate's
+   capacitance that the follower does not bootstrap. Within the 1.8 fF row
+   the follower stays near 4 um, col's time constant near 107 ns at ss_hot
+   and the settling at 730.7 ns. By hand calculation, taking the
+   amplifier's whole 0.5 pF off col would still leave about 590 ns. A
+   wider follower costs HCG conversion gain and noise and still misses the
+   row, so the 1 um follower is kept.
