@@ -279,6 +279,13 @@ R13  ``bash .ci/run``, which runs ``make test``, in a fresh clone of commit
      of wall time on 8 cores
 R14  ``make model-params`` on commit 893efb1, which wrote
      model/typical.params
+R15  ``make datasheet`` on commit 40ce594 (the curves of section 6 and
+     doc/plots.md)
+R16  ``bash .ci/run`` in a fresh clone of commit a3de60d with an empty
+     HOME: every configuration at the four corners, SIGNOFF OPEN for
+     saslin.toml (its settling row on signoff/pending) and SIGNOFF PASS for
+     the other four, all eight planted faults caught, 19 min 49 s of
+     wall time on 8 cores
 ==== =======================================================================
 
 Between a3af581 and 36dae4a the circuits and layouts are unchanged. The
@@ -417,11 +424,26 @@ Gain-4 error, mean - 3 sigma,    -0.566   -0.543   -0.526   %     extracted R13
 30 samples (limit +/-1)
 Gain-4 error, mean + 3 sigma     0.074    0.098    0.116    %     extracted R13
 Gain-4 error, sigma              0.107    0.107    0.107    %     extracted R13
-Settling to 0.1 % at gain 4      379.2    382.5    396.2    ns    extracted R13
-(limit 500)
+Settling to 0.1 % at gain 4,     994.8    1031.6   1182.5   ns    extracted R16
+col from the pixel's follower
+(limit 500, fails)
+Settling to 0.1 % at gain 4,     379.2    382.5    396.2    ns    extracted R16
+amplifier alone, col from
+20 kOhm
 Phase margin, gain 1 (limit 60)  85.2     85.5     86.1     deg   extracted R13
 Phase margin, reset phase        63.8     63.9     64.4     deg   extracted R13
 ================================ ======== ======== ======== ===== ========= ===
+
+The first settling row is the specification's. Its column is driven by the
+pixel's follower and loaded by the column source, 2 pF, the wiring and the
+input units, as in saslin_column, with FD stepped by 0.2 V through RST and
+DG. It fails the 500 ns limit at every corner, 1182.5 ns at ss_hot, because
+col falls with a time constant of 148.5 to 175.1 ns, fitted to its tail in
+the same records: it carries about 2.6 pF, and the follower gives 15 to
+17 uS at 2 uA. A follower wide enough to settle within 500 ns puts several
+femtofarads on FD and breaks the HCG C_FD row (design failure log, section
+10). The second row steps the amplifier's column through a 20 kOhm bench
+source into 2 pF.
 
 The noise figures of each mode are given in the following table, at gain
 4, minimum, tt and maximum over the four corners.
@@ -623,15 +645,16 @@ reports are counted and printed; there are none.
 ========
 
 The curves below are drawn by ``make datasheet`` (doc/plots.sh and
-doc/plots.gp) from the tables that the benches wrote in run R7 at tt, and
+doc/plots.gp) from the tables that the benches wrote in run R15 at tt, and
 doc/plots.md lists them with the figures of the same runs. The charge
 transfer at gain 1 in LCG and its residual from the best-fit line are shown
 below.
 
 .. image:: charge_transfer.png
 
-The gain-4 step of the column amplifier and its settling into the 0.1 % band
-are shown below.
+The gain-4 step of the column amplifier alone, its column stepped through a
+20 kOhm bench source into 2 pF, and its settling into the 0.1 % band are
+shown below.
 
 .. image:: gain4_step.png
 
@@ -729,12 +752,17 @@ every corner.
 8 Not met or not built
 ======================
 
-Every row of the specification is built and met at every corner, with
-margins of at least 20 % on settling (396.2 ns against a 400 ns target) and
-on the gain-4 bound (-0.566 % against a 0.8 % target), and every HCG,
-supply-step and model row of the project is met at every corner (R13). The
-following limits of this datasheet are stated plainly.
+Every row of the specification is built and met at every corner but one,
+settling at gain 4, with a margin of at least 20 % on the gain-4 bound
+(-0.566 % against a 0.8 % target), and every HCG, supply-step and model row
+of the project is met at every corner (R13, R16). The following limits of
+this datasheet are stated plainly.
 
+- Settling to 0.1 % at gain 4 fails the specification's 500 ns at every
+  corner when col is driven by the pixel's follower, as in the column:
+  994.8 to 1182.5 ns (R16). The amplifier alone settles within 396.2 ns
+  from a 20 kOhm source. It is on signoff/pending after three recorded
+  attempts (design failure log, section 10).
 - The drawn pixel's FD wiring is 0.728 fF against the plan's 0.5 fF (R13's
   pixel_wiring command). It is on signoff/pending with its attempts.
 - The HCG noise aim of 2.0 electrons is missed at ss_hot (2.53) and ff_hot

@@ -632,10 +632,12 @@ pixel and its schematic read the same with the 1 um follower (1031.6 and
    resistance. Driven by its own pixel, as in saslin_column, with FD
    stepped by 0.2 V through RST and DG, the output settles to 0.1 % in
    1031.6, 994.8, 1182.5 and 1087.0 ns against 500 ns, where the amplifier
-   alone takes at most 396.2 ns. col carries the 2 pF line, 50 fF of
-   wiring and about 0.5 pF of input units, switches and the amplifier's
-   wiring, and the 1 by 0.4 um follower gives 15 to 17 uS at 2 uA, so col
-   settles with a time constant of 148 to 175 ns. Fix of the bench: the
+   alone takes at most 396.2 ns. A line fitted, by a script not kept in the
+   project, to the logarithm of col's error from 0.5 to 0.8 us after the
+   step gives a time constant of 153.6, 148.5, 175.1 and 161.8 ns. With the
+   lone follower's 17.0 uS at tt and 15.1 uS at ss_hot (10.5), col carries
+   about 2.6 pF: the 2 pF line, 50 fF of wiring and about 0.5 pF of input
+   units, switches and the amplifier's wiring. Fix of the bench: the
    settling row is judged on the column driven by its pixel; the column
    amplifier's own configuration keeps the 20 kOhm source. The row is on
    signoff/pending after the three attempts below.
@@ -658,10 +660,10 @@ pixel and its schematic read the same with the 1 um follower (1031.6 and
    capacitor either.
 
 10.5 Why the 1 um follower stays
-   A lone follower (L = 0.4 um, bulk on source) at 2 uA, ss and 85 C, read
-   by an AC run of its output conductance in a deck not kept in the
-   project, gives 15.1, 24.3, 33.7, 37.4 and 41.5 uS at 1, 4, 16, 32 and
-   128 um. gm/Id nears its weak-inversion ceiling, so col's time constant
+   A lone follower (L = 0.4 um, bulk on source) at 2 uA, read by an AC run
+   of its output conductance in a deck not kept in the project, gives
+   17.0 uS at 1 um at tt, and 15.1, 24.3, 33.7, 37.4 and 41.5 uS at 1, 4,
+   16, 32 and 128 um at ss and 85 C. gm/Id nears its weak-inversion ceiling, so col's time constant
    stays above about 60 ns at ss_hot however wide the device. The cfd
    bench at tt read 1.272, 1.443 and 1.784 fF of HCG C_FD at 1, 2 and
    4 um: each micrometre adds about 0.17 fF, the share of the gate's

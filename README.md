@@ -24,6 +24,7 @@ The figures come from the runs below, named the same way in the datasheet (secti
 |---|---|
 | R13 | `bash .ci/run` (`make test`) in a fresh clone of commit 8301a19, with an empty HOME: every configuration at tt, ss_cold (3.0 V, -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), SIGNOFF PASS for all five, every planted fault caught; 14 min 23 s of wall time on 8 cores |
 | R14 | `make model-params` on commit 893efb1: the model bench at tt, which wrote model/typical.params |
+| R16 | `bash .ci/run` in a fresh clone of commit a3de60d, with an empty HOME: every configuration at the four corners, SIGNOFF OPEN for saslin (its settling row on signoff/pending) and SIGNOFF PASS for the other four, every planted fault caught; 19 min 49 s of wall time on 8 cores |
 
 The pixel, the column source and the column amplifier are simulated from their extracted layouts (capacitance only) in every bench that holds them. The amplifier's extraction is the project's own: Magic's flat extraction with the fingers of each device merged into one device with m, every net keeping the junctions and the wiring that Magic extracted (layout/column_amp_pex.tcl, layout/fingers.tcl). The bias tree, the level shifters, the row drivers and the NMOS twin are simulated from their schematic netlists with estimated wire loads. signoff's own table marks a row "on the schematic" whenever a bench holds any block without a layout, so it marks every circuit row that way. The noise figures are .noise estimates of two frozen configurations, because ngspice has no periodic noise analysis.
 
@@ -35,7 +36,7 @@ The rows of the specification, at gain 1 in LCG unless a row says otherwise:
 | Charge nonlinearity | at most 1.5 % (stretch 0.7 %) | 0.0343 % | 0.0381 % (ss_hot) | R13 |
 | Follower NL over NMOS twin | at most 0.5 | 0.0216 | tt only | R13 |
 | Gain-4 error, mean -3 sigma of 30 samples | within 1 % (0.8 % target) | -0.543 % | -0.566 % (ff_hot) | R13 |
-| Settling to 0.1 % at gain 4 | at most 500 ns (400 ns target) | 382.5 ns | 396.2 ns (ss_hot) | R13 |
+| Settling to 0.1 % at gain 4, col driven by the pixel's follower and the column source with 2 pF, as in saslin_column | at most 500 ns | 1031.6 ns, fails | 1182.5 ns (ss_hot), fails at every corner | R16 |
 | OTA phase margin, gain 1 | at least 60 deg | 85.5 deg | 85.2 deg (ss_cold) | R13 |
 | Noise at FD, gain 4 (estimate) | at most 400 uV | 212.3 uV | 240.3 uV (ff_hot) | R13 |
 | Dynamic range (stretch) | at least 70 dB | 71.52 dB | 70.45 dB (ff_hot) | R13 |
@@ -44,7 +45,7 @@ The rows of the specification, at gain 1 in LCG unless a row says otherwise:
 | Model against transistors, nonlinearity curves | at most 0.2 % | 0.0073 % | 0.0116 % (ff_hot) | R13 |
 | Sequencer testbench, failed checks | 0 | 0 | no corners | R13 |
 | Sequencer flow: routing violations; setup / hold slack, 5 % derate | 0; at least 0 ns | 0; 38.40 / 0.193 ns | slow and fast | R13 |
-| Settling, column_amp alone | at most 500 ns | 382.5 ns | 396.2 ns (ss_hot) | R13 |
+| Settling at gain 4, column_amp alone, col stepped through 20 kOhm into 2 pF | at most 500 ns (400 ns target) | 382.5 ns | 396.2 ns (ss_hot) | R16 |
 | Charge nonlinearity, pixel alone | at most 1.5 % | | 0.0377 % (ff_hot) | R13 |
 | Charge nonlinearity, column source alone | at most 1.5 % | | 0.0378 % (ff_hot) | R13 |
 
@@ -85,7 +86,7 @@ The drawn cells are given in the table below (R13).
 | column_source | 5.80 x 20.60 um | 16.4 fF | at the pixel's pitch, col, vrst and vss on the pixel's tracks |
 | pixel_tile | 11.60 x 44.20 um | 76.8 fF | 2 by 2 pixels over their two column sources, placed as instances |
 
-Eight planted faults are caught in R13. In signoff/saslin.toml: the follower's well tapped to vss in the drawn pixel (follower NL row), the FD capacitor's vss plate on the column (the cfd bench's LCG C_FD row), the tx_driver ramp gate held on vss (row line peak), the dcg driver supplied from vdd instead of vdcg (the LCG supply-step row), gain code 11 decoded to gain 4 and every sequencer step half as long (sequencer testbench); in signoff/column_amp.toml a missing top-plate strap in the capacitor array, and in signoff/pixel.toml the follower's well tap on vss (both LVS). signoff/pending holds the pixel's FD wiring budget, which three recorded attempts on each of two drawings did not reach (design failure log, 4.8, 8.4 and 8.5), the HCG noise aim and the uncorrected stretch row, and the blocks not drawn or built yet.
+Eight planted faults are caught in R13 and in R16. In signoff/saslin.toml: the follower's well tapped to vss in the drawn pixel (follower NL row), the FD capacitor's vss plate on the column (the cfd bench's LCG C_FD row), the tx_driver ramp gate held on vss (row line peak), the dcg driver supplied from vdd instead of vdcg (the LCG supply-step row), gain code 11 decoded to gain 4 and every sequencer step half as long (sequencer testbench); in signoff/column_amp.toml a missing top-plate strap in the capacitor array, and in signoff/pixel.toml the follower's well tap on vss (both LVS). signoff/pending holds the settling row, which the column driven by its own pixel misses at every corner, because col settles slowly through the follower at 2 uA, and in three recorded attempts a follower wide enough for 500 ns broke the HCG C_FD row (design failure log, section 10). It also holds the pixel's FD wiring budget, which three recorded attempts on each of two drawings did not reach (design failure log, 4.8, 8.4 and 8.5), the HCG noise aim and the uncorrected stretch row, and the blocks not drawn or built yet.
 
 ![column_amp layout](doc/column_amp_layout.png)
 
