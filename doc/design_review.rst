@@ -522,7 +522,7 @@ every configuration at the four corners (the datasheet, section 5.1).
      - Planned: the drawn column abutting the tile.
    * - E8
      - Gain 4 with col driven by the pixel's follower: 0.1 % settling
-       takes 994.8 to 1182.5 ns against 500 ns (R15).
+       takes 994.8 to 1182.5 ns against 500 ns (R16).
      - serious
      - None: a follower wide enough breaks the HCG C_FD row (design failure
        log, 10).
